@@ -1,0 +1,40 @@
+# ----------------------------------------------------------------------------
+# Makefile   Fanrail build, typical run and checks
+# ----------------------------------------------------------------------------
+PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+CONFIG  := signoff/fanrail.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := whole gain cmsweep settle iq noise startup
+
+.PHONY: all rtl tables typical test check clean
+
+all: rtl
+
+# trim logic for ngspice's d_cosim (Icarus)
+rtl: build/rtl/fanrail_trim.vvp
+
+build/rtl/fanrail_trim.vvp: rtl/fanrail_trim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# gm/ID sizing tables
+tables:
+	$(PYTHON) tools/gmid_tables.py -o build/gmid
+
+# the whole circuit and every bench at tt, nominal devices
+typical: rtl
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# sign-off of every configuration
+check: rtl test
+	@for config in $(CONFIGS); do \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

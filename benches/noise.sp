@@ -1,0 +1,24 @@
+Fanrail input-referred noise density, follower at mid-supply
+*------------------------------------------------------------------
+* noise.sp   Input voltage noise at 100 kHz from .noise
+*------------------------------------------------------------------
+.include design/fanrail.spice
+.include benches/common/supplies.inc
+.include benches/common/static_pins.inc
+.include benches/common/dut.inc
+
+* source impedance kept for the operating point, its own noise left out
+Vin  in_src 0 dc {vdd/2} ac 1
+Rin  in_src inp 1k noisy=0
+Rfb  out inn 1 noisy=0
+
+.control
+set num_threads=1
+noise v(out) Vin lin 1 100k 100k
+setplot noise1
+let en_100k_nv = 1e9*inoise_spectrum
+let en_out_nv = 1e9*onoise_spectrum
+echo "en_100k_nv = $&en_100k_nv"
+echo "en_out_100k_nv = $&en_out_nv"
+.endc
+.end

@@ -1,0 +1,77 @@
+*------------------------------------------------------------------
+* fanrail_out.spice   Class-AB output stage and Miller branches
+*------------------------------------------------------------------
+
+.subckt fanrail_out VDDA VSSA GP GN OUT TESTH TESTHB PARKH PARKHB NBIAS PBIAS
+
+*------------------------------------------------------------------
+* Push-pull output
+*------------------------------------------------------------------
+* The output devices are split into instances of 600 um and 500 um
+* because one g5v0d10v5 bin ends at W = 1010 um.
+XMP1   OUT   GP     VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=600 L=0.5 nf=10 ad=174 as=174 pd=1200.58 ps=1200.58  $ 2.4 mm, 0.17 uA/um, gm/ID 17, L=0.5 tt table; VDSAT 0.08 V at the top rail
+XMP2   OUT   GP     VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=600 L=0.5 nf=10 ad=174 as=174 pd=1200.58 ps=1200.58  $ as XMP1
+XMP3   OUT   GP     VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=600 L=0.5 nf=10 ad=174 as=174 pd=1200.58 ps=1200.58  $ as XMP1
+XMP4   OUT   GP     VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=600 L=0.5 nf=10 ad=174 as=174 pd=1200.58 ps=1200.58  $ as XMP1
+XMN1   OUT   GN     VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=10 ad=145 as=145 pd=1000.58 ps=1000.58  $ 1 mm, 0.4 uA/um, gm/ID 17.5, L=0.5 tt table; gm matched to the PMOS
+XMN2   OUT   GN     VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=10 ad=145 as=145 pd=1000.58 ps=1000.58  $ as XMN1
+
+*------------------------------------------------------------------
+* Floating class-AB pair
+*------------------------------------------------------------------
+XMABP  GN    ABP    GP    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 uA, 0.5 uA/um, gm/ID 13, L=1 tt table
+XMABN  GP    ABN    GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 10 uA, 1.25 uA/um, gm/ID 12.5, L=1 tt table
+
+*------------------------------------------------------------------
+* PMOS translinear stack
+*------------------------------------------------------------------
+* The output replicas are 1/13 of the output devices, not 1/20, because
+* the outputs sit at VDS = VDDA/2 and gain about 40 % from DIBL over the
+* diodes at L = 0.5.
+XMRP   GPR   GPR    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=180 L=0.5 nf=3 ad=52.2 as=52.2 pd=360.58 ps=360.58  $ sets 0.4 mA quiescent at tt from 20 uA
+XMRAP1 ABP   ABP    GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of XMABP
+XMRAP2 ABP   ABP    GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ second copy, 20 uA at the density of XMABP
+XMSP1  ABP   NBIAS  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias unit, 10 uA
+XMSP2  ABP   NBIAS  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias unit, 10 uA
+
+*------------------------------------------------------------------
+* NMOS translinear stack
+*------------------------------------------------------------------
+XMSN1  ABN   PBIAS  VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ bias unit, 10 uA
+XMSN2  ABN   PBIAS  VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ bias unit, 10 uA
+XMRAN1 ABN   ABN    GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of XMABN
+XMRAN2 ABN   ABN    GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ second copy, 20 uA at the density of XMABN
+XMRN   GNR   GNR    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=78 L=0.5 nf=1 ad=22.62 as=22.62 pd=156.58 ps=156.58  $ sets 0.4 mA quiescent at tt from 20 uA
+
+*------------------------------------------------------------------
+* Miller branches
+*------------------------------------------------------------------
+XCCP   OUT   CCP    sky130_fd_pr__cap_mim_m3_1 W=26.2 L=26.2  $ 1.39 pF, with the output Cgd 34 MHz at gm 0.8 mS
+XRZP   CCP   RZP    VSSA  sky130_fd_pr__res_high_po W=5.73 L=3.5  $ about 270 ohm, zero near the output pole with the gate Ron
+XSWPN  RZP   TESTHB GP    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
+XSWPP  RZP   TESTH  GP    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
+
+XCCN   OUT   CCN    sky130_fd_pr__cap_mim_m3_1 W=26.2 L=26.2  $ as XCCP
+XRZN   CCN   RZN    VSSA  sky130_fd_pr__res_high_po W=5.73 L=3.5  $ as XRZP
+XSWNN  RZN   TESTHB GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
+XSWNP  RZN   TESTH  GN    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
+
+*------------------------------------------------------------------
+* Park switches
+*------------------------------------------------------------------
+XPKP   GP    PARKHB GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ GP within 5 mV in 0.35 us; GP stays 1.7 V or more above VSSA
+XPKN   GN    PARKH  GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ GN within 5 mV in 0.35 us; GN stays 1.3 V or more below VDDA
+
+*------------------------------------------------------------------
+* Wire loads
+*------------------------------------------------------------------
+CWGPR  GPR   VSSA   5f   $ est. wire
+CWGNR  GNR   VSSA   5f   $ est. wire
+CWABP  ABP   VSSA   5f   $ est. wire
+CWABN  ABN   VSSA   5f   $ est. wire
+CWCCP  CCP   VSSA   20f  $ est. wire
+CWCCN  CCN   VSSA   20f  $ est. wire
+CWRZP  RZP   VSSA   5f   $ est. wire
+CWRZN  RZN   VSSA   5f   $ est. wire
+
+.ends fanrail_out

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# corner_header.py   SKY130 model header for one sign-off corner
+# ----------------------------------------------------------------------------
+"""Write the model lines of one corner, with the kit's files included directly.
+
+The kit's .lib call costs about 12 s a run, so own decks include the corner
+files one by one, as the sign-off run does.
+"""
+import argparse
+import os
+import sys
+
+# corner table, as locked for sign-off
+CORNERS = {
+    "tt":      dict(process="tt", vdd=3.3, temp=27,  rescap="typical", vccd=1.8),
+    "ss_cold": dict(process="ss", vdd=3.0, temp=-40, rescap="high",    vccd=1.62),
+    "ss_hot":  dict(process="ss", vdd=3.0, temp=105, rescap="high",    vccd=1.62),
+    "ff_cold": dict(process="ff", vdd=3.6, temp=-40, rescap="low",     vccd=1.95),
+    "ff_hot":  dict(process="ff", vdd=3.6, temp=105, rescap="low",     vccd=1.95),
+}
+
+RESCAP_NAMES = {"typical": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("corner_header: PDK_ROOT is not set")
+    path = os.path.join(root, os.environ.get("PDK", "sky130A"), "libs.tech", "combined")
+    if not os.path.isdir(path):
+        raise SystemExit(f"corner_header: no model folder {path}")
+    return path
+
+
+def header(corner, mismatch=False, seed=1, vdd=None, temp=None, vccd=None):
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner}")
+    spec = CORNERS[corner]
+    base = kit_root()
+    process = spec["process"]
+    par, rc = RESCAP_NAMES[spec["rescap"]]
+    lines = [f"* models at {corner}"]
+    lines += [f".param MC_MM_SWITCH={1 if mismatch else 0}", ".param MC_PR_SWITCH=0",
+              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in (f"parameters_fet_{process}", f"parameters_res_{par}", f"parameters_cap_{par}",
+                 "models_global", "models_fet", "models_bjt", "models_diodes",
+                 "models_resistors", "models_capacitors"):
+        lines.append(f".include {base}/continuous/{name}.spice")
+    lines.append(f".include {base}/corners/{process}.spice")
+    lines.append(f".include {base}/corners/{process}/specialized_cells.spice")
+    lines.append(f".include {base}/rescap/res_{rc}__cap_{rc}.spice")
+    lines.append(f".include {base}/rescap/res_{rc}__cap_{rc}__lin.spice")
+    lines.append(f".option seed={seed}")
+    lines.append(f".temp {spec['temp'] if temp is None else temp}")
+    lines.append(f".param vdd={spec['vdd'] if vdd is None else vdd}")
+    lines.append(f".param vccd={spec['vccd'] if vccd is None else vccd}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("-o", "--output", default="-")
+    parser.add_argument("--mismatch", action="store_true")
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+    text = header(args.corner, args.mismatch, args.seed)
+    if args.output == "-":
+        sys.stdout.write(text)
+    else:
+        with open(args.output, "w") as handle:
+            handle.write(text)
+
+
+if __name__ == "__main__":
+    main()
