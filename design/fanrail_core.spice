@@ -16,11 +16,11 @@ XMPTF   PTAIL NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=
 XMPT    CSP   PTAIL VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=80  L=2   nf=4  ad=23.2  as=23.2  pd=160.58 ps=160.58 m=10  $ 100 uA tail, copies need no matching
 
 * pair, well at source
-XMP1    FBR   INP   CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=520 L=0.5 nf=8  ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ 44 uA, gm/ID 18.8, L=0.5 for headroom
+XMP1    FBR   INP   CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=520 L=0.5 nf=8  ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ 45 uA, gm/ID 20 at tt, L=0.5 for headroom
 XMP2    FBL   INN   CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=520 L=0.5 nf=8  ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ as XMP1
 
-* sense, 1/8 of the pair
-XMPS1   SENSEP INP  CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=72  L=0.5 nf=1  ad=20.88 as=20.88 pd=144.58 ps=144.58   $ 1/7 of XMP1, sense VSD is lower than the pair's
+* sense pair
+XMPS1   SENSEP INP  CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=72  L=0.5 nf=1  ad=20.88 as=20.88 pd=144.58 ps=144.58   $ 1/7.2 of XMP1, its lower VSD brings the current to 1/8.7
 XMPS2   SENSEP INN  CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=72  L=0.5 nf=1  ad=20.88 as=20.88 pd=144.58 ps=144.58   $ as XMPS1
 
 * ISP mirrors
@@ -42,17 +42,17 @@ XMRBC   ISP   PCAS  PMIRY VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=1   nf=
 * tail
 XMNTF   NTAIL PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ PBIAS unit, 10 uA
 XMNTD   NTAIL NTAIL VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=32  L=2   nf=2  ad=9.28  as=9.28  pd=64.58  ps=64.58   $ 10 uA, low VGS so the tail saturates at 0.1 V
-XMNT    TN    NTAIL VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=32  L=2   nf=2  ad=9.28  as=9.28  pd=64.58  ps=64.58  m=10  $ 100 uA tail, copies need no matching
+XMNT    TN    NTAIL VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=39  L=2   nf=2  ad=11.31 as=11.31 pd=78.58  ps=78.58  m=10  $ 122 uA, N-only UGF up to the P-only UGF at the rails
 
 * level shift, own deep n-well
 XML     CSN   CSN   TN    TN    sky130_fd_pr__nfet_01v8_lvt      W=400 L=0.5 nf=8  ad=116   as=116   pd=800.58  ps=800.58  $ 0.25 uA/um, widen first if headroom is short
 
 * pair, own deep n-well at source
-XMN1    FOLDR INP   CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=240 L=0.5 nf=4  ad=69.6  as=69.6  pd=480.58  ps=480.58  $ 44 uA, gm/ID 18, L=0.5 for headroom
+XMN1    FOLDR INP   CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=240 L=0.5 nf=4  ad=69.6  as=69.6  pd=480.58  ps=480.58  $ 47 uA, gm/ID 18.6 at tt (5 V NMOS peaks near 19), L=0.5 for headroom
 XMN2    FOLDL INN   CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=240 L=0.5 nf=4  ad=69.6  as=69.6  pd=480.58  ps=480.58  $ as XMN1
 
-* sense, 1/8 of the pair
-XMNS1   SENSEN INP  CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=30  L=0.5 nf=1  ad=8.7   as=8.7   pd=60.58   ps=60.58    $ pair density, 5.5 uA
+* sense pair
+XMNS1   SENSEN INP  CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=30  L=0.5 nf=1  ad=8.7   as=8.7   pd=60.58   ps=60.58    $ 1/8 of XMN1, 6 uA
 XMNS2   SENSEN INN  CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=30  L=0.5 nf=1  ad=8.7   as=8.7   pd=60.58   ps=60.58    $ as XMNS1
 
 * ISN mirror
@@ -65,25 +65,48 @@ XMSK    SGATE NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=
 XMSB    SMID  SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 1:1 with XMSA
 XMSC    ISN   PCAS  SMID  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=1   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ holds XMSB near the VSD of XMSA
 
+* folding-node make-up
+* Each side gets back from the sense mirror what the N pair draws, so the
+* output branch stays near 45 uA whether the N pair is on or off. Without it
+* the branch doubles at low VCM and starves the class-AB output.
+XMKL    FOLDL SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=48  L=2   nf=4  ad=13.92 as=13.92 pd=96.58   ps=96.58   $ 4 x XMSA, half the N tail at a sense ratio of 1/8
+XMKR    FOLDR SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=48  L=2   nf=4  ad=13.92 as=13.92 pd=96.58   ps=96.58   $ as XMKL
+
+* overlap limiter
+* A copy of the N sense current takes 37 uA of the P tail while the N pair
+* conducts, so the UGF rises about 1.65 times in the overlap instead of 2.
+XMOA    OVG   SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58   ps=24.58   $ 1:1 with XMSA
+XMOB    OVG   OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ 2.5 uA/um
+XMOC    CSP   OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=15  L=2   nf=1  ad=4.35  as=4.35  pd=30.58   ps=30.58   $ 2.5 x XMOB, 37 uA of the P tail
+
 *------------------------------------------------------------------
 * Folded cascode
 *------------------------------------------------------------------
 
 * top sources
-XMPL    FOLDL PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=120 L=2   nf=10 ad=34.8  as=34.8  pd=240.58  ps=240.58  $ 10 PBIAS units, 100 uA: pair 44, trim 10, branch 46
-XMPR    FOLDR PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=120 L=2   nf=10 ad=34.8  as=34.8  pd=240.58  ps=240.58  $ as XMPL
+XMPL    FOLDL PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=60  L=2   nf=5  ad=17.4  as=17.4  pd=120.58  ps=120.58  $ 5 PBIAS units, 50 uA: trim 4 to 8, branch 42 to 46
+XMPR    FOLDR PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=60  L=2   nf=5  ad=17.4  as=17.4  pd=120.58  ps=120.58  $ as XMPL
 
 * top cascodes
-XMPCL   NMIR  PCAS  FOLDL VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=40  L=0.5 nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ short, the fold pole sets the excess phase
-XMPCR   GP    PCAS  FOLDR VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=40  L=0.5 nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ as XMPCL
+XMPCL   NREP  PCAS  FOLDL VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=40  L=1   nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ L=1 for gm/gds near 100, W kept small for the fold pole
+XMPCR   GP    PCAS  FOLDR VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=40  L=1   nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ as XMPCL
 
-* bottom cascodes, non-output side tied straight to the mirror gate
-XMNCL   NMIR  NCAS  FBL   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=0.5 nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ short, the fold pole sets the excess phase
-XMNCR   GN    NCAS  FBR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=0.5 nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ as XMNCL
+* replica of the floating pair
+* The left cascode drain is held near GP, a VSG below VDDA, so that both top
+* cascodes see the same VSD. Left at the mirror gate it costs up to 2 mV of
+* systematic offset.
+XMRS1   RSTACK RSTACK VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5     W=24  L=1   nf=2  ad=6.96  as=6.96  pd=48.58   ps=48.58   $ 0.4 uA/um, VSG of the output PMOS
+XMRS2   RGATE RGATE RSTACK RSTACK sky130_fd_pr__pfet_g5v0d10v5   W=6   L=1   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ own n-well, density of XMREP at 60 uA
+XMRSK   RGATE NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ NBIAS unit, 10 uA
+XMREP   NMIR  RGATE NREP  NREP  sky130_fd_pr__pfet_g5v0d10v5     W=36  L=1   nf=2  ad=10.44 as=10.44 pd=72.58   ps=72.58   $ own n-well, 40 to 45 uA
+
+* bottom cascodes, non-output side tied to the mirror gate
+XMNCL   NMIR  NCAS  FBL   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=1   nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ L=1 for gm/gds near 150, W kept small for the fold pole
+XMNCR   GN    NCAS  FBR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=1   nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ as XMNCL
 
 * bottom mirror
-XMNL    FBL   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=48  L=1.5 nf=4  ad=13.92 as=13.92 pd=96.58   ps=96.58   $ 50 to 145 uA over VCM, L trades matching for the mirror pole
-XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=48  L=1.5 nf=4  ad=13.92 as=13.92 pd=96.58   ps=96.58   $ as XMNL
+XMNL    FBL   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=24  L=0.75 nf=4 ad=6.96  as=6.96  pd=48.58   ps=48.58   $ 42 to 93 uA over VCM, short L for the mirror pole
+XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=24  L=0.75 nf=4 ad=6.96  as=6.96  pd=48.58   ps=48.58   $ as XMNL
 
 *------------------------------------------------------------------
 * Wire load
@@ -105,5 +128,8 @@ CW13    SNMID  VSSA  5f    $ est. wire
 CW14    PMIRG  VSSA  10f   $ est. wire
 CW15    PMIRX  VSSA  5f    $ est. wire
 CW16    PMIRY  VSSA  5f    $ est. wire
+CW17    NREP   VSSA  20f   $ est. wire
+CW18    RSTACK VSSA  5f    $ est. wire
+CW19    RGATE  VSSA  5f    $ est. wire
 
 .ends fanrail_core

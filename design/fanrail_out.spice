@@ -19,8 +19,8 @@ XMN2   OUT   GN     VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=500 L=0.5 nf=10 a
 *------------------------------------------------------------------
 * Floating class-AB pair
 *------------------------------------------------------------------
-XMABP  GN    ABP    GP    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 uA, 0.5 uA/um, gm/ID 13, L=1 tt table
-XMABN  GP    ABN    GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 10 uA, 1.25 uA/um, gm/ID 12.5, L=1 tt table
+XMABP  GN    ABP    GP    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 20 uA of the 45 uA branch, 0.5 uA/um, gm/ID 13, L=1 tt table
+XMABN  GP    ABN    GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 20 uA of the 45 uA branch, 1.25 uA/um, gm/ID 12.5, L=1 tt table
 
 *------------------------------------------------------------------
 * PMOS translinear stack
@@ -29,7 +29,7 @@ XMABN  GP    ABN    GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=
 * the outputs sit at VDS = VDDA/2 and gain about 40 % from DIBL over the
 * diodes at L = 0.5.
 XMRP   GPR   GPR    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=180 L=0.5 nf=3 ad=52.2 as=52.2 pd=360.58 ps=360.58  $ sets 0.4 mA quiescent at tt from 20 uA
-XMRAP1 ABP   ABP    GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of XMABP
+XMRAP1 ABP   ABP    GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ half of XMABP
 XMRAP2 ABP   ABP    GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ second copy, 20 uA at the density of XMABP
 XMSP1  ABP   NBIAS  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias unit, 10 uA
 XMSP2  ABP   NBIAS  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias unit, 10 uA
@@ -39,20 +39,20 @@ XMSP2  ABP   NBIAS  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=
 *------------------------------------------------------------------
 XMSN1  ABN   PBIAS  VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ bias unit, 10 uA
 XMSN2  ABN   PBIAS  VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ bias unit, 10 uA
-XMRAN1 ABN   ABN    GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of XMABN
+XMRAN1 ABN   ABN    GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half of XMABN
 XMRAN2 ABN   ABN    GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ second copy, 20 uA at the density of XMABN
 XMRN   GNR   GNR    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=78 L=0.5 nf=1 ad=22.62 as=22.62 pd=156.58 ps=156.58  $ sets 0.4 mA quiescent at tt from 20 uA
 
 *------------------------------------------------------------------
 * Miller branches
 *------------------------------------------------------------------
-XCCP   OUT   CCP    sky130_fd_pr__cap_mim_m3_1 W=26.2 L=26.2  $ 1.39 pF, with the output Cgd 34 MHz at gm 0.8 mS
-XRZP   CCP   RZP    VSSA  sky130_fd_pr__res_high_po W=5.73 L=3.5  $ about 270 ohm, zero near the output pole with the gate Ron
+XCCP   OUT   CCP    sky130_fd_pr__cap_mim_m3_1 W=28.1 L=28.1  $ 1.6 pF, 30 MHz at the rails and 61 MHz with both pairs on
+XRZP   CCP   RZP    VSSA  sky130_fd_pr__res_high_po W=5.73 L=8.5  $ about 650 ohm, zero below the output pole for phase lead at 60 MHz
 XSWPN  RZP   TESTHB GP    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
 XSWPP  RZP   TESTH  GP    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
 
-XCCN   OUT   CCN    sky130_fd_pr__cap_mim_m3_1 W=26.2 L=26.2  $ as XCCP
-XRZN   CCN   RZN    VSSA  sky130_fd_pr__res_high_po W=5.73 L=3.5  $ as XRZP
+XCCN   OUT   CCN    sky130_fd_pr__cap_mim_m3_1 W=28.1 L=28.1  $ as XCCP
+XRZN   CCN   RZN    VSSA  sky130_fd_pr__res_high_po W=5.73 L=8.5  $ as XRZP
 XSWNN  RZN   TESTHB GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
 XSWNP  RZN   TESTH  GN    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
 

@@ -18,11 +18,17 @@ RREF    VDDA   IREF   10meg
 XBIAS   VDDA   0      IREF   NBIAS  PBIAS  NCAS   PCAS   fanrail_bias
 VCM     VIN    0      1.65
 
+* bias contract: unit devices on NBIAS and PBIAS
+VCKN    VHALF  CKN    0
+XCKN    CKN    NBIAS  0      0      sky130_fd_pr__nfet_g5v0d10v5  W=4   L=2  nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+VCKP    CKP    VHALF  0
+XCKP    CKP    PBIAS  VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5  W=12  L=2  nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58
+
 *------------------------------------------------------------------
 * Follower
 *------------------------------------------------------------------
 
-RSRC    VIN    INP    1k
+RSRC    VIN    INP    1k  noisy=0
 XCORE   VDDA   0      INP    INN    GP     GN     FOLDL  FOLDR  ISP    ISN
 +       NBIAS  PBIAS  NCAS   PCAS   fanrail_core
 
@@ -108,7 +114,7 @@ foreach vc 0.1 0.3 1.65 3.0 3.2
 end
 let vsupply = v(vdda)
 set vsup = "$&vsupply"
-print v(nbias) v(pbias) v(ncas) v(pcas) v(iref)
+print v(nbias) v(pbias) v(ncas) v(pcas) v(iref) i(vckn) i(vckp)
 
 * headroom terms with both pairs on
 alter VCM dc = 1.65
@@ -133,7 +139,8 @@ let ibranch = @m.xcore.xmpcr.msky130_fd_pr__pfet_g5v0d10v5[id]
 let isp = i(visp)
 let isn = i(visn)
 let offset = v(out) - v(vin)
-wrdata build/fanrail_core/sweep.txt gmtot isp isn itailp itailn ibranch offset
+let core_offset = (i(vgpa) + i(vgna) + i(vgpb) + i(vgnb)) / 2 / gmtot
+wrdata build/fanrail_core/sweep.txt gmtot isp isn itailp itailn ibranch offset core_offset
 let gmtot_min = vecmin(gmtot)
 let gmtot_max = vecmax(gmtot)
 let isp_max = vecmax(isp)
@@ -143,6 +150,7 @@ let isn_top = isn[length(isn) - 1]
 let ibranch_min = vecmin(ibranch)
 let ibranch_max = vecmax(ibranch)
 let offset_max = vecmax(abs(offset))
+let core_offset_max = vecmax(abs(core_offset))
 
 * headroom: VCM where each tail carries 90 % of its current at 0.3 V across it
 let vtn = v(xcore.tn)
@@ -172,6 +180,7 @@ echo "isn_at_vdd_minus_0p1 = $&isn_top"
 echo "branch_current_min = $&ibranch_min"
 echo "branch_current_max = $&ibranch_max"
 echo "follower_offset_max = $&offset_max"
+echo "core_offset_max = $&core_offset_max"
 echo "vcm_n_on = $&vcm_non"
 echo "vcm_p_off = $&vcm_poff"
 echo "headroom_sum = $&headroom_sum"
@@ -193,9 +202,28 @@ if ugf < 0
   echo "error: no unity crossing"
 end
 let pm = 180 + pm
-echo "loop_gain_db = $&dcgain"
-echo "ugf = $&ugf"
-echo "phase_margin = $&pm"
+set loop_gain_db = "$&dcgain"
+set ugf = "$&ugf"
+set phase_margin = "$&pm"
+
+*------------------------------------------------------------------
+* Input noise at 100 kHz
+*------------------------------------------------------------------
+
+alter VTEST ac = 0
+alter VCM ac = 1
+foreach vc 0.3 1.65 3.0
+  alter VCM dc = $vc
+  noise v(out) VCM dec 10 10k 1meg
+  setplot previous
+  let vn = inoise_spectrum[10]
+  let f10 = frequency[10]
+  echo "noise_100k_at_$vc = $&vn (at $&f10 Hz)"
+end
+
+echo "loop_gain_db = $loop_gain_db"
+echo "ugf = $ugf"
+echo "phase_margin = $phase_margin"
 echo "bench_fail = $bench_fail"
 .endc
 .end

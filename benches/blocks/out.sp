@@ -5,7 +5,7 @@
 .include build/hdr/tt.spice
 .include design/fanrail_out.spice
 
-.param ibranch = 20u
+.param ibranch = 45u
 .param gm1     = 0.8m
 * gm1 is one pair at tt; use 0.64m at ss_hot and 2.26m at ff_cold (both
 * pairs, about 105 MHz).

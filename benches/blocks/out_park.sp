@@ -5,7 +5,7 @@
 .include build/hdr/tt.spice
 .include design/fanrail_out.spice
 
-.param ibranch = 20u
+.param ibranch = 45u
 .param gm1     = 0.8m
 .param rcore   = 5Meg
 
