@@ -6,7 +6,7 @@ CONFIG  := signoff/fanrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := whole gain cmsweep settle iq noise startup
 
-.PHONY: all rtl tables typical test check clean
+.PHONY: all rtl tables headers plot typical test check clean
 
 all: rtl
 
@@ -16,6 +16,18 @@ rtl: build/rtl/fanrail_trim.vvp
 build/rtl/fanrail_trim.vvp: rtl/fanrail_trim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# model headers for the block testbenches in benches/blocks
+headers:
+	mkdir -p build/hdr
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  $(PYTHON) tools/corner_header.py $$corner -o build/hdr/$$corner.spice || exit 1; \
+	done
+
+# UGF and phase margin plot from the last sign-off run
+plot:
+	$(PYTHON) tools/plot_cmsweep.py doc/cmsweep.png \
+	  $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,$(corner)=build/signoff/fanrail/spec/cmsweep/$(corner)/run.log)
 
 # gm/ID sizing tables
 tables:

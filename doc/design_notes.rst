@@ -95,7 +95,44 @@ schematic, as named.
      - Thin-oxide devices at L = 0.15.
      - Every thin-oxide device at L = 0.5.
 
-1.4 Benches
+1.4 Whole amplifier
+-------------------
+
+These were met when the blocks were first joined, on the gain, cmsweep,
+settle and iq benches at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Test-mode open-loop gain of 64.6 dB at 0.3 V, so the trim null was
+       0.8 mV away from the follower's.
+     - With the N pair off, the output branch doubled to about 92 uA, the
+       floating pair's VGS grew and the output current fell to 34 uA.
+     - Make-up sources copy the N sense current into both upper folding
+       nodes, so the branch stays at 35 to 44 uA over the common mode.
+   * - Output quiescent current of 0.18 mA instead of 0.4 mA.
+     - The output stage was sized for a 20 uA branch, the core gave more
+       than 40 uA.
+     - Floating pair doubled for a 45 uA branch.
+   * - Gain capped near 65 to 85 dB.
+     - L = 0.5 cascodes with gm/gds of about 13 to 30.
+     - L = 1 cascodes (gm/gds of about 55 to 220).
+   * - Phase margin of 22 degrees where both pairs conduct.
+     - Bottom-mirror pole and the doubled gm near 60 to 70 MHz.
+     - Mirror at L = 0.75, Rz about 650 Ohm, Cc 1.6 pF and an overlap
+       limiter that takes part of the P tail while the N pair conducts.
+   * - UGF spread of 2.63 at ss_hot.
+     - The output stage near a rail cuts the end UGFs.
+     - Overlap limiter, and the N tail raised to balance the two rails.
+   * - The gain bench's test-mode copies ran on 3.3 uA of reference each.
+     - Three amplifiers shared one 10 uA IREF source.
+     - One IREF source for each amplifier on the bench.
+
+1.5 Benches
 -----------
 
 .. list-table::

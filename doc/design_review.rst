@@ -28,11 +28,10 @@ specification, without simulation, and were then checked on the circuit.
      - Both pairs with bulk at source (NMOS pair in its own deep n-well),
        pairs in weak inversion, tails at VDSAT near 0.1 V, the lvt budgeted
        at its kit value.
-     - cmsweep at ss_cold (ugf_min, ugf_spread) runs in every sign-off. The
-       headroom sum of the core testbench is 2.66 V at ss_cold against
-       2.90 V. The lowest total input gm over the sweep is printed by the
-       core testbench (0.97 mS at ss_cold), not yet by cmsweep. The crossing
-       runs are not run yet.
+     - cmsweep at ss_cold (ugf_min, ugf_spread) and its lowest total input
+       gm over the sweep (gm_min_us, 816 uS at tt) run in every sign-off.
+       The headroom sum of the first-cut core testbench was 2.66 V at
+       ss_cold against 2.90 V. The crossing runs are not run yet.
    * - DR-2
      - ss_hot, VCM 0.1 V: lower gm, higher Cc and finite A2 take a 28 MHz
        design to 18 to 19 MHz.
@@ -63,7 +62,8 @@ specification, without simulation, and were then checked on the circuit.
      - PARK holds GP and GN at their quiescent levels for about 1 us at the
        start of every decision; the translator threshold is near VDDA/2.
      - resolve bench (row park_resolve): plus and minus 0.1 mV from either
-       rail at both trim points, runs in every sign-off.
+       rail at both trim points, runs in every sign-off at tt; 0 of 4
+       decisions wrong in the last run. Other corners are not run.
    * - DR-6
      - The null is found with OUT at the threshold while the rows measure
        the follower at 0.3 V and VDDA - 0.3 V; at 70 dB the difference is
@@ -72,7 +72,8 @@ specification, without simulation, and were then checked on the circuit.
      - Threshold at mid-supply, open-loop gain of at least 86 dB in test
        mode at both trim points.
      - gain bench prints olgain_lo_db and olgain_hi_db (test mode, OUT held
-       at mid-supply) in every sign-off.
+       at mid-supply) in every sign-off: 91.4 and 89.6 dB at tt, but 75.1
+       and 78.0 dB at ff_hot, below the 86 dB of the plan.
    * - DR-7
      - VDDA 3.6 V with VCCD 1.62 V, ss, -40 C: the up-translator may never
        flip.
@@ -96,9 +97,9 @@ specification, without simulation, and were then checked on the circuit.
      - high
      - Low-voltage diode (PMOS lifted by an NMOS source follower) holds the
        sense drains about 0.43 V below VDDA.
-     - Core testbench at ss_cold: ISN holds 10.96 uA at VDDA - 0.1 V. Row
-       offset_trimmed_top (trimmed offset at VDD - 0.1 V over the 20
-       samples) runs in every sign-off.
+     - First-cut core testbench at ss_cold: ISN held 10.96 uA at
+       VDDA - 0.1 V. Row offset_trimmed_top (trimmed offset at VDD - 0.1 V
+       over the 20 samples) runs in every sign-off: 0.16 mV worst.
    * - DR-10
      - Where both pairs conduct, the summing stage's mismatch is corrected
        by both DACs, so the mid-supply offset is Is/(gmP + gmN).
@@ -106,8 +107,8 @@ specification, without simulation, and were then checked on the circuit.
      - Folding devices sized for their own offset budget (sigma of 0.4 mV
        or less referred to one pair).
      - Row offset_trimmed_mid (trimmed offset at mid-supply over the 20
-       samples) runs in every sign-off. The budget itself is not met yet
-       (section 3 of the design notes).
+       samples) runs in every sign-off. It misses: 1.60 mV worst, 2 of 20
+       samples over 1.0 mV, so the case holds and stays listed as pending.
 
 2 Crossing runs
 ===============
