@@ -29,7 +29,8 @@ specification, without simulation, and were then checked on the circuit.
        pairs in weak inversion, tails at VDSAT near 0.1 V, the lvt budgeted
        at its kit value.
      - cmsweep at ss_cold (ugf_min, ugf_spread) and its lowest total input
-       gm over the sweep (gm_min_us, 816 uS at tt) run in every sign-off.
+       gm over the sweep (gm_min_us: 922 uS at ss_cold, 673 uS at ss_hot, so
+       no dead zone) run in every sign-off.
        The headroom sum of the first-cut core testbench was 2.66 V at
        ss_cold against 2.90 V. The crossing runs are not run yet.
    * - DR-2

@@ -62,7 +62,7 @@ The project's own rows and figures, from the same run, are below. They cover cas
 | offset_trimmed_top (trim.vos_top_mv) | at most 1.0 mV | 0.16 mV | tt, 20 samples | schematic |
 | park_resolve (resolve.wrong_decisions) | 0 | 0 of 4 wrong | tt | schematic |
 | gain.olgain_lo_db, gain.olgain_hi_db (test mode, OUT at mid-supply) | at least 86 dB (plan) | 75.1 dB, 78.0 dB | ff_hot | schematic |
-| cmsweep.gm_min_us (lowest total input gm) | recorded | 816 uS at VCM 0.7 V | tt, from `signoff sim signoff/fanrail.toml cmsweep --corner tt` | schematic |
+| cmsweep.gm_min_us (lowest total input gm over the sweep) | recorded | 673 uS at VCM 0.6 V (922 uS at ss_cold) | ss_hot | schematic |
 
 The follower's UGF and phase margin over the common-mode sweep are plotted below (`make plot` after a sign-off run).
 
@@ -72,7 +72,7 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 ## 3 Set-up
 
-The machine needs ngspice 45 with d_cosim and Icarus Verilog, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Python 3 with numpy, scipy, pytest and matplotlib runs the sizing tables, the plot and the tests (`.ci/run` installs them into `.venv`).
+The machine needs ngspice 45 with d_cosim and Icarus Verilog, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Python 3 with numpy, scipy, pytest and matplotlib runs the sizing tables, the plot and the tests (`.ci/run` installs them into `.venv`). Every package that the specification names (numpy, scipy, pytest) was served from PyPI, so none stands in for another; matplotlib draws the plot.
 
 ```
 make typical    # builds the trim logic, then runs the whole circuit and every bench at tt
@@ -96,3 +96,7 @@ In production the part is reset, `start` is pulsed and the logic runs its search
 | `tools/` | corner header, gm/ID tables, cmsweep plot |
 | `tests/` | pytest tests of the project's own measurement code |
 | `doc/` | design review table, design notes, plots |
+
+## 6 Continuous integration
+
+`.ci/run` installs what it uses (apt packages where missing, Python packages into `.venv`), checks that ngspice, Icarus Verilog, `signoff` and the SKY130 kit are present, prints `signoff/pending` and calls `make check`. It passes with an empty HOME. Its last run on a clean clone took about 50 minutes on 8 cores (make check 2961 s), over the 30-minute aim, most of it the 20 mismatch samples of the in-loop trim bench (about 9 minutes of one core each).
