@@ -14,11 +14,12 @@ Rfb  out inn 1 noisy=0
 
 .control
 set num_threads=1
-noise v(out) Vin lin 1 100k 100k
+noise v(out) Vin lin 1 100k 100k 1
 setplot noise1
-let en_100k_nv = 1e9*inoise_spectrum
 let en_out_nv = 1e9*onoise_spectrum
-echo "en_100k_nv = $&en_100k_nv"
 echo "en_out_100k_nv = $&en_out_nv"
+
+* every device's share, for tools/noise_split.py
+print all > noise_all.txt
 .endc
 .end

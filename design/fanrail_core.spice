@@ -13,7 +13,7 @@
 * tail
 XMPTD   PTAIL PTAIL VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=80  L=2   nf=4  ad=23.2  as=23.2  pd=160.58 ps=160.58  $ 10 uA, low VSG so the tail saturates at 0.1 V
 XMPTF   PTAIL NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ NBIAS unit, 10 uA
-XMPT    CSP   PTAIL VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=80  L=2   nf=4  ad=23.2  as=23.2  pd=160.58 ps=160.58 m=10  $ 100 uA tail, copies need no matching
+XMPT    CSP   PTAIL VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=80  L=2   nf=4  ad=23.2  as=23.2  pd=160.58 ps=160.58 m=10 mult=10  $ 100 uA tail, ten copies of XMPTD
 
 * pair, well at source
 XMP1    FBR   INP   CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=520 L=0.5 nf=8  ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ 45 uA, gm/ID 20 at tt, L=0.5 for headroom
@@ -42,7 +42,7 @@ XMRBC   ISP   PCAS  PMIRY VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=1   nf=
 * tail
 XMNTF   NTAIL PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ PBIAS unit, 10 uA
 XMNTD   NTAIL NTAIL VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=32  L=2   nf=2  ad=9.28  as=9.28  pd=64.58  ps=64.58   $ 10 uA, low VGS so the tail saturates at 0.1 V
-XMNT    TN    NTAIL VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=39  L=2   nf=2  ad=11.31 as=11.31 pd=78.58  ps=78.58  m=10  $ 122 uA, N-only UGF up to the P-only UGF at the rails
+XMNT    TN    NTAIL VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=39  L=2   nf=2  ad=11.31 as=11.31 pd=78.58  ps=78.58  m=10 mult=10  $ 122 uA, N-only UGF up to the P-only UGF at the rails
 
 * level shift, own deep n-well
 XML     CSN   CSN   TN    TN    sky130_fd_pr__nfet_01v8_lvt      W=400 L=0.5 nf=8  ad=116   as=116   pd=800.58  ps=800.58  $ 0.25 uA/um, widen first if headroom is short
@@ -60,8 +60,9 @@ XMNS2   SENSEN INN  CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=30  L=0.5 nf=
 * source at the top of the common-mode range. The follower lifts the diode so
 * that SENSEN sits a VSG minus a VGS (about 0.4 V) below VDDA.
 XMSA    SENSEN SGATE VDDA VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ PBIAS density, so PCAS fits the output
-XMSF    VDDA  SENSEN SGATE SGATE sky130_fd_pr__nfet_g5v0d10v5    W=10  L=1   nf=1  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ own deep n-well, VGS 0.4 V under the VSG of XMSA
-XMSK    SGATE NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ NBIAS unit, 10 uA
+XMSF    VDDA  SENSEN SGATE SGATE sky130_fd_pr__nfet_g5v0d10v5    W=20  L=1   nf=2  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ own deep n-well, VGS 0.4 V under the VSG of XMSA
+XMSK    SGATE NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=0.42 L=4  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ 0.5 uA start-up sink, SGATE near VDDA with the N pair off
+XMSKS   SGATE OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 2/3 of XMOB, follower current follows the N sense current
 XMSB    SMID  SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 1:1 with XMSA
 XMSC    ISN   PCAS  SMID  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=1   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ holds XMSB near the VSD of XMSA
 
@@ -72,12 +73,14 @@ XMSC    ISN   PCAS  SMID  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=1   nf=
 XMKL    FOLDL SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=48  L=2   nf=4  ad=13.92 as=13.92 pd=96.58   ps=96.58   $ 4 x XMSA, half the N tail at a sense ratio of 1/8
 XMKR    FOLDR SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=48  L=2   nf=4  ad=13.92 as=13.92 pd=96.58   ps=96.58   $ as XMKL
 
-* overlap limiter
-* A copy of the N sense current takes 37 uA of the P tail while the N pair
-* conducts, so the UGF rises about 1.65 times in the overlap instead of 2.
+* overlap steal
+* A copy of the N sense current takes as much of the P tail as the N pair
+* gains, so the total gm stays near one pair's while the pairs cross over.
+* It stops short of the whole tail, because a steal larger than the tail
+* pulls CSP under the P drains and forward-biases their junctions.
 XMOA    OVG   SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58   ps=24.58   $ 1:1 with XMSA
-XMOB    OVG   OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ 2.5 uA/um
-XMOC    CSP   OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=15  L=2   nf=1  ad=4.35  as=4.35  pd=30.58   ps=30.58   $ 2.5 x XMOB, 37 uA of the P tail
+XMOB    OVG   OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ 2.3 uA/um
+XMOC    CSP   OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58  m=7 mult=7  $ 7 x XMOB, 95 uA of the 100 uA P tail
 
 *------------------------------------------------------------------
 * Folded cascode

@@ -34,3 +34,9 @@ def test_log_without_points_fails(tmp_path):
     log.write_text("Error: no such vector\n")
     with pytest.raises(plot_cmsweep.LogError):
         plot_cmsweep.read_points(str(log))
+
+
+def test_point_with_crossing_count(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("point vcm=0.3 ugf_mhz=26.7 pm_deg=80.0 crossings=1\n")
+    assert plot_cmsweep.read_points(str(log)) == [(0.3, 26.7, 80.0)]

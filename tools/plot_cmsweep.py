@@ -7,7 +7,7 @@ import argparse
 import re
 import sys
 
-POINT = re.compile(r"^point vcm=(\S+) ugf_mhz=(\S+) pm_deg=(\S+)(?: gm_us=\S+)?\s*$")
+POINT = re.compile(r"^point vcm=(\S+) ugf_mhz=(\S+) pm_deg=(\S+)(?: \w+=\S+)*\s*$")
 
 
 class LogError(RuntimeError):
