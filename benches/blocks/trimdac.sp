@@ -48,6 +48,39 @@ echo "vdda_current = $&vdda_current"
 echo "vccd_current = $&vccd_current"
 
 *------------------------------------------------------------------
+* Bit currents
+*------------------------------------------------------------------
+* Each bit's current is the rise of IOUTR from code 0 to that bit alone, at
+* ISENSE 10 uA with the half step off.
+alter ISENSE = 10u
+alter VTESTH = 0
+dc VCODE 0 32 1
+let right = -i(VOUTR)
+let bit0_current = right[1] - right[0]
+let bit1_current = right[2] - right[0]
+let bit2_current = right[4] - right[0]
+let bit3_current = right[8] - right[0]
+let bit4_current = right[16] - right[0]
+let bit5_current = right[32] - right[0]
+echo "bit0_current = $&bit0_current"
+echo "bit1_current = $&bit1_current"
+echo "bit2_current = $&bit2_current"
+echo "bit3_current = $&bit3_current"
+echo "bit4_current = $&bit4_current"
+echo "bit5_current = $&bit5_current"
+
+* half step: the rise of IOUTL at code 0 when TESTH is raised
+alter VCODE = 0
+op
+let half_off = -i(VOUTL)
+set half_off_value = $&half_off
+alter VTESTH = {vdd_value}
+op
+let half_current = -i(VOUTL) - $half_off_value
+alter VTESTH = 0
+echo "half_current = $&half_current"
+
+*------------------------------------------------------------------
 * Code sweeps
 *------------------------------------------------------------------
 * step is the change of IOUTR - IOUTL for one code (two units)
