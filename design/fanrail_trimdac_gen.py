@@ -4,8 +4,10 @@
 # ----------------------------------------------------------------------------
 """Write design/fanrail_trimdac.spice.
 
-Every unit source is its own instance so that each one draws its own
-mismatch sample. Run from the project root after any change.
+Each bit's units are one kit instance with m and mult both set to the unit
+count. The kit divides its mismatch term by sqrt(l*w*mult) while m makes
+the copies, so the bit draws the sigma of that many separate units. Run from
+the project root after any change.
 """
 import os
 
@@ -26,11 +28,12 @@ SWITCH_W = [0.5, 1, 2, 4, 8, 16]
 TAIL_WIRE = ["5f", "5f", "10f", "10f", "20f", "40f"]
 
 
-def fet(name, drain, gate, source, bulk, model, width, length, comment):
+def fet(name, drain, gate, source, bulk, model, width, length, comment, copies=1):
     area = 0.29 * width
     perimeter = 2 * (width + 0.29)
+    multiple = f" m={copies} mult={copies}" if copies > 1 else ""
     text = (f"{name:<10} {drain:<7} {gate:<7} {source:<7} {bulk:<5} {model} "
-            f"W={width:g} L={length:g} nf=1 ad={area:.4g} as={area:.4g} "
+            f"W={width:g} L={length:g} nf=1{multiple} ad={area:.4g} as={area:.4g} "
             f"pd={perimeter:.4g} ps={perimeter:.4g}")
     return f"{text:<124} $ {comment}"
 
@@ -56,27 +59,28 @@ def netlist():
     ]
 
     lines += rule("Input diode, 83 units")
-    lines.append("* Forty-one devices of half the unit length stand in for 82 units, which")
+    lines.append("* Forty-one copies of half the unit length stand in for 82 units, which")
     lines.append("* cuts the gate area on ISENSE from 2940 to 1710 um2. The ratio stays within 3 % of")
-    lines.append("* 83 across corners because every device keeps the unit width.")
-    for index in range(41):
-        lines.append(fet(f"XDI{index}", "ISENSE", "ISENSE", "VSSA", "VSSA", NFET, UNIT_W, UNIT_L / 2,
-                         "two units, L halved for speed"))
-    lines.append(fet("XDI41", "ISENSE", "ISENSE", "VSSA", "VSSA", NFET, UNIT_W, UNIT_L,
+    lines.append("* 83 across corners because every copy keeps the unit width.")
+    lines.append(fet("XDI0", "ISENSE", "ISENSE", "VSSA", "VSSA", NFET, UNIT_W, UNIT_L / 2,
+                     "41 copies of two units, L halved for speed", copies=41))
+    lines.append(fet("XDI1", "ISENSE", "ISENSE", "VSSA", "VSSA", NFET, UNIT_W, UNIT_L,
                      "83rd unit, unit size"))
     lines.append("")
 
     lines += rule("Unit sources")
     lines.append("* W/L 1/20 at the 20 um length limit, gm/ID 7.6 at 120 nA, sigma(I) 1.4 % tt")
+    lines.append("* Each bit is one instance. m makes its copies and mult scales the kit's mismatch")
+    lines.append("* term, so the bit draws the sigma of that many separate units. Fingers of another")
+    lines.append("* total width must not be used, because the threshold carries a width term in W.")
     for bit in range(BITS):
-        lines.append(f"* bit {bit}")
-        for index in range(2 ** bit):
-            lines.append(fet(f"XU{bit}_{index}", f"tail{bit}", "ISENSE", "VSSA", "VSSA", NFET,
-                             UNIT_W, UNIT_L, "unit, own instance for matching"))
+        units = 2 ** bit
+        comment = f"{units} units" if units > 1 else "unit"
+        lines.append(fet(f"XU{bit}", f"tail{bit}", "ISENSE", "VSSA", "VSSA", NFET,
+                         UNIT_W, UNIT_L, comment, copies=units))
         lines.append(wire(f"CW_tail{bit}", f"tail{bit}", TAIL_WIRE[bit]))
     lines.append("* half step")
-    lines.append(fet("XUH", "tailh", "ISENSE", "VSSA", "VSSA", NFET, UNIT_W, UNIT_L,
-                     "unit, own instance for matching"))
+    lines.append(fet("XUH", "tailh", "ISENSE", "VSSA", "VSSA", NFET, UNIT_W, UNIT_L, "unit"))
     lines.append(wire("CW_tailh", "tailh", "5f"))
     lines.append("")
 
