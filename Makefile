@@ -6,7 +6,7 @@ CONFIG  := signoff/fanrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := whole gain cmsweep settle iq noise startup
 
-.PHONY: all rtl tables headers plot typical test check clean
+.PHONY: all rtl tables headers plot typical mismatch fade test check clean
 
 all: rtl
 
@@ -20,7 +20,7 @@ build/rtl/fanrail_trim.vvp: rtl/fanrail_trim.sv
 # model headers for the block testbenches in benches/blocks
 headers:
 	mkdir -p build/hdr
-	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	for corner in tt ss_cold ss_hot ff_cold ff_hot sf_hot; do \
 	  $(PYTHON) tools/corner_header.py $$corner -o build/hdr/$$corner.spice || exit 1; \
 	done
 
@@ -28,6 +28,21 @@ headers:
 plot:
 	$(PYTHON) tools/plot_cmsweep.py doc/cmsweep.png \
 	  $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,$(corner)=build/signoff/fanrail/spec/cmsweep/$(corner)/run.log)
+
+# untrimmed offset over 200 mismatch samples and the DAC range, outside CI
+WORKERS ?= 4
+mismatch:
+	$(PYTHON) tools/mismatch.py --samples 200 --workers $(WORKERS)
+
+# shift of the follower offset at 0.3 V from N code 0 to 63, outside CI
+fade: headers
+	mkdir -p build/fade
+	for corner in tt sf_hot; do \
+	  sed "s#build/hdr/tt.spice#build/hdr/$$corner.spice#" benches/blocks/fade.sp > build/fade/$$corner.sp; \
+	  ngspice -b build/fade/$$corner.sp > build/fade/$$corner.log 2>&1 || exit 1; \
+	  echo "$$corner"; grep -E '^(offset_code|fade_shift|failures)' build/fade/$$corner.log; \
+	  grep -q '^failures = 0$$' build/fade/$$corner.log || exit 1; \
+	done
 
 # gm/ID sizing tables
 tables:

@@ -18,6 +18,8 @@ CORNERS = {
     "ss_hot":  dict(process="ss", vdd=3.0, temp=105, rescap="high",    vccd=1.62),
     "ff_cold": dict(process="ff", vdd=3.6, temp=-40, rescap="low",     vccd=1.95),
     "ff_hot":  dict(process="ff", vdd=3.6, temp=105, rescap="low",     vccd=1.95),
+    # crossing, outside sign-off
+    "sf_hot":  dict(process="sf", vdd=3.0, temp=105, rescap="typical", vccd=1.62),
 }
 
 RESCAP_NAMES = {"typical": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
