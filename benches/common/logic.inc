@@ -1,15 +1,19 @@
 *------------------------------------------------------------------
 * logic.inc   Trim logic in d_cosim behind kit standard cells
 *------------------------------------------------------------------
-* The logic's pins reach the IP only through sky130_fd_sc_hd buffers on VCCD,
-* so no ideal element drives an analog pin. Bridges sit on the digital side.
+* Every logic pin that reaches the IP goes through a sky130_fd_sc_hd buffer on
+* VCCD, so no ideal element drives an analog pin. Bridges sit on the digital side.
 
-* clock, reset and start through 1 kOhm into input buffers
+* clock through 1 kOhm straight into the bridge
+* The clock reaches only the logic, never an analog pin, so it gets no kit
+* buffer, whose fast inner edges, 20 a microsecond, held the time step down for
+* most of the run.
 Vclk   clk_src   0 pulse(0 {vccd} 25n 2n 2n 48n 100n)
 Rclk   clk_src   clk_pad   1k
+
+* reset and start through 1 kOhm into input buffers
 Rrst   rstn_src  rstn_pad  1k
 Rstart start_src start_pad 1k
-xbclk  clk_pad   0 0 vccd vccd clk_in   sky130_fd_sc_hd__buf_2
 xbrst  rstn_pad  0 0 vccd vccd rstn_in  sky130_fd_sc_hd__buf_2
 xbst   start_pad 0 0 vccd vccd start_in sky130_fd_sc_hd__buf_2
 xbcmp  cmp       0 0 vccd vccd cmp_in   sky130_fd_sc_hd__buf_2
@@ -18,7 +22,7 @@ xbcmp  cmp       0 0 vccd vccd cmp_in   sky130_fd_sc_hd__buf_2
 Vfuse1 fuse_one  0 {vccd}
 Vfuse0 fuse_zero 0 0
 
-aadc [clk_in rstn_in start_in cmp_in
+aadc [clk_pad rstn_in start_in cmp_in
 +     fuse_one fuse_zero fuse_zero fuse_zero fuse_zero fuse_zero
 +     fuse_one fuse_zero fuse_zero fuse_zero fuse_zero fuse_zero]
 +    [d_clk d_rstn d_start d_cmp dfp5 dfp4 dfp3 dfp2 dfp1 dfp0 dfn5 dfn4 dfn3 dfn2 dfn1 dfn0] to_digital
