@@ -11,12 +11,12 @@
 *------------------------------------------------------------------
 
 * tail
-XMPTD   PTAIL PTAIL VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=80  L=2   nf=4  ad=23.2  as=23.2  pd=160.58 ps=160.58  $ 10 uA, low VSG so the tail saturates at 0.1 V
-XMPTF   PTAIL NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ NBIAS unit, 10 uA
-XMPT    CSP   PTAIL VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=80  L=2   nf=4  ad=23.2  as=23.2  pd=160.58 ps=160.58 m=10 mult=10  $ 100 uA tail, ten copies of XMPTD
+XMPTD   PTAIL PTAIL VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=80  L=1   nf=4  ad=23.2  as=23.2  pd=160.58 ps=160.58  $ 30 uA less the steal, low VSG so the tail saturates at 0.1 V
+XMPTF   PTAIL NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58  m=3 mult=3    $ three NBIAS units, 30 uA, fast enough to turn the tail back on
+XMPT    CSP   PTAIL VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=80  L=1   nf=4  ad=23.2  as=23.2  pd=160.58 ps=160.58 m=6 mult=6  $ 180 uA tail, six copies of XMPTD, L=1 keeps PTAIL light
 
 * pair, well at source
-XMP1    FBR   INP   CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=520 L=0.5 nf=8  ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ 45 uA, gm/ID 20 at tt, L=0.5 for headroom
+XMP1    FBR   INP   CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=520 L=0.5 nf=8  ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ 80 uA, gm/ID 18 at tt, L=0.5 for headroom
 XMP2    FBL   INN   CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=520 L=0.5 nf=8  ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ as XMP1
 
 * sense pair
@@ -42,17 +42,17 @@ XMRBC   ISP   PCAS  PMIRY VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=1   nf=
 * tail
 XMNTF   NTAIL PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ PBIAS unit, 10 uA
 XMNTD   NTAIL NTAIL VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=32  L=2   nf=2  ad=9.28  as=9.28  pd=64.58  ps=64.58   $ 10 uA, low VGS so the tail saturates at 0.1 V
-XMNT    TN    NTAIL VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=39  L=2   nf=2  ad=11.31 as=11.31 pd=78.58  ps=78.58  m=10 mult=10  $ 122 uA, N-only UGF up to the P-only UGF at the rails
+XMNT    TN    NTAIL VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=39  L=2   nf=2  ad=11.31 as=11.31 pd=78.58  ps=78.58  m=16 mult=16  $ 195 uA, N-only UGF up to the P-only UGF at the rails
 
 * level shift, own deep n-well
 XML     CSN   CSN   TN    TN    sky130_fd_pr__nfet_01v8_lvt      W=400 L=0.5 nf=8  ad=116   as=116   pd=800.58  ps=800.58  $ 0.25 uA/um, widen first if headroom is short
 
 * pair, own deep n-well at source
-XMN1    FOLDR INP   CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=240 L=0.5 nf=4  ad=69.6  as=69.6  pd=480.58  ps=480.58  $ 47 uA, gm/ID 18.6 at tt (5 V NMOS peaks near 19), L=0.5 for headroom
-XMN2    FOLDL INN   CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=240 L=0.5 nf=4  ad=69.6  as=69.6  pd=480.58  ps=480.58  $ as XMN1
+XMN1    FOLDR INP   CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=240 L=0.5 nf=8  ad=34.8  as=43.5  pd=480.58  ps=480.58  $ 88 uA, gm/ID 17 at tt, L=0.5 for headroom, 8 fingers halve the drain on FOLDR
+XMN2    FOLDL INN   CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=240 L=0.5 nf=8  ad=34.8  as=43.5  pd=480.58  ps=480.58  $ as XMN1
 
 * sense pair
-XMNS1   SENSEN INP  CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=30  L=0.5 nf=1  ad=8.7   as=8.7   pd=60.58   ps=60.58    $ 1/8 of XMN1, 6 uA
+XMNS1   SENSEN INP  CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=30  L=0.5 nf=1  ad=8.7   as=8.7   pd=60.58   ps=60.58    $ 1/8 of XMN1, 11 uA
 XMNS2   SENSEN INN  CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=30  L=0.5 nf=1  ad=8.7   as=8.7   pd=60.58   ps=60.58    $ as XMNS1
 
 * ISN mirror
@@ -61,8 +61,8 @@ XMNS2   SENSEN INN  CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=30  L=0.5 nf=
 * that SENSEN sits a VSG minus a VGS (about 0.4 V) below VDDA.
 XMSA    SENSEN SGATE VDDA VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ PBIAS density, so PCAS fits the output
 XMSF    VDDA  SENSEN SGATE SGATE sky130_fd_pr__nfet_g5v0d10v5    W=20  L=1   nf=2  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ own deep n-well, VGS 0.4 V under the VSG of XMSA
-XMSK    SGATE NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=0.42 L=4  nf=1  ad=0.1218 as=0.1218 pd=1.42  ps=1.42    $ 0.5 uA start-up sink, SGATE near VDDA with the N pair off
-XMSKS   SGATE OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 2/3 of XMOB, follower current follows the N sense current
+XMSK    SGATE NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=1.2 L=2   nf=1  ad=0.348 as=0.348 pd=2.98   ps=2.98    $ 3 uA floor, keeps the SGATE pole above the loop's band
+XMSKS   SGATE OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 2/3 of XMOB, follower current grows with the N sense current
 XMSB    SMID  SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 1:1 with XMSA
 XMSC    ISN   PCAS  SMID  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=1   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ holds XMSB near the VSD of XMSA
 
@@ -74,13 +74,14 @@ XMKL    FOLDL SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=48  L=2   nf=
 XMKR    FOLDR SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=48  L=2   nf=4  ad=13.92 as=13.92 pd=96.58   ps=96.58   $ as XMKL
 
 * overlap steal
-* A copy of the N sense current takes as much of the P tail as the N pair
-* gains, so the total gm stays near one pair's while the pairs cross over.
-* It stops short of the whole tail, because a steal larger than the tail
-* pulls CSP under the P drains and forward-biases their junctions.
+* A copy of the N sense current is fed into the P tail's diode, so the P
+* tail falls by as much as the N pair gains and the total gm stays near one
+* pair's while the pairs cross over. Taken from CSP instead, a steal that
+* overshoots pulls CSP far below the P drains and the follower then settles
+* for hundreds of ns; here an excess only turns the P tail off.
 XMOA    OVG   SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58   ps=24.58   $ 1:1 with XMSA
-XMOB    OVG   OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ 2.3 uA/um
-XMOC    CSP   OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58  m=7 mult=7  $ 7 x XMOB, 95 uA of the 100 uA P tail
+XMOB    OVG   OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ 2.3 uA/um, sets the follower current of XMSKS
+XMOD    PTAIL SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=18  L=2   nf=1  ad=5.22  as=5.22  pd=36.58   ps=36.58   $ 1.5 x XMSA, 32 uA at full N current, just over XMPTF
 
 *------------------------------------------------------------------
 * Folded cascode
@@ -91,8 +92,8 @@ XMPL    FOLDL PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=60  L=2   nf=
 XMPR    FOLDR PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=60  L=2   nf=5  ad=17.4  as=17.4  pd=120.58  ps=120.58  $ as XMPL
 
 * top cascodes
-XMPCL   NREP  PCAS  FOLDL VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=40  L=1   nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ L=1 for gm/gds near 100, W kept small for the fold pole
-XMPCR   GP    PCAS  FOLDR VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=40  L=1   nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ as XMPCL
+XMPCL   NREP  PCAS  FOLDL VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=40  L=0.5 nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ L=0.5 puts the fold pole of the N path above 300 MHz
+XMPCR   GP    PCAS  FOLDR VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=40  L=0.5 nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ as XMPCL
 
 * replica of the floating pair
 * The left cascode drain is held near GP, a VSG below VDDA, so that both top
@@ -108,8 +109,8 @@ XMNCL   NMIR  NCAS  FBL   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=1   nf=
 XMNCR   GN    NCAS  FBR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=1   nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ as XMNCL
 
 * bottom mirror
-XMNL    FBL   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=24  L=0.75 nf=4 ad=6.96  as=6.96  pd=48.58   ps=48.58   $ 42 to 93 uA over VCM, short L for the mirror pole
-XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=24  L=0.75 nf=4 ad=6.96  as=6.96  pd=48.58   ps=48.58   $ as XMNL
+XMNL    FBL   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=24  L=1.5 nf=4  ad=6.96  as=6.96  pd=48.58   ps=48.58   $ 45 to 125 uA over VCM, L=1.5 trades the mirror pole against its offset
+XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=24  L=1.5 nf=4  ad=6.96  as=6.96  pd=48.58   ps=48.58   $ as XMNL
 
 *------------------------------------------------------------------
 * Wire load
