@@ -103,6 +103,13 @@ let xb = v(pb) - v(nb)
 alter Vnlo dc = $&xa
 alter Vnhi dc = $&xb
 
+* servo copies cut before the transient
+* Their loop through Ea and Eb has no compensation in test mode, so it rings
+* for the whole transient and held the time step down for most of the run.
+* The copies serve only the nulls above.
+alter Ea gain = 0
+alter Eb gain = 0
+
 * one decision: rail until 4.9 us, park from 5 us to 6 us, sample at 15 us
 save v(out1) v(out2) v(out3) v(out4) v(cmp1) v(cmp2) v(cmp3) v(cmp4)
 tran 10n 15u
