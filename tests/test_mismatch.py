@@ -96,7 +96,7 @@ def fake_ngspice(tmp_path, monkeypatch, output, status=0):
 
 def test_runner_reads_every_run(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, GOOD)
-    runner = mismatch.Runner(str(tmp_path / "runs"), 2, 60)
+    runner = mismatch.Runner(str(tmp_path / "runs"), 2)
     figures = runner.run([(f"sample_{seed}", "deck\n") for seed in range(5)])
     assert len(figures) == 5
     assert all(figure["vos_mid_mv"] == -0.5 for figure in figures)
@@ -111,13 +111,13 @@ def test_runner_reads_every_run(tmp_path, monkeypatch):
 ])
 def test_runner_fails_on_a_bad_run(tmp_path, monkeypatch, output, status):
     fake_ngspice(tmp_path, monkeypatch, output, status)
-    runner = mismatch.Runner(str(tmp_path / "runs"), 2, 60)
+    runner = mismatch.Runner(str(tmp_path / "runs"), 2)
     with pytest.raises(mismatch.RunError):
         runner.run([(f"sample_{seed}", "deck\n") for seed in range(3)])
 
 
 def test_runner_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    runner = mismatch.Runner(str(tmp_path / "runs"), 1, 60)
+    runner = mismatch.Runner(str(tmp_path / "runs"), 1)
     with pytest.raises(mismatch.RunError):
         runner.run([("sample_1", "deck\n")])

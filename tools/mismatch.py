@@ -3,11 +3,7 @@
 # mismatch.py   Untrimmed follower offset over mismatch, and DAC range
 # ----------------------------------------------------------------------------
 """Untrimmed follower offset over fixed-seed mismatch samples at tt, and the
-range of each trim DAC referred to the input at tt, ss_cold and ff_hot.
-
-Every run is one small deck in the folder of the worker that runs it. Any
-failed run or unreadable figure fails the whole tool.
-"""
+range of each trim DAC referred to the input at tt, ss_cold and ff_hot."""
 import argparse
 import math
 import os
@@ -192,10 +188,9 @@ def range_in_sigma(span, spread):
 # ----------------------------------------------------------------------------
 
 class Runner:
-    def __init__(self, folder, workers, timeout):
+    def __init__(self, folder, workers):
         self.folder = folder
         self.workers = workers
-        self.timeout = timeout
 
     def worker_folder(self, index):
         path = os.path.join(self.folder, f"worker{index}")
@@ -241,11 +236,9 @@ class Runner:
             handle.write(text)
         try:
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                                  text=True, timeout=self.timeout)
+                                  text=True)
         except FileNotFoundError:
             raise RunError("ngspice is not installed")
-        except subprocess.TimeoutExpired:
-            raise RunError(f"{name}: no result within {self.timeout} s")
         log = done.stdout + done.stderr
         with open(os.path.join(folder, f"{name}.log"), "w") as handle:
             handle.write(log)
@@ -312,13 +305,12 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=200)
     parser.add_argument("--first-seed", type=int, default=1)
     parser.add_argument("--workers", type=int, default=4, choices=range(1, 5))
-    parser.add_argument("--timeout", type=int, default=1800, help="seconds a run, then it fails")
     parser.add_argument("--folder", default=os.path.join(ROOT, "build", "mismatch"))
     args = parser.parse_args(argv)
     if args.samples < 2:
         parser.error("at least two samples")
 
-    runner = Runner(args.folder, args.workers, args.timeout)
+    runner = Runner(args.folder, args.workers)
     jobs = []
     for corner in RANGE_CORNERS:
         for code_p, code_n in range_codes():
