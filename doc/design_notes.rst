@@ -153,3 +153,14 @@ settle and iq benches at tt.
    * - A '>' inside an ngspice expression wrote stray files.
      - The control language takes it as a redirection.
      - 'gt' and 'lt' are used instead.
+   * - The first 40 us of the in-loop trim deck took 194 s at tt.
+     - The clock's kit buffer switched twenty times a microsecond and held
+       the time step down.
+     - The clock, which reaches only the logic, goes from its 1 kOhm
+       straight into the bridge (73 s). Each DAC bit as one instance with
+       m and mult brought it to 50 s.
+   * - The parked-decision bench took 20 minutes at tt.
+     - In test mode the servo copies' loops have no compensation and rang
+       for the whole transient.
+     - Their servos are cut after the operating point that gives the
+       nulls. The bench takes about 1 minute.
