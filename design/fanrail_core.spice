@@ -81,7 +81,7 @@ XMKR    FOLDR SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=48  L=2   nf=
 * for hundreds of ns; here an excess only turns the P tail off.
 XMOA    OVG   SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58   ps=24.58   $ 1:1 with XMSA
 XMOB    OVG   OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ 2.3 uA/um, sets the follower current of XMSKS
-XMOD    PTAIL SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=18  L=2   nf=1  ad=5.22  as=5.22  pd=36.58   ps=36.58   $ 1.5 x XMSA, 32 uA at full N current, just over XMPTF
+XMOD    PTAIL SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=21  L=2   nf=1  ad=6.09  as=6.09  pd=42.58   ps=42.58   $ 1.75 x XMSA, 38 uA at full N current, 1.25 x XMPTF for the cold corners
 
 *------------------------------------------------------------------
 * Folded cascode
