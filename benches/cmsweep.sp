@@ -39,6 +39,8 @@ let vtop = vdd_top + 1e-6
 let ugf_min_mhz = 1e6
 let ugf_max_mhz = 0
 let pm_min_deg = 360
+let gm_min_db = 100
+let vcm_gm_min = 0
 let points = 0
 let crossing_faults = 0
 let vcm_ugf_min = 0
@@ -57,10 +59,12 @@ while vcm le vtop
   let lf = log10(real(frequency))
   let nf = length(lf)
 
-* every 0 dB crossing of the sweep, interpolated in log frequency
+* every 0 dB crossing and every -180 degree crossing of the sweep,
+* interpolated in log frequency
   let crossings = 0
   let fu = 0
   let pm = 360
+  let gmargin = 100
   let k = 1
   while k lt nf
     let j = k - 1
@@ -76,6 +80,15 @@ while vcm le vtop
         let pm = px
       end
     end
+    let pj = tph[j] + 180
+    let pk = tph[k] + 180
+    if pj*pk lt 0
+      let x = pj/(pj - pk)
+      let gx = -(tdb[j] + x*(tdb[k] - tdb[j]))
+      if gx lt gmargin
+        let gmargin = gx
+      end
+    end
     let k = k + 1
   end
 
@@ -86,7 +99,11 @@ while vcm le vtop
     let pm = 0
   end
   let fmhz = fu/1e6
-  echo "point vcm=$&vcm ugf_mhz=$&fmhz pm_deg=$&pm crossings=$&crossings"
+  echo "point vcm=$&vcm ugf_mhz=$&fmhz pm_deg=$&pm crossings=$&crossings gain_margin_db=$&gmargin"
+  if gmargin lt gm_min_db
+    let gm_min_db = gmargin
+    let vcm_gm_min = vcm
+  end
   if fmhz lt ugf_min_mhz
     let ugf_min_mhz = fmhz
     let vcm_ugf_min = vcm
@@ -113,6 +130,8 @@ echo "ugf_ratio = $&ugf_ratio"
 echo "pm_min_deg = $&pm_min_deg"
 echo "vcm_at_ugf_min = $&vcm_ugf_min"
 echo "vcm_at_pm_min = $&vcm_pm_min"
+echo "gain_margin_min_db = $&gm_min_db"
+echo "vcm_at_gain_margin_min = $&vcm_gm_min"
 echo "crossing_faults = $&crossing_faults"
 echo "sweep_points = $&points"
 .endc

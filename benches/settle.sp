@@ -12,22 +12,23 @@ Vin  in_src step_src pwl(0 1.0 50n 1.0 51n 2.3)
 Rin  in_src inp 1k
 Rfb  out inn 1
 
-* small steps after the large one: 10 mV up at each common mode, 400 ns
-* apart, across the pairs' crossover and both ends of the range
+* small steps after the large one: 10 mV up at each common mode, 600 ns
+* after the move there, across the pairs' crossover and both ends of the range
 Vsmall step_src 0 pwl(0 0
-+ 0.7u  0            0.701u {0.1-2.3}  1.0u  {0.1-2.3}  1.001u {0.11-2.3}
-+ 1.4u  {0.11-2.3}   1.401u {0.5-2.3}  1.7u  {0.5-2.3}  1.701u {0.51-2.3}
-+ 2.1u  {0.51-2.3}   2.101u {1.0-2.3}  2.4u  {1.0-2.3}  2.401u {1.01-2.3}
-+ 2.8u  {1.01-2.3}   2.801u {1.2-2.3}  3.1u  {1.2-2.3}  3.101u {1.21-2.3}
-+ 3.5u  {1.21-2.3}   3.501u {1.3-2.3}  3.8u  {1.3-2.3}  3.801u {1.31-2.3}
-+ 4.2u  {1.31-2.3}   4.201u {1.4-2.3}  4.5u  {1.4-2.3}  4.501u {1.41-2.3}
-+ 4.9u  {1.41-2.3}   4.901u {1.5-2.3}  5.2u  {1.5-2.3}  5.201u {1.51-2.3}
-+ 5.6u  {1.51-2.3}   5.601u {1.6-2.3}  5.9u  {1.6-2.3}  5.901u {1.61-2.3}
-+ 6.3u  {1.61-2.3}   6.301u {1.8-2.3}  6.6u  {1.8-2.3}  6.601u {1.81-2.3}
-+ 7.0u  {1.81-2.3}   7.001u {2.2-2.3}  7.3u  {2.2-2.3}  7.301u {2.21-2.3}
-+ 7.7u  {2.21-2.3}   7.701u {2.6-2.3}  8.0u  {2.6-2.3}  8.001u {2.61-2.3}
-+ 8.4u  {2.61-2.3}   8.401u {vdd-0.11-2.3} 8.7u {vdd-0.11-2.3} 8.701u {vdd-0.1-2.3}
-+ 9.1u  {vdd-0.1-2.3})
++ 0.7u  0
++ 0.701u {0.1-2.3}  1.3u {0.1-2.3}  1.301u {0.11-2.3}
++ 1.7u {0.11-2.3}  1.701u {0.5-2.3}  2.3u {0.5-2.3}  2.301u {0.51-2.3}
++ 2.7u {0.51-2.3}  2.701u {1.0-2.3}  3.3u {1.0-2.3}  3.301u {1.01-2.3}
++ 3.7u {1.01-2.3}  3.701u {1.2-2.3}  4.3u {1.2-2.3}  4.301u {1.21-2.3}
++ 4.7u {1.21-2.3}  4.701u {1.3-2.3}  5.3u {1.3-2.3}  5.301u {1.31-2.3}
++ 5.7u {1.31-2.3}  5.701u {1.4-2.3}  6.3u {1.4-2.3}  6.301u {1.41-2.3}
++ 6.7u {1.41-2.3}  6.701u {1.5-2.3}  7.3u {1.5-2.3}  7.301u {1.51-2.3}
++ 7.7u {1.51-2.3}  7.701u {1.6-2.3}  8.3u {1.6-2.3}  8.301u {1.61-2.3}
++ 8.7u {1.61-2.3}  8.701u {1.8-2.3}  9.3u {1.8-2.3}  9.301u {1.81-2.3}
++ 9.7u {1.81-2.3}  9.701u {2.2-2.3}  10.3u {2.2-2.3}  10.301u {2.21-2.3}
++ 10.7u {2.21-2.3}  10.701u {2.6-2.3}  11.3u {2.6-2.3}  11.301u {2.61-2.3}
++ 11.7u {2.61-2.3}  11.701u {vdd-0.11-2.3}  12.3u {vdd-0.11-2.3}  12.301u {vdd-0.1-2.3}
++ 12.7u {vdd-0.1-2.3})
 
 .control
 set num_threads=1
@@ -45,11 +46,11 @@ echo "final_err_mv = $&final_err_mv"
 * overshoot of each 10 mV step against its own settled level
 * A second run with a coarser step limit covers the small steps, which
 * need only their first 400 ns each.
-tran 0.1n 9.1u 0 0.5n
+tran 0.1n 12.7u 0 0.5n
 let overshoot_pct = 0
 let vcm_at_overshoot = 0
 let steps = 0
-foreach start 1.0u 1.7u 2.4u 3.1u 3.8u 4.5u 5.2u 5.9u 6.6u 7.3u 8.0u 8.7u
+foreach start 1.3u 2.3u 3.3u 4.3u 5.3u 6.3u 7.3u 8.3u 9.3u 10.3u 11.3u 12.3u
   let t_step = $start
   let t_end = t_step + 390n
   let t_settled = t_step + 300n
