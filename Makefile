@@ -6,7 +6,7 @@ CONFIG  := signoff/fanrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := whole gain cmsweep settle iq noise startup
 
-.PHONY: all rtl tables headers plot typical test check clean
+.PHONY: all rtl layout layout-png tables headers plot typical test check clean
 
 all: rtl
 
@@ -16,6 +16,28 @@ rtl: build/rtl/fanrail_trim.vvp
 build/rtl/fanrail_trim.vvp: rtl/fanrail_trim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# drawn core: kit device cells, deep n-well rings, then placement and wiring
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
+
+layout: build/gds/fanrail_core.gds
+
+build/gds/fanrail_core.gds: layout/draw_core.py layout/core_cells.tcl design/fanrail_core.spice
+	test -x .venv/bin/python || python3 -m venv .venv
+	.venv/bin/python -c "import gdstk" 2>/dev/null || .venv/bin/pip install -q --disable-pip-version-check gdstk
+	mkdir -p $(LAYOUT_DIR)/cells
+	.venv/bin/python layout/draw_core.py cells
+	CELL_LIST=$(LAYOUT_DIR)/cells.txt CELL_DIR=$(LAYOUT_DIR)/cells \
+	  $(MAGIC) layout/core_cells.tcl > $(LAYOUT_DIR)/cells.log 2>&1 || { tail -20 $(LAYOUT_DIR)/cells.log; exit 1; }
+	.venv/bin/python layout/draw_core.py rings
+	CELL_LIST=$(LAYOUT_DIR)/rings.txt CELL_DIR=$(LAYOUT_DIR)/cells \
+	  $(MAGIC) layout/core_cells.tcl > $(LAYOUT_DIR)/rings.log 2>&1 || { tail -20 $(LAYOUT_DIR)/rings.log; exit 1; }
+	.venv/bin/python layout/draw_core.py draw
+
+# picture of the drawn core for the documentation
+layout-png: build/gds/fanrail_core.gds
+	klayout -zz -r layout/core_png.py -rd gds=build/gds/fanrail_core.gds -rd png=doc/core_layout.png
 
 # model headers for the block testbenches in benches/blocks
 headers:
@@ -43,7 +65,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration
-check: rtl test
+check: rtl test layout
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
 	done

@@ -108,28 +108,4 @@ XMNCR   GN    NCAS  FBR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=1   nf=
 XMNL    FBL   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=24  L=0.75 nf=4 ad=6.96  as=6.96  pd=48.58   ps=48.58   $ 42 to 93 uA over VCM, short L for the mirror pole
 XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=24  L=0.75 nf=4 ad=6.96  as=6.96  pd=48.58   ps=48.58   $ as XMNL
 
-*------------------------------------------------------------------
-* Wire load
-*------------------------------------------------------------------
-
-CW1     CSP    VSSA  30f   $ est. wire
-CW2     CSN    VSSA  30f   $ est. wire
-CW3     TN     VSSA  10f   $ est. wire
-CW4     PTAIL  VSSA  5f    $ est. wire
-CW5     NTAIL  VSSA  5f    $ est. wire
-CW6     FBL    VSSA  20f   $ est. wire
-CW7     FBR    VSSA  20f   $ est. wire
-CW8     NMIR   VSSA  20f   $ est. wire
-CW9     SENSEN VSSA  20f   $ est. wire
-CW10    SGATE  VSSA  10f   $ est. wire
-CW11    SMID   VSSA  5f    $ est. wire
-CW12    SENSEP VSSA  20f   $ est. wire
-CW13    SNMID  VSSA  5f    $ est. wire
-CW14    PMIRG  VSSA  10f   $ est. wire
-CW15    PMIRX  VSSA  5f    $ est. wire
-CW16    PMIRY  VSSA  5f    $ est. wire
-CW17    NREP   VSSA  20f   $ est. wire
-CW18    RSTACK VSSA  5f    $ est. wire
-CW19    RGATE  VSSA  5f    $ est. wire
-
 .ends fanrail_core
