@@ -54,16 +54,14 @@ ROWS = [
     ("p tail",
      ["XMPT"] * 5 + ["XMPTD"] + ["XMPT"] * 5),
     ("p pair", PAIR_P),
-    ("n pair", [("mvnsd", PAIR_N)]),
-    ("level shift and sense follower",
-     [("nsd", ["XML"]), ("mvnsd", ["XMSF"])]),
+    ("n pair, level shift and sense follower",
+     [("mvnsd", PAIR_N), ("nsd", ["XML"]), ("mvnsd", ["XMSF"])]),
     ("n tail",
      ["XMNT"] * 5 + ["XMNTD"] + ["XMNT"] * 5),
-    ("bottom cascodes and mirrors",
+    ("bottom cascodes, mirrors and nbias units",
      ["XMNCL", "XMNCR", "XMNCR", "XMNCL", "XMNL", "XMNR", "XMNR", "XMNL",
-      "XMQA", "XMQB", "XMQB", "XMQA"]),
-    ("nbias units",
-     ["XMPTF", "XMSK", "XMRSK", "XMQC", "XMOB", "XMOC"]),
+      "XMQA", "XMQB", "XMQB", "XMQA",
+      "XMPTF", "XMSK", "XMRSK", "XMQC", "XMOB", "XMOC"]),
 ]
 
 # ----------------------------------------------------------------------------
