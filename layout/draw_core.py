@@ -61,7 +61,7 @@ ROWS = [
     ("bottom cascodes, mirrors and nbias units",
      ["XMNCL", "XMNCR", "XMNCR", "XMNCL", "XMNL", "XMNR", "XMNR", "XMNL",
       "XMQA", "XMQB", "XMQB", "XMQA",
-      "XMPTF", "XMSK", "XMRSK", "XMQC", "XMOB", "XMOC"]),
+      "XMPTF", "XMSK", "XMRSK", "XMQC", "XMOB", "XMOC", "XMSKS"]),
 ]
 
 # ----------------------------------------------------------------------------
@@ -294,17 +294,34 @@ def wire_unit(canvas, unit, wires):
     drop_x = {net: snap(centre + (index - (len(nets) - 1) / 2) * TRACK)
               for index, net in enumerate(nets)}
     taps = defaultdict(list)
+    stripes = [unit.at(box) for box in parts["stripes"]]
+
+    # A single finger too narrow for two straps drops source and drain
+    # straight from their stripes, and the other nets go between them.
+    narrow = dy1 - dy0 < 4 * WIRE and unit.source != unit.drain
+    if narrow:
+        if len(stripes) != 2:
+            raise SystemExit(f"draw_core: {unit.token} is too narrow for two straps")
+        others = [net for net in nets if net not in (unit.source, unit.drain)]
+        drop_x = {net: snap(centre + (index - (len(others) - 1) / 2) * TRACK)
+                  for index, net in enumerate(others)}
+        drop_x[unit.source] = snap((stripes[0][0] + stripes[0][2]) / 2)
+        drop_x[unit.drain] = snap((stripes[1][0] + stripes[1][2]) / 2)
+        if len(set(drop_x.values())) != len(drop_x) or min(
+                abs(a - b) for a in drop_x.values() for b in drop_x.values() if a != b) < TRACK:
+            raise SystemExit(f"draw_core: no room for the drops of {unit.token}")
 
     # source and drain straps
-    stripes = [unit.at(box) for box in parts["stripes"]]
     strap_y = {unit.source: dy0 + (dy1 - dy0) * 0.3, unit.drain: dy0 + (dy1 - dy0) * 0.7}
-    if unit.source == unit.drain:
-        strap_y = {unit.source: (dy0 + dy1) / 2}
+    if unit.source == unit.drain or narrow:
+        strap_y = {unit.source: (dy0 + dy1) / 2, unit.drain: (dy0 + dy1) / 2}
     for index, (x0, _, x1, _) in enumerate(stripes):
         net = unit.source if index % 2 == 0 else unit.drain
         canvas.via1((x0 + x1) / 2, strap_y[net])
     for net, y in strap_y.items():
         xs = [(s[0] + s[2]) / 2 for s in stripes] + [drop_x[net]]
+        if narrow:
+            xs = [drop_x[net]]
         canvas.hwire("met2", min(xs), max(xs), y)
         taps[net].append(y)
 
