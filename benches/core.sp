@@ -57,10 +57,6 @@ Cgn   GNH 0 1
 
 .control
 set num_threads=1
-* Every point's operating point is solved from scratch. Its first Newton
-* run and gmin stepping fail on this circuit, so source stepping is taken
-* at once, which halves the run time.
-option noopiter gminsteps=0
 save v(inp) v(inn) i(Vgp) i(Vgn)
 let vcm = 0.1
 let vtop = vdd_top + 1e-6
