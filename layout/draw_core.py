@@ -2,17 +2,7 @@
 # ----------------------------------------------------------------------------
 # draw_core.py   Floorplan, placement and wiring of fanrail_core
 # ----------------------------------------------------------------------------
-"""Draw fanrail_core from the kit's device cells.
-
-    draw_core.py cells   list the device cells for core_cells.tcl
-    draw_core.py rings   list the deep n-well rings, sized from the device cells
-    draw_core.py draw    place, wire and label the core into build/gds
-
-Sizes and terminals come from design/fanrail_core.spice at every run. Only
-the floorplan below (rows, order of units, wells and rings) is fixed here.
-"""
 import functools
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -500,9 +490,15 @@ def draw(devices, sizes, ports):
     print(f"draw_core: {OUTPUT} {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
 
+USAGE = """usage: draw_core.py STEP
+    cells   list the device cells for core_cells.tcl
+    rings   list the deep n-well rings, sized from the device cells
+    draw    place, wire and label the core into build/gds"""
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("cells", "rings", "draw"):
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     ports, devices = read_netlist(NETLIST)
     sizes = unit_sizes(devices)
     step = sys.argv[1]
