@@ -279,7 +279,9 @@ def wire_unit(canvas, unit, wires):
     """Straps over one unit and its met3 drops, one a net, into `wires`."""
     parts = unit.parts
     dx0, dy0, dx1, dy1 = unit.at(parts["diffusion"])
-    nets = list(dict.fromkeys([unit.source, unit.drain, unit.gate, unit.body]))
+    # The source drop runs between drain and gate, to keep the gate's
+    # long drop off the drain's.
+    nets = list(dict.fromkeys([unit.drain, unit.source, unit.body, unit.gate]))
     centre = (dx0 + dx1) / 2
     drop_x = {net: snap(centre + (index - (len(nets) - 1) / 2) * TRACK)
               for index, net in enumerate(nets)}
