@@ -37,7 +37,8 @@ PAIR_N = ["dummy:XMN1:CSN",
 
 ROWS = [
     ("folding sources",
-     ["XMPL", "XMPR", "XMPR", "XMPL", "XMKL", "XMKR", "XMKR", "XMKL"]),
+     ["XMPL", "XMPR", "XMPR", "XMPL", "XMPR", "XMPL", "XMPR", "XMPL", "XMPL", "XMPR",
+      "XMKL", "XMKR", "XMKR", "XMKL"]),
     ("top cascodes and p mirrors",
      ["XMPCL", "XMPCR", "XMPCR", "XMPCL", "XMRS1", "XMRS2", "XMREP",
       "XMRA", "XMRB", "XMRAC", "XMRBC", "XMSA", "XMSB", "XMOA", "XMSC", "XMNTF"]),
@@ -141,7 +142,8 @@ def unit_sizes(devices):
         units = counts[name]
         fingers = max(1, round(device["nf"] * device["m"] / units))
         width = snap(device["w"] * device["m"] / units / fingers)
-        sizes[name] = dict(model=device["model"], w=width, l=device["l"], nf=fingers)
+        sizes[name] = dict(model=device["model"], w=width, l=device["l"], nf=fingers,
+                           netlist_w=device["w"] / device["nf"])
     return sizes
 
 
@@ -165,6 +167,10 @@ def unit_of(token, devices, sizes):
 
 def write_cell_list(devices, sizes):
     WORK.mkdir(parents=True, exist_ok=True)
+    for name, size in sizes.items():
+        if abs(size["w"] - size["netlist_w"]) > GRID:
+            print(f"draw_core: note: {name} is drawn with fingers of {size['w']:g} um, "
+                  f"the netlist's are {size['netlist_w']:g} um")
     lines = {}
     for size in sizes.values():
         lines[cell_name(size)] = (f"device {cell_name(size)} {size['model']} "
