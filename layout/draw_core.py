@@ -35,25 +35,31 @@ PAIR_N = ["dummy:XMN1:CSN",
           "XMN1", "XMN2", "XMN2", "XMN1",
           "dummy:XMN1:CSN"]
 
-ROWS = [
-    ("folding sources",
-     ["XMPL", "XMPR", "XMPR", "XMPL", "XMPR", "XMPL", "XMPR", "XMPL", "XMPL", "XMPR",
-      "XMKL", "XMKR", "XMKR", "XMKL"]),
-    ("top cascodes and p mirrors",
-     ["XMPCL", "XMPCR", "XMPCR", "XMPCL", "XMRS1", "XMRS2", "XMREP",
-      "XMRA", "XMRB", "XMRAC", "XMRBC", "XMSA", "XMSB", "XMOA", "XMSC", "XMNTF"]),
-    ("p tail",
-     ["XMPT"] * 5 + ["XMPTD"] + ["XMPT"] * 5),
-    ("p pair", PAIR_P),
-    ("n pair, level shift and sense follower",
-     [("mvnsd", PAIR_N), ("nsd", ["XML"]), ("mvnsd", ["XMSF"])]),
-    ("n tail",
-     ["XMNT"] * 5 + ["XMNTD"] + ["XMNT"] * 5),
-    ("bottom cascodes, mirrors and nbias units",
-     ["XMNCL", "XMNCR", "XMNCR", "XMNCL", "XMNL", "XMNR", "XMNR", "XMNL",
-      "XMQA", "XMQB", "XMQB", "XMQA",
-      "XMPTF", "XMSK", "XMRSK", "XMQC", "XMOB", "XMOC", "XMSKS"]),
-]
+
+def around(copies, centre, devices):
+    """One unit for each m copy of `copies`, half of them on each side of `centre`."""
+    count = devices[copies]["m"] if copies in devices else 0
+    return [copies] * (count // 2) + [centre] + [copies] * (count - count // 2)
+
+
+def floorplan(devices):
+    return [
+        ("folding sources",
+         ["XMPL", "XMPR", "XMPR", "XMPL", "XMPR", "XMPL", "XMPR", "XMPL", "XMPL", "XMPR",
+          "XMKL", "XMKR", "XMKR", "XMKL"]),
+        ("top cascodes and p mirrors",
+         ["XMPCL", "XMPCR", "XMPCR", "XMPCL", "XMRS1", "XMRS2", "XMREP",
+          "XMRA", "XMRB", "XMRAC", "XMRBC", "XMSA", "XMSB", "XMOA", "XMOD", "XMSC", "XMNTF"]),
+        ("p tail", around("XMPT", "XMPTD", devices)),
+        ("p pair", PAIR_P),
+        ("n pair, level shift and sense follower",
+         [("mvnsd", PAIR_N), ("nsd", ["XML"]), ("mvnsd", ["XMSF"])]),
+        ("n tail", around("XMNT", "XMNTD", devices)),
+        ("bottom cascodes, mirrors and nbias units",
+         ["XMNCL", "XMNCR", "XMNCR", "XMNCL", "XMNL", "XMNR", "XMNR", "XMNL",
+          "XMQA", "XMQB", "XMQB", "XMQA",
+          "XMPTF", "XMSK", "XMRSK", "XMQC", "XMOB", "XMSKS"]),
+    ]
 
 # ----------------------------------------------------------------------------
 # Rules and pitches (um)
@@ -116,8 +122,8 @@ def read_netlist(path):
     return ports, devices
 
 
-def floorplan_units():
-    for _, items in ROWS:
+def floorplan_units(rows):
+    for _, items in rows:
         for item in items:
             if isinstance(item, tuple):
                 yield from item[1]
@@ -125,10 +131,10 @@ def floorplan_units():
                 yield item
 
 
-def unit_sizes(devices):
+def unit_sizes(devices, rows):
     """Width per finger and fingers for every unit, checked against the netlist."""
     counts = defaultdict(int)
-    for token in floorplan_units():
+    for token in floorplan_units(rows):
         if not token.startswith("dummy:"):
             counts[token] += 1
     missing = sorted(set(devices) - set(counts))
@@ -201,9 +207,9 @@ def ring_name(row, index):
     return f"ring_{row}_{index}"
 
 
-def write_ring_list(devices, sizes):
+def write_ring_list(devices, sizes, rows):
     lines = []
-    for row, (_, items) in enumerate(ROWS):
+    for row, (_, items) in enumerate(rows):
         for index, item in enumerate(items):
             if isinstance(item, tuple):
                 tap, units = item
@@ -440,14 +446,14 @@ def library_cell(library, cell):
     return cell
 
 
-def draw(devices, sizes, ports):
+def draw(devices, sizes, ports, rows):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(TOP)
     canvas = Canvas(top)
 
     # rows and their channels
     channels, y_top = [], 0.0
-    for row, (_, items) in enumerate(ROWS):
+    for row, (_, items) in enumerate(rows):
         wires, y_bottom = place_row(library, canvas, devices, sizes, row, items, y_top)
         nets = list(dict.fromkeys(net for net, _, _ in wires))
         channel_top = y_bottom - CHANNEL_MARGIN
@@ -508,14 +514,15 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("cells", "rings", "draw"):
         raise SystemExit(USAGE)
     ports, devices = read_netlist(NETLIST)
-    sizes = unit_sizes(devices)
+    rows = floorplan(devices)
+    sizes = unit_sizes(devices, rows)
     step = sys.argv[1]
     if step == "cells":
         write_cell_list(devices, sizes)
     elif step == "rings":
-        write_ring_list(devices, sizes)
+        write_ring_list(devices, sizes, rows)
     else:
-        draw(devices, sizes, ports)
+        draw(devices, sizes, ports, rows)
 
 
 if __name__ == "__main__":
