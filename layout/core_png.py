@@ -31,4 +31,5 @@ for (layer, datatype), colour in LAYERS:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 420, 900)
+box = view.cellview(0).layout().top_cell().dbbox()
+view.save_image(png, 400, round(400 * box.height() / box.width()))
