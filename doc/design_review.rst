@@ -105,11 +105,148 @@ specification, without simulation, and were then checked on the circuit.
      - Where both pairs conduct, the summing stage's mismatch is corrected
        by both DACs, so the mid-supply offset is Is/(gmP + gmN).
      - medium
-     - Folding devices sized for their own offset budget (sigma of 0.4 mV
-       or less referred to one pair).
+     - The overlap steal (DR-11) takes the P tail away as the N pair turns
+       on, so each DAC's correction falls with its own pair's share of the
+       gm and the two shares add to one. The folding devices were enlarged
+       as far as the fold poles allow (bottom mirror L = 1.5).
      - Row offset_trimmed_mid (trimmed offset at mid-supply over the 20
-       samples) runs in every sign-off. It misses: 1.60 mV worst, 2 of 20
-       samples over 1.0 mV, so the case holds and stays listed as pending.
+       samples) runs in every sign-off; see the README's results table.
+       ``make mismatch`` prints the untrimmed sigma at mid-supply.
+   * - DR-11
+     - cmsweep grounded INN through 1 F and divided OUT by INP, so the
+       1 kOhm source and the pairs' gate capacitance sat outside the
+       measured loop. By injection the landed core had 47 to 50 degrees at
+       ff_cold from VCM 1.3 to 2.6 V, where both pairs conducted and the UGF
+       nearly doubled.
+     - high
+     - cmsweep breaks the loop at OUT to INN and takes Middlebrook's double
+       injection (voltage on one follower, current on a second), with INP
+       fed through 1 kOhm and the load as in use. Every 0 dB and -180
+       degree crossing of each point is found. The overlap steal now feeds a
+       copy of the N sense current into the P tail's diode, so the P tail
+       falls as the N pair turns on (total gm within 1.17 to 1.28 of its
+       lowest value over the sweep, core bench on the extracted core).
+     - cmsweep at every corner on the extracted core (rows ugf_min,
+       phase_margin, ugf_spread); settle prints the overshoot of 10 mV steps
+       at twelve common modes.
+   * - DR-12
+     - Trim range about plus and minus 8.7 mV at the P point against an
+       untrimmed sigma of 2.8 to 3.2 mV: about 3 sigma.
+     - medium
+     - Tails raised to 180 and 195 uA (gm of each pair over the bottom
+       mirror's), bottom mirror at L = 1.5. ``make mismatch`` (200 seeds,
+       schematic): sigma 1.36 mV at 0.3 V, 1.34 mV at mid-supply, 1.33 mV
+       at VDD - 0.3 V. The DAC's input diode went to 91 units to hold the
+       step near 0.29 mV.
+     - ``make mismatch`` (README section 8), not part of CI.
+   * - DR-13
+     - SGATE clamped 0.85 V below VDDA with no N sense current: the SGATE
+       mirrors leak 53 to 125 nA and the 0.3 V null moves 0.09 to 0.23 mV
+       between code_n 0 and 63.
+     - medium
+     - The SGATE follower runs on a 3 uA floor plus two thirds of the N
+       sense copy, in place of a fixed 10 uA. ``make fade`` on the schematic
+       gives a shift of 0.004 mV at tt but 0.13 mV at sf, 105 C, 3.0 V. At
+       that corner the N pair itself still conducts at VCM = 0.3 V (0.38 uA
+       in XMN1 on the previous revision), so ISN keeps about 1 percent of
+       its full value and the correction fades with the pair's own current.
+       The 0.05 mV target is not met there.
+     - ``make fade`` (tt and sf, 105 C); listed in signoff/pending as
+       dr13_fade.
+   * - DR-14
+     - ugf_min was 20.7 MHz at ss_hot before extraction.
+     - medium
+     - Tails 1.8 times larger with Cc 1.45 times larger, and the fold
+       cascodes at L = 0.5.
+     - cmsweep at every corner on the extracted core.
+   * - DR-15
+     - The Miller switches are fully-on g5v0d10v5 NMOS, which the kit gives
+       negative noise power, so the noise figure can read low.
+     - medium
+     - The noise bench prints every device's share (``print all``), and
+       tools/noise_split.py sums only the devices with positive power for
+       en_100k_nv. The raw figure (en_100k_raw_nv), the negative power, and
+       each Miller switch's share are printed beside it.
+     - noise bench at every corner.
+   * - DR-16
+     - m=10 on XMPT and XMNT without the kit's mult.
+     - medium
+     - Every m= in design/ carries mult= of the same value.
+     - trim rows over 20 samples; ``make mismatch``.
+   * - DR-17
+     - Test-mode open-loop gain 75.1 and 78.0 dB at ff_hot against the
+       86 dB of DR-6.
+     - low
+     - Not raised. The gain bench prints olgain_lo_db and olgain_hi_db; the
+       term it adds at a trim point is 1.35 V over that gain, 0.24 mV at
+       75 dB, which the trimmed-offset rows at tt absorb.
+     - gain bench at every corner.
+
+1.1 Reviews of the core's change
+--------------------------------
+
+The overlap steal and the SGATE bias were changed in this revision, so the
+change was reviewed twice by a reviewer who got only the specification and
+the change, and who simulated the core alone with an ideal stand-in output
+stage. The faults reported are below with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - DR-18
+     - Steal taken from CSP at 0.95 of the P tail: at fs and ss, 105 C it
+       reaches 1.04 to 1.05 of the tail and CSP is left undefined; a 10 %
+       larger N tail forward-biases the P drain junction by 0.11 V.
+     - medium
+     - The steal now feeds the P tail's diode, so an excess only turns the
+       P tail off and cannot pull CSP down.
+     - settle and cmsweep at every corner.
+   * - DR-19
+     - The SGATE follower on 0.5 uA plus a share of the sense current peaks
+       by 10 dB at 11 to 21 MHz at part N current.
+     - medium
+     - 3 uA floor on the follower.
+     - cmsweep (gain margin and phase margin at every point).
+   * - DR-20
+     - With the steal on CSP, a 1.0 to 2.3 V step overshot the steal to
+       2.5 times the tail, CSP fell to 0.5 V and the follower settled in
+       335 ns at ss_hot.
+     - high
+     - Steal into the P tail's diode: 84 to 92 ns at the slow corners on the
+       schematic.
+     - settle at every corner.
+   * - DR-21
+     - With the steal into the P tail's diode at a ratio below 1 (sf, or
+       mismatch at tt), the N tail's overshoot drives PTAIL near VDDA and
+       only the difference of two near-equal currents pulls it back, so the
+       residual P tail returns 300 to 700 ns later: 534 ns at sf, 105 C.
+     - high
+     - Ratio set to 1.25 at tt (XMOD W = 21 against three NBIAS units), so
+       every corner and mismatch sample of the review's spread (0.91 to
+       1.16 before the change) turns the P tail fully off.
+     - settle at every corner; the crossing runs at sf and fs.
+   * - DR-22
+     - A falling common mode (2.3 to 1.0 V) must turn the P tail back on
+       through PTAIL: both tails under 20 % for 29 ns at fs, -40 C.
+     - medium
+     - Tail mirror at L = 1 and 30 uA in its diode, so PTAIL is four
+       times lighter and faster. Falling steps of 1.3 V settle in 118 to
+       138 ns at the slow corners (schematic, not a row). A fall to the
+       bottom rail is slew-limited by the 50 uA folding sources at about
+       5 V/us at ss_cold; that is recorded, not fixed.
+     - settle's small steps start from each common mode after a 600 ns
+       move.
+   * - DR-23
+     - Labels and junction areas stale after the change.
+     - low
+     - Corrected.
+     - Reading of design/fanrail_core.spice.
 
 2 Crossing runs
 ===============
