@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# corner_header.py   SKY130 model header for one sign-off corner
+# corner_header.py   SKY130 model header for a corner or crossing
 # ----------------------------------------------------------------------------
-"""Write the model lines of one corner, with the kit's files included directly.
+"""Write the model lines of one corner or crossing, kit files included directly.
 
 The kit's .lib call costs about 12 s a run, so own decks include the corner
 files one by one, as the sign-off run does.
@@ -18,9 +18,27 @@ CORNERS = {
     "ss_hot":  dict(process="ss", vdd=3.0, temp=105, rescap="high",    vccd=1.62),
     "ff_cold": dict(process="ff", vdd=3.6, temp=-40, rescap="low",     vccd=1.95),
     "ff_hot":  dict(process="ff", vdd=3.6, temp=105, rescap="low",     vccd=1.95),
-    # crossing, outside sign-off
-    "sf_hot":  dict(process="sf", vdd=3.0, temp=105, rescap="typical", vccd=1.62),
+    # crossings, outside sign-off
+    "sf_hot":      dict(process="sf", vdd=3.0, temp=105, rescap="typical", vccd=1.62),
+    "ss_cold_3v6": dict(process="ss", vdd=3.6, temp=-40, rescap="high",    vccd=1.95),
+    "ff_hot_3v0":  dict(process="ff", vdd=3.0, temp=105, rescap="low",     vccd=1.62),
+    "sf_cold":     dict(process="sf", vdd=3.0, temp=-40, rescap="typical", vccd=1.62),
+    "sf_cold_3v6": dict(process="sf", vdd=3.6, temp=-40, rescap="typical", vccd=1.95),
+    "sf_hot_3v6":  dict(process="sf", vdd=3.6, temp=105, rescap="typical", vccd=1.95),
+    "fs_cold":     dict(process="fs", vdd=3.0, temp=-40, rescap="typical", vccd=1.62),
+    "fs_cold_3v6": dict(process="fs", vdd=3.6, temp=-40, rescap="typical", vccd=1.95),
+    "fs_hot":      dict(process="fs", vdd=3.0, temp=105, rescap="typical", vccd=1.62),
+    "fs_hot_3v6":  dict(process="fs", vdd=3.6, temp=105, rescap="typical", vccd=1.95),
+    "tt_rc_high":  dict(process="tt", vdd=3.3, temp=27,  rescap="high",    vccd=1.8),
+    "tt_rc_low":   dict(process="tt", vdd=3.3, temp=27,  rescap="low",     vccd=1.8),
 }
+
+# Crossings run once before the corners close. Slow and cold at 3.0 V is the
+# locked ss_cold corner itself, so only the block testbenches are new there.
+CROSSINGS = ("ss_cold", "ss_cold_3v6", "ff_hot_3v0",
+             "sf_cold", "sf_cold_3v6", "sf_hot", "sf_hot_3v6",
+             "fs_cold", "fs_cold_3v6", "fs_hot", "fs_hot_3v6",
+             "tt_rc_high", "tt_rc_low")
 
 RESCAP_NAMES = {"typical": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
 
