@@ -129,13 +129,13 @@ let gain_1u = full_scale[2] / 1u
 let gain_5u = full_scale[10] / 5u
 let gain_10u = full_scale[20] / 10u
 let gain_15u = full_scale[30] / 15u
-echo "--- code 63, IOUTR - IOUTL over ISENSE (nominal 63/83 = 0.759)"
+echo "--- code 63, IOUTR - IOUTL over ISENSE (nominal 63/91 = 0.692)"
 echo "full_scale_0u = $&full_scale_0u"
 echo "gain_1u = $&gain_1u"
 echo "gain_5u = $&gain_5u"
 echo "gain_10u = $&gain_10u"
 echo "gain_15u = $&gain_15u"
-if abs(gain_10u / 0.759 - 1) > 0.05
+if abs(gain_10u / 0.692 - 1) > 0.05
   set failures = 1
 end
 
