@@ -6,7 +6,7 @@ CONFIG  := signoff/fanrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := whole gain cmsweep settle iq noise startup
 
-.PHONY: all rtl tables headers plot typical mismatch fade test check clean
+.PHONY: all rtl tables headers plot typical mismatch fade crossings test check clean
 
 all: rtl
 
@@ -43,6 +43,14 @@ fade: headers
 	  echo "$$corner"; grep -E '^(offset_code|fade_shift|failures)' build/fade/$$corner.log; \
 	  grep -q '^failures = 0$$' build/fade/$$corner.log || exit 1; \
 	done
+
+# block testbenches at every crossing, and cmsweep at the sf and fs ones, outside CI
+CROSSING_WORKERS ?= 3
+crossings:
+	signoff sim $(CONFIG) cmsweep --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
+	  -j $(CROSSING_WORKERS) --out build/crossings/signoff
+	$(PYTHON) tools/crossings.py --workers $(CROSSING_WORKERS) --out build/crossings \
+	  --cmsweep-from build/crossings/signoff
 
 # gm/ID sizing tables
 tables:
