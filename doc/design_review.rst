@@ -114,8 +114,214 @@ specification, without simulation, and were then checked on the circuit.
 2 Crossing runs
 ===============
 
-The translator testbench (benches/blocks/lvl.sp) was run once at tt and at
-the two logic-rail crossings, on the schematic.
+The locked corners pair slow transistors with the lowest supply and high
+resistors and capacitors, and fast transistors with the highest supply and
+low ones. The crossings below are the other combinations that the
+specification's ranges allow. Every block testbench under benches/blocks was
+run once at each crossing on the schematic, outside CI, and the whole
+follower's cmsweep was run at the sf and fs crossings. ``make crossings``
+repeats all of it, at most three ngspice processes at a time with one thread
+each, and writes every figure to build/crossings/figures.txt. The target
+fails when a run fails, when a figure cannot be read, or when a figure misses
+the check named in a table's last column, so it fails on this revision
+(section 2.9).
+
+2.1 Crossings
+-------------
+
+The crossings are named in the corner header tool as below. VCCD goes with
+the analog supply as in the locked corners. The tt row of each block table
+is the locked typical corner, run with the same testbench for comparison.
+
+===========  =======  =========  ===========  ========================  =========
+Crossing     Process  VDDA (V)   Temp (C)     Resistors and capacitors  VCCD (V)
+===========  =======  =========  ===========  ========================  =========
+ss_cold      ss       3.0        -40          high                      1.62
+ss_cold_3v6  ss       3.6        -40          high                      1.95
+ff_hot_3v0   ff       3.0        105          low                       1.62
+sf_cold      sf       3.0        -40          typical                   1.62
+sf_cold_3v6  sf       3.6        -40          typical                   1.95
+sf_hot       sf       3.0        105          typical                   1.62
+sf_hot_3v6   sf       3.6        105          typical                   1.95
+fs_cold      fs       3.0        -40          typical                   1.62
+fs_cold_3v6  fs       3.6        -40          typical                   1.95
+fs_hot       fs       3.0        105          typical                   1.62
+fs_hot_3v6   fs       3.6        105          typical                   1.95
+tt_rc_high   tt       3.3        27           high                      1.8
+tt_rc_low    tt       3.3        27           low                       1.8
+===========  =======  =========  ===========  ========================  =========
+
+Slow and cold at 3.0 V is the locked ss_cold corner, so only the block
+testbenches are new there. The core, trim DAC, translator and fade
+testbenches carry no resistor or capacitor of the kit in a signal or bias
+path, so their tt_rc_high and tt_rc_low rows repeat tt.
+
+2.2 Input stage
+---------------
+
+The core testbench closes the core and bias in a follower and sweeps the
+input common mode from 0.1 V to VDDA - 0.1 V. The figures that matter are
+the total input gm over the sweep (its ratio bounds the ugf_spread row for
+the input stage alone), the sense currents ISP at 0.1 V and ISN at
+VDDA - 0.1 V that feed the trim DACs, the lowest folded-branch current and
+the common mode at which each tail keeps 90 % of its current (the
+testbench's headroom check).
+
+===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ====================================
+Crossing     gm min (mS)  gm max (mS)  Ratio  ISP 0.1 V (uA)  ISN top (uA)  Branch min (uA)  N on (V)  P off (V)  Misses
+===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ====================================
+tt           1.213        1.484        1.22   17.5            19.0          34.3             1.36      not found  headroom check: P crossing not found
+ss_cold      1.438        1.822        1.27   15.0            16.8          28.2             1.57      not found  headroom check: P crossing not found
+ss_cold_3v6  1.523        1.892        1.24   15.8            17.5          28.0             1.56      not found  headroom check: P crossing not found
+ff_hot_3v0   0.959        1.233        1.28   19.4            20.3          37.2             1.15      not found  headroom check: P crossing not found
+sf_cold      1.455        1.853        1.27   16.0            15.7          17.6             1.35      1.35       none
+sf_cold_3v6  1.538        1.934        1.26   16.9            16.2          17.1             1.34      1.35       none
+sf_hot       0.826        1.172        1.42   20.3            15.0          12.4             1.07      1.19       none
+sf_hot_3v6   0.814        1.207        1.48   21.3            15.5          11.8             1.06      1.17       none
+fs_cold      1.444        1.854        1.28   13.3            19.3          40.2             1.63      not found  headroom check: P crossing not found
+fs_cold_3v6  1.530        1.932        1.26   14.1            20.0          40.4             1.63      not found  headroom check: P crossing not found
+fs_hot       0.897        1.164        1.30   11.8            21.2          45.8             1.36      not found  headroom check: P crossing not found
+fs_hot_3v6   0.897        1.197        1.33   12.3            21.8          46.1             1.35      not found  headroom check: P crossing not found
+tt_rc_high   1.213        1.484        1.22   17.5            19.0          34.3             1.36      not found  headroom check: P crossing not found
+tt_rc_low    1.213        1.484        1.22   17.5            19.0          34.3             1.36      not found  headroom check: P crossing not found
+===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ====================================
+
+The headroom check fails at tt and at every crossing except the sf ones. The
+overlap steal cuts the P tail off from about 1.3 V of common mode at tt, well
+before the tail runs out of headroom, so the P crossing is never reached
+(the P pair's source sits at 2.19 V with VCM at 3.1 V). The check no longer
+fits the core and must be redefined. The gm figures show no dead zone at any
+crossing, with the lowest total gm 0.81 mS at sf_hot_3v6. Note that the
+folded branch falls to 12.4 uA at sf_hot and 11.8 uA at sf_hot_3v6, at
+VCM = VDDA - 0.1 V, against 34.3 uA at tt.
+
+The testbench's loop gain, UGF and phase margin come from the stand-in output
+stage of the first cut (1.85 pF and 400 Ohm) and are not judged. They read
+47 to 52 degrees at tt and at every crossing. The follower's own figures are
+in section 2.8.
+
+2.3 Output stage
+----------------
+
+The out testbench closes the output stage in a follower with a core stand-in
+of fixed gm (0.8 mS, 45 uA branches), so its UGF follows the Miller
+capacitors alone. A0, UGF and phase margin are judged against the dc_gain,
+ugf_min and phase_margin rows with that stand-in.
+
+===========  =======  =======  =======  =========  ========  ======  =========  ======
+Crossing     IQ (uA)  gm (mS)  A0 (dB)  UGF (MHz)  PM (deg)  A2 top  A2 bottom  Misses
+===========  =======  =======  =======  =========  ========  ======  =========  ======
+tt           341      12.1     95.8     23.5       95.0      7.1     5.2        none
+ss_cold      259      11.5     96.3     22.4       99.7      9.8     7.1        none
+ss_cold_3v6  335      14.7     97.4     21.8       99.2      9.2     6.7        none
+ff_hot_3v0   358      10.4     94.2     25.2       90.5      5.1     3.9        none
+sf_cold      268      12.0     96.0     24.0       96.2      9.2     7.0        none
+sf_cold_3v6  362      15.8     97.2     23.6       96.8      8.6     6.6        none
+sf_hot       334      9.7      94.4     23.7       94.2      5.0     4.1        none
+sf_hot_3v6   398      11.4     95.3     23.5       94.9      4.4     3.8        none
+fs_cold      283      12.6     96.2     23.5       95.4      9.7     6.7        none
+fs_cold_3v6  359      15.7     97.2     23.4       96.2      9.1     6.4        none
+fs_hot       330      9.6      94.3     23.3       93.3      5.5     3.9        none
+fs_hot_3v6   392      11.2     95.2     23.4       94.3      4.9     3.6        none
+tt_rc_high   341      12.1     95.8     21.6       98.3      7.1     5.2        none
+tt_rc_low    341      12.1     95.8     25.6       91.6      7.1     5.2        none
+===========  =======  =======  =======  =========  ========  ======  =========  ======
+
+The out_park testbench opens the loop in test mode, parks GP and GN for 1 us
+and then lets a residual of -0.1 mV and then +0.1 mV drive OUT for 9 us. The
+first decision must end below mid-supply and the second above it, as the
+comparator translator decides near VDDA/2. The figures are OUT at the end of
+each park and of each decision and the settling time of GN after the first
+park.
+
+===========  ============  ==============  ============  ==============  ==============  =========  ============================
+Crossing     Parked 1 (V)  Decision 1 (V)  Parked 2 (V)  Decision 2 (V)  GN settle (ns)  Decisions  Misses
+===========  ============  ==============  ============  ==============  ==============  =========  ============================
+tt           1.679         1.594           1.519         2.008           592             ok         none
+ss_cold      1.595         1.502           1.349         1.794           983             wrong      park_resolve: decision wrong
+ss_cold_3v6  1.914         1.820           1.679         2.128           555             wrong      park_resolve: decision wrong
+ff_hot_3v0   1.423         1.324           1.356         1.864           454             ok         none
+sf_cold      1.406         1.227           1.173         1.288           759             wrong      park_resolve: decision wrong
+sf_cold_3v6  1.741         1.557           1.542         1.638           447             wrong      park_resolve: decision wrong
+sf_hot       1.408         1.284           1.254         1.490           711             wrong      park_resolve: decision wrong
+sf_hot_3v6   1.695         1.574           1.526         1.772           506             wrong      park_resolve: decision wrong
+fs_cold      1.636         1.588           1.495         2.261           803             wrong      park_resolve: decision wrong
+fs_cold_3v6  1.933         1.886           1.783         2.570           451             wrong      park_resolve: decision wrong
+fs_hot       1.497         1.359           1.489         2.334           339             ok         none
+fs_hot_3v6   1.767         1.639           1.757         2.626           204             ok         none
+tt_rc_high   1.716         1.655           1.526         2.028           641             wrong      park_resolve: decision wrong
+tt_rc_low    1.644         1.534           1.513         1.985           546             ok         none
+===========  ============  ==============  ============  ==============  ==============  =========  ============================
+
+The parked output lies up to 0.33 V from mid-supply (sf_cold, second park)
+and a 0.1 mV residual moves OUT only 0.05 to 0.9 V in 9 us, so the result
+depends on where the park leaves OUT. At ss_cold, a locked corner, OUT parks
+at 1.595 V and the -0.1 mV residual takes it only to 1.502 V, above the
+1.5 V mid-supply. At sf_cold both decisions end below mid-supply (1.227 V and
+1.288 V). The testbench uses a core stand-in of fixed gm and 5 MOhm, and the
+whole amplifier's resolve bench was not run at any crossing, so the case
+must be confirmed there before it is mended or listed.
+
+2.4 Trim DAC
+------------
+
+The trim DAC testbench sweeps the code at ISENSE of 10 uA and 5 uA, with the
+half step off and on. The figures are the ratio of ISENSE to the unit
+current (91 input units), the largest DNL, the half step with TESTH high,
+full scale over ISENSE at 10 uA (63/91 = 0.692, within 5 %) and the VCCD
+current. The DAC meets its checks at every crossing.
+
+===========  ===========  =============  ===============  =================  =========  ======
+Crossing     ISENSE/unit  DNL max (LSB)  Half step (LSB)  Full scale/ISENSE  VCCD (pA)  Misses
+===========  ===========  =============  ===============  =================  =========  ======
+tt           92.3         0.0023         0.503            0.6825             12         none
+ss_cold      91.7         0.0026         0.504            0.6868             10         none
+ss_cold_3v6  91.4         0.0012         0.504            0.6892             13         none
+ff_hot_3v0   93.0         0.0039         0.503            0.6776             73         none
+sf_cold      94.4         0.0049         0.504            0.6674             10         none
+sf_cold_3v6  94.1         0.0030         0.504            0.6693             13         none
+sf_hot       93.5         0.0038         0.503            0.6734             121        none
+sf_hot_3v6   93.3         0.0025         0.503            0.6748             129        none
+fs_cold      90.9         0.0029         0.505            0.6931             10         none
+fs_cold_3v6  90.5         0.0014         0.504            0.6960             13         none
+fs_hot       91.2         0.0017         0.504            0.6909             30         none
+fs_hot_3v6   90.9         0.0010         0.503            0.6930             33         none
+tt_rc_high   92.3         0.0023         0.503            0.6825             12         none
+tt_rc_low    92.3         0.0023         0.503            0.6825             12         none
+===========  ===========  =============  ===============  =================  =========  ======
+
+2.5 Translators
+---------------
+
+The translator testbench measures the up-translators' delays into 1 pF, the
+comparator translator's delays and threshold, and the idle currents. Here
+VCCD goes with VDDA. Every check is met.
+
+===========  ===============  ================  ===============  =============  =============  ====================  ==============  ======
+Crossing     TESTH rise (ns)  TESTHB fall (ns)  PARKH fall (ns)  CMP fall (ns)  CMP rise (ns)  Threshold error (mV)  VDDA idle (nA)  Misses
+===========  ===============  ================  ===============  =============  =============  ====================  ==============  ======
+tt           7.6              9.4               8.6              45             107            -2.2                  0.17            none
+ss_cold      9.2              11.1              9.8              90             207            0.3                   0.13            none
+ss_cold_3v6  6.7              8.5               7.8              37             91             -2.6                  0.13            none
+ff_hot_3v0   8.4              10.6              9.7              51             117            -2.1                  2.73            none
+sf_cold      9.0              9.8               8.6              96             211            0.3                   0.13            none
+sf_cold_3v6  6.5              7.4               7.0              37             87             -2.5                  0.13            none
+sf_hot       9.9              11.4              10.4             77             163            -1.1                  5.67            none
+sf_hot_3v6   7.7              9.3               8.7              42             99             -3.6                  6.71            none
+fs_cold      7.8              10.2              9.1              53             129            -0.9                  0.13            none
+fs_cold_3v6  5.9              7.9               7.3              27             67             -3.8                  0.13            none
+fs_hot       8.7              12.3              11.2             53             125            -2.1                  0.45            none
+fs_hot_3v6   7.1              10.1              9.3              33             83             -4.7                  0.53            none
+tt_rc_high   7.6              9.4               8.6              45             107            -2.2                  0.17            none
+tt_rc_low    7.6              9.4               8.6              45             107            -2.2                  0.17            none
+===========  ===============  ================  ===============  =============  =============  ====================  ==============  ======
+
+2.6 Logic rail against analog rail
+----------------------------------
+
+The translator testbench was also run at tt and at the two crossings of the
+logic rail against the analog rail, on the schematic. These runs came before
+the others and are not part of ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +343,116 @@ the two logic-rail crossings, on the schematic.
      - 0.13
      - 2.7
 
-The other crossings (slow and cold, fast and hot at 3.0 V, passives against
-transistors, sf and fs) are not run yet, so the corners do not count as
-closed.
+2.7 Fade of the N correction
+----------------------------
+
+The fade testbench runs the whole amplifier as a follower at the P trim
+point (0.3 V) with the P code at mid-scale, and takes the offset at N code 0
+and at N code 63. The shift is held to 0.05 mV (DR-13).
+
+===========  ===========  ============  ==========  =========================
+Crossing     Code 0 (mV)  Code 63 (mV)  Shift (mV)  Misses
+===========  ===========  ============  ==========  =========================
+tt           -0.252       -0.256        -0.0044     none
+ss_cold      -0.151       -0.151        -0.0003     none
+ss_cold_3v6  -0.148       -0.149        -0.0004     none
+ff_hot_3v0   -0.505       -0.588        -0.0824     DR-13: shift over 0.05 mV
+sf_cold      -0.193       -0.193        -0.0001     none
+sf_cold_3v6  -0.188       -0.188        -0.0002     none
+sf_hot       -0.681       -0.808        -0.1265     DR-13: shift over 0.05 mV
+sf_hot_3v6   -0.632       -0.768        -0.1360     DR-13: shift over 0.05 mV
+fs_cold      -0.128       -0.164        -0.0354     none
+fs_cold_3v6  -0.126       -0.161        -0.0348     none
+fs_hot       -0.159       -0.503        -0.3449     DR-13: shift over 0.05 mV
+fs_hot_3v6   -0.150       -0.491        -0.3410     DR-13: shift over 0.05 mV
+tt_rc_high   -0.252       -0.256        -0.0044     none
+tt_rc_low    -0.252       -0.256        -0.0044     none
+===========  ===========  ============  ==========  =========================
+
+The shift misses at every hot crossing, sf_hot included, which is the case
+that DR-13 names. At fs_hot the N code moves the offset at the P trim point
+by 0.34 mV, which is two thirds of the 0.5 mV of the trimmed-offset rows.
+Those rows run at typical, where the shift is 0.004 mV.
+
+2.8 Whole follower
+------------------
+
+The follower's loop gain was taken by double injection over the
+common-mode sweep, with the cmsweep deck that ``signoff sim`` writes for the
+nearest locked corner (ss_cold and ss_hot for the 3.0 V crossings, ff_cold
+and ff_hot for the 3.6 V ones). Its model header lines were swapped for the
+crossing's from the corner header tool and the deck was run by ngspice with
+the sign-off run's ngspice settings. These runs are therefore built by the
+project and are not sign-off runs. As a check of the method, the ff_cold deck
+with the ss_hot header gave exactly the sign-off figures of ss_hot (25.81 MHz
+at 2.90 V, ratio 1.35, 78.4 degrees). The figures are the lowest UGF and
+where it falls, the highest UGF, their ratio and the lowest phase margin,
+judged against the ugf_min (20 MHz), phase_margin (55 degrees) and
+ugf_spread (2.5) rows.
+
+===========  =============  ==========  =============  =====  ============  ==========  ===================
+Crossing     UGF min (MHz)  At VCM (V)  UGF max (MHz)  Ratio  PM min (deg)  At VCM (V)  Misses
+===========  =============  ==========  =============  =====  ============  ==========  ===================
+sf_cold      44.5           2.90        65.8           1.48   67.3          1.15        none
+sf_cold_3v6  42.9           3.50        65.8           1.53   66.9          3.45        none
+sf_hot       13.0           2.90        36.6           2.81   74.8          1.30        ugf_min, ugf_spread
+sf_hot_3v6   11.7           3.50        38.3           3.29   74.8          1.35        ugf_min, ugf_spread
+fs_cold      49.0           1.55        58.7           1.20   67.5          2.35        none
+fs_cold_3v6  47.9           1.55        61.4           1.28   69.1          2.75        none
+fs_hot       26.1           1.25        36.0           1.38   72.3          1.65        none
+fs_hot_3v6   25.8           1.25        37.9           1.47   73.2          1.70        none
+===========  =============  ==========  =============  =====  ============  ==========  ===================
+
+At sf_hot the UGF holds 32 to 36 MHz up to 2.75 V and then falls to
+30.1 MHz at 2.80 V, 25.6 MHz at 2.85 V and 13.0 MHz at 2.90 V. At sf_hot_3v6
+it falls the same way over the last 150 mV, from 30.0 MHz at 3.40 V to
+11.7 MHz at 3.50 V. The locked ss_hot corner gives 25.8 MHz at 2.90 V. The
+cause is not established. The core testbench shows the folded branch at
+12.4 uA and the total gm at 0.83 mS at the same point of sf_hot (34.3 uA and
+1.47 mS at tt), and the out testbench shows the lowest A2 at the top rail at
+sf_hot_3v6 (4.4).
+
+2.9 Open cases
+--------------
+
+The cases below miss a row or a check at a crossing. None has been mended,
+so each must be mended and kept as a row, or listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 30 22
+
+   * - Case
+     - Crossings
+     - Figures
+     - State
+   * - Follower UGF near the top rail (ugf_min, ugf_spread)
+     - sf_hot, sf_hot_3v6
+     - 13.0 and 11.7 MHz at VDDA - 0.1 V, ratios 2.81 and 3.29
+     - open, cause not established
+   * - Parked decision resolved the wrong way (park_resolve)
+     - ss_cold, ss_cold_3v6, sf_cold, sf_cold_3v6, sf_hot, sf_hot_3v6,
+       fs_cold, fs_cold_3v6, tt_rc_high
+     - OUT parked up to 0.33 V from mid-supply, 0.05 to 0.9 V of swing in
+       9 us
+     - open, seen with a core stand-in only; the resolve bench must confirm
+       it
+   * - Shift of the 0.3 V offset with the N code (DR-13)
+     - ff_hot_3v0, sf_hot, sf_hot_3v6, fs_hot, fs_hot_3v6
+     - 0.082 to 0.345 mV against 0.05 mV
+     - open
+   * - Core testbench headroom check finds no P crossing
+     - tt and every crossing but the four sf ones
+     - vcm_p_off not found
+     - open, the check must be redefined for the overlap steal
+
+2.10 Not run
+------------
+
+The follower's cmsweep was not run at ss_cold_3v6, ff_hot_3v0, tt_rc_high or
+tt_rc_low. The whole amplifier's other benches (gain, settle, iq, noise,
+startup, resolve, trim and whole) were not run at any crossing. Every run was
+on the schematic with nominal devices, with no mismatch samples and no
+extracted core. The two logic-rail crossings of section 2.6 were not
+repeated. The corners do not count as closed while the cases of section 2.9
+stand.

@@ -79,7 +79,7 @@ make typical    # builds the trim logic, then runs the whole circuit and every b
 make check      # runs the tests, then `signoff run` on each configuration in signoff/
 ```
 
-`make typical` prints each bench's figures at tt with nominal devices. `make check` ends with the verdict of `signoff run signoff/fanrail.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list, `signoff/pending`, which CI prints. `make tables` writes the gm/ID tables that the size comments cite (to `build/gmid/`).
+`make typical` prints each bench's figures at tt with nominal devices. `make check` ends with the verdict of `signoff run signoff/fanrail.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list, `signoff/pending`, which CI prints. `make tables` writes the gm/ID tables that the size comments cite (to `build/gmid/`). `make crossings` runs the block testbenches at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's cmsweep at the sf and fs ones, outside CI (results in section 2 of the design review).
 
 ## 4 Trim procedure
 
