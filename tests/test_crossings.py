@@ -87,9 +87,12 @@ def test_judge_unread_figure_misses():
 
 def test_core_gm_ratio_and_missing_points():
     values = dict(gm_total_min=1e-3, gm_total_max=2.6e-3)
-    assert crossings.derive("core", values, 3.3) == []
+    crossings.derive("core", values, 3.3)
     assert values["gm_ratio"] == pytest.approx(2.6)
     assert crossings.judge("core", dict(values, bench_fail=0)) == ["gm_ratio = 2.6 (ugf_spread, input stage alone)"]
+    dead = dict(gm_total_min=0.0, gm_total_max=1e-3, bench_fail=0)
+    crossings.derive("core", dead, 3.0)
+    assert crossings.judge("core", dead) == ["gm_ratio = inf (ugf_spread, input stage alone)"]
     sweep = dict(sweep_points=68)
     crossings.derive("cmsweep", sweep, 3.6)
     assert sweep["points_missing"] == 1

@@ -93,9 +93,9 @@ CHECKS = {
 # Columns of the summary table, derived figures included
 COLUMNS = {
     "core": ("gm_total_min", "gm_total_max", "gm_ratio", "isp_at_0p1", "isn_at_vdd_minus_0p1",
-             "follower_offset_max", "vcm_n_on", "vcm_p_off", "loop_gain_db", "ugf", "phase_margin"),
+             "branch_current_min", "follower_offset_max", "vcm_n_on", "vcm_p_off", "loop_gain_db", "ugf", "phase_margin"),
     "out": ("iq", "gm_out", "a0_db", "ugf", "pm", "err_top", "err_bot", "a2_top", "a2_bot", "ctest"),
-    "out_park": ("out_start", "settle_gp1", "settle_gn1", "out_dec1", "out_dec2", "decisions"),
+    "out_park": ("out_start", "out_park1", "out_dec1", "out_park2", "out_dec2", "settle_gn1", "decisions"),
     "trimdac": ("isense_voltage", "isense_over_unit[isense 10u testh 0]", "dnl_max[isense 10u testh 0]",
                 "dnl_max[isense 5u testh 0]", "half_step[isense 10u testh 1]", "gain_10u[code 63]",
                 "vccd_current"),
@@ -163,17 +163,14 @@ def read_figures(bench, text):
 
 def derive(bench, values, vdd):
     """Figures computed from the printed ones."""
-    faults = []
     if bench == "cmsweep" and "sweep_points" in values:
         values["points_missing"] = round((vdd - 0.2) / 0.05) + 1 - values["sweep_points"]
+    # no gm at some common mode is a dead zone, an unbounded ratio
     if bench == "core" and "gm_total_min" in values and "gm_total_max" in values:
-        if values["gm_total_min"] > 0:
-            values["gm_ratio"] = values["gm_total_max"] / values["gm_total_min"]
-        else:
-            faults.append(f"gm_total_min = {values['gm_total_min']:g}, no ratio")
+        low = values["gm_total_min"]
+        values["gm_ratio"] = values["gm_total_max"] / low if low > 0 else math.inf
     if bench == "fade" and "fade_shift_mv" in values:
         values["fade_shift_abs_mv"] = abs(values["fade_shift_mv"])
-    return faults
 
 
 def judge(bench, values):
@@ -267,7 +264,7 @@ def run_one(job):
     values, faults = read_figures(job["bench"], text)
     if result.returncode != 0:
         faults.insert(0, f"ngspice exit {result.returncode}")
-    faults += derive(job["bench"], values, corner_header.CORNERS[job["crossing"]]["vdd"])
+    derive(job["bench"], values, corner_header.CORNERS[job["crossing"]]["vdd"])
     misses = judge(job["bench"], values)
     return dict(job, values=values, faults=faults, misses=misses)
 
