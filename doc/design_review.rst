@@ -152,9 +152,10 @@ tt_rc_low    tt       3.3        27           low                       1.8
 ===========  =======  =========  ===========  ========================  =========
 
 Slow and cold at 3.0 V is the locked ss_cold corner, so only the block
-testbenches are new there. The core, trim DAC, translator and fade
-testbenches carry no resistor or capacitor of the kit in a signal or bias
-path, so their tt_rc_high and tt_rc_low rows repeat tt.
+testbenches are new there. The core, trim DAC and translator testbenches
+hold no resistor or capacitor of the kit in a path that carries current, and
+the fade testbench measures a DC offset, so their tt_rc_high and tt_rc_low
+rows repeat tt.
 
 2.2 Input stage
 ---------------
