@@ -164,3 +164,133 @@ settle and iq benches at tt.
        for the whole transient.
      - Their servos are cut after the operating point that gives the
        nulls. The bench takes about 1 minute.
+
+2 Failures met while closing the corners
+========================================
+
+Each entry names the run that showed it. Figures are on the schematic unless
+they say extracted.
+
+2.1 Stability and bandwidth
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Phase margin by double injection at ff_cold was 47 to 50 degrees
+       from VCM 1.3 to 2.6 V, where the old loop-gain bench read 58.9.
+     - The old bench left the 1 kOhm source and the pairs' gate
+       capacitance outside the loop, and both pairs conducted there, so the
+       UGF nearly doubled (cmsweep at ff_cold, landed core).
+     - cmsweep by injection; the overlap steal takes the whole P tail
+       while the N pair turns on.
+   * - With a full steal taken from CSP, the 1.0 to 2.3 V step settled in
+       335 ns at ss_hot.
+     - The steal overshot to 2.5 times the P tail while the N tail charged,
+       CSP fell to 0.5 V and then crept back on the small difference of two
+       currents (settle at ss_hot).
+     - The steal feeds a copy of the N sense current into the P tail's
+       diode, so an excess only turns the P tail off: 85 ns at ss_hot.
+   * - With the steal in the P tail's diode at a ratio below 1, the
+       residual P tail came back 300 to 700 ns after the step (534 ns at
+       sf, 105 C, in the review of the change).
+     - PTAIL was driven near VDDA by the N tail's overshoot and pulled back
+       by the small difference of XMPTF and the steal.
+     - Ratio 1.25 at tt, so the P tail turns fully off at every corner and
+       mismatch sample of the review's spread.
+   * - A falling common mode left both tails under 20 % for 29 ns at fs,
+       -40 C.
+     - PTAIL carried 16 copies of an L = 2 diode on 10 uA.
+     - Tail mirror at L = 1 with 30 uA in its diode: falling 1.3 V steps
+       settle in 118 to 138 ns at the slow corners.
+   * - A current limiter in series with the steal (a PBIAS-gated PMOS)
+       doubled the UGF at ss_cold in the crossover, with 27 degrees of
+       phase margin.
+     - The limiter degenerated the steal copy, so the P tail was hardly
+       taken away.
+     - Dropped.
+   * - ugf_min at ss_hot stayed near 21 MHz at the rails and the phase
+       margin near 58 degrees at ff_cold with Cc cut by 12 %.
+     - The fold poles of the N path (FOLDL, FOLDR with the PMOS cascodes
+       at L = 1) sat near 300 MHz.
+     - Tails raised to 180 and 195 uA with Cc at 2.3 pF a branch, PMOS
+       cascodes at L = 0.5 and the N pair in 8 fingers: 24.8 MHz at ss_hot
+       and 60.8 degrees at ff_cold on the schematic.
+   * - Gain margin of 3.8 to 4.5 dB at ss_cold with Rz near 900 Ohm, and
+       10 mV steps ringing by 11 % there.
+     - Above the nulling zero the loop gain flattens at about gm1 Rz, and
+       the output stage and its load form a lightly damped pole pair near
+       130 to 200 MHz, where the phase passes -180 degrees.
+     - Rz of 650 Ohm raised it by about 1.5 dB but left 56 degrees of
+       phase margin at ff_cold on the extracted core, 1 degree over the
+       limit, so Rz stays near 900 Ohm. The project's gain_margin row
+       (6 dB) records the figure and is listed as unmet.
+   * - UGF of 12.6 MHz at sf, 105 C, VCM 2.9 V (crossing run).
+     - The folded branch fell to about 12 uA: the make-up sources gave back
+       less than the N pair took near the top rail.
+     - Make-up sources at five sense units: 20.8 MHz there on the extracted
+       core.
+   * - The loop-gain sweep took 6.6 minutes a corner.
+     - Each point's operating point took about 3000 iterations of gmin
+       stepping, most of them in the two trim DACs' 264 devices.
+     - The DACs as one instance a bit with m and mult. Skipping gmin
+       stepping was tried: it stalled at ss_cold and, in the core bench,
+       found a false operating point, so ngspice's own steps are kept.
+
+2.2 Offset and trim
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Untrimmed sigma of 2.6 mV at 0.3 V (make mismatch, 200 seeds).
+     - The bottom mirror (W = 24, L = 0.75) added 2.2 mV: its gm is 0.8 of
+       the P pair's at the P trim point.
+     - Three attempts, below. The third was kept: 1.36 mV.
+   * - Attempt 1: bottom mirror L = 3 and folding sources at L = 4.
+     - The mirror's gate capacitance put its pole near 150 MHz.
+     - Phase margin 43 degrees at ff_cold. Dropped.
+   * - Attempt 2: bottom mirror W = 16, L = 2.
+     - Same cause.
+     - Phase margin 52.8 degrees at ff_cold. Dropped.
+   * - Attempt 3: tails 1.8 times larger with the bottom mirror at L = 1.5.
+     - The pair's gm grows faster than the mirror's.
+     - Kept. The summing stage still refers 0.83 mV sigma to the P pair and
+       0.62 mV to the N pair (sensitivity of the follower offset to each
+       device's threshold at tt), against a goal of 0.4 mV.
+   * - DAC step of 0.32 mV at the P trim point at tt after the tails grew.
+     - The sense current grew faster than the pair's gm.
+     - DAC input diode from 83 to 91 units: 0.29 mV.
+   * - N-code shift of the 0.3 V null of 0.13 mV at sf, 105 C (make fade).
+     - The N pair conducts about 1 % of its current at VCM 0.3 V there, and
+       the correction fades with it.
+     - Not mended. Listed as dr13_fade.
+
+2.3 Benches
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first small step of the settling bench started 80 mV from its
+       common mode at ss_cold.
+     - The fall from 2.3 V to 0.1 V is slew-limited at about 5 V/us by the
+       50 uA folding sources.
+     - 600 ns at each common mode before its step.
+   * - Small-step overshoot read from the output includes ringing of the
+       input node itself.
+     - The 1 kOhm source and the pairs' gate capacitance are inside the
+       loop, as in use.
+     - Kept, because that is what the user sees.
