@@ -46,7 +46,7 @@ echo "final_err_mv = $&final_err_mv"
 * overshoot of each 10 mV step against its own settled level
 * A second run with a coarser step limit covers the small steps, which
 * need only their first 400 ns each.
-tran 0.1n 12.7u 0 0.5n
+tran 0.2n 12.7u 0 1n
 let overshoot_pct = 0
 let vcm_at_overshoot = 0
 let steps = 0

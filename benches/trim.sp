@@ -12,12 +12,12 @@ Fanrail in-loop trim, then follower error at five input levels
 
 * reset, then start after the untrimmed checks
 Vrstn  rstn_src  0 pwl(0 0 1u 0 1.002u {vccd})
-Vstart start_src 0 pwl(0 0 16.5u 0 16.502u {vccd} 17u {vccd} 17.002u 0)
+Vstart start_src 0 pwl(0 0 10.5u 0 10.502u {vccd} 11u {vccd} 11.002u 0)
 
 * follower input: untrimmed checks, then the trimmed levels
-Vfollow follow_src 0 pwl(0 0.3 8u 0.3 8.05u {vdd-0.3} 16u {vdd-0.3} 16.05u 0.3
-+ 163u 0.3 163.05u {vdd/2} 169u {vdd/2} 169.05u {vdd-0.3} 175u {vdd-0.3} 175.05u {vdd-0.1}
-+ 181u {vdd-0.1} 181.05u 0.1)
+Vfollow follow_src 0 pwl(0 0.3 5u 0.3 5.05u {vdd-0.3} 10u {vdd-0.3} 10.05u 0.3
++ 155u 0.3 155.05u {vdd/2} 159u {vdd/2} 159.05u {vdd-0.3} 163u {vdd-0.3} 163.05u {vdd-0.1}
++ 167u {vdd-0.1} 167.05u 0.1)
 Rfollow follow_src follow 1k
 
 * trim common mode of the test bus, selected by cm_hi
@@ -46,36 +46,36 @@ xp a off b well sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps
 set num_threads=1
 save v(out) v(follow) v(done) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5)
 + v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(test) v(cmp)
-tran 10n 187u
+tran 10n 171u
 
 let err = v(out) - v(follow)
 
 * untrimmed, mid-scale codes
-meas tran e_ulo avg err from=6u   to=8u
-meas tran e_uhi avg err from=14u  to=16u
+meas tran e_ulo avg err from=3u   to=5u
+meas tran e_uhi avg err from=8u   to=10u
 
 * after the search
 let done_level = v(done) - vccd_half
 meas tran done_at when done_level=0 rise=1
-meas tran e_lo  avg err from=161u to=163u
-meas tran e_mid avg err from=167u to=169u
-meas tran e_hi  avg err from=173u to=175u
-meas tran e_top avg err from=179u to=181u
-meas tran e_bot avg err from=185u to=187u
+meas tran e_lo  avg err from=153u to=155u
+meas tran e_mid avg err from=157u to=159u
+meas tran e_hi  avg err from=161u to=163u
+meas tran e_top avg err from=165u to=167u
+meas tran e_bot avg err from=169u to=171u
 
 * codes held after done
-meas tran p0 find v(tp0) at=160u
-meas tran p1 find v(tp1) at=160u
-meas tran p2 find v(tp2) at=160u
-meas tran p3 find v(tp3) at=160u
-meas tran p4 find v(tp4) at=160u
-meas tran p5 find v(tp5) at=160u
-meas tran n0 find v(tn0) at=160u
-meas tran n1 find v(tn1) at=160u
-meas tran n2 find v(tn2) at=160u
-meas tran n3 find v(tn3) at=160u
-meas tran n4 find v(tn4) at=160u
-meas tran n5 find v(tn5) at=160u
+meas tran p0 find v(tp0) at=152u
+meas tran p1 find v(tp1) at=152u
+meas tran p2 find v(tp2) at=152u
+meas tran p3 find v(tp3) at=152u
+meas tran p4 find v(tp4) at=152u
+meas tran p5 find v(tp5) at=152u
+meas tran n0 find v(tn0) at=152u
+meas tran n1 find v(tn1) at=152u
+meas tran n2 find v(tn2) at=152u
+meas tran n3 find v(tn3) at=152u
+meas tran n4 find v(tn4) at=152u
+meas tran n5 find v(tn5) at=152u
 
 let half = vccd_half
 let code_p = (p0 gt half) + 2*(p1 gt half) + 4*(p2 gt half) + 8*(p3 gt half) + 16*(p4 gt half) + 32*(p5 gt half)

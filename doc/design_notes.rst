@@ -294,3 +294,10 @@ they say extracted.
      - The 1 kOhm source and the pairs' gate capacitance are inside the
        loop, as in use.
      - Kept, because that is what the user sees.
+   * - The in-loop trim deck took about 5 minutes of one core a run with
+       eight runs at once, 128 core-minutes for its 25 runs in a sign-off.
+     - Its untrimmed checks held each level for 8 us and the search started
+       at 16.5 us; each trimmed level was held 6 us.
+     - Levels of 5 us before the search and 4 us after it (171 us in all).
+       At tt every printed offset moved by less than 1 uV against the
+       longer deck and the codes were the same (31 and 33).

@@ -124,7 +124,7 @@ specification, without simulation, and were then checked on the circuit.
        fed through 1 kOhm and the load as in use. Every 0 dB and -180
        degree crossing of each point is found. The overlap steal now feeds a
        copy of the N sense current into the P tail's diode, so the P tail
-       falls as the N pair turns on (total gm within 1.17 to 1.28 of its
+       falls as the N pair turns on (total gm within 1.17 to 1.31 of its
        lowest value over the sweep, core bench on the extracted core).
      - cmsweep at every corner on the extracted core (rows ugf_min,
        phase_margin, ugf_spread); settle prints the overshoot of 10 mV steps
