@@ -27,7 +27,7 @@ XMPS2   SENSEP INN  CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=72  L=0.5 nf=
 * The sense drains must stay well below CSP, which is only a VSG above VCM,
 * while the DAC diode sits up to 1.1 V. A wide NMOS diode in weak inversion
 * takes the current low and two mirrors hand it to ISP.
-XMQA    SENSEP SENSEP VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5     W=60  L=1   nf=2  ad=17.4  as=17.4  pd=120.58  ps=120.58  $ 0.18 uA/um, VGS 0.8 V keeps the sense pair saturated
+XMQA    SENSEP SENSEP VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5     W=60  L=1   nf=2  ad=17.4  as=17.4  pd=120.58  ps=120.58  $ 0.37 uA/um, VGS near 0.8 V keeps the sense pair saturated
 XMQB    SNMID SENSEP VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5    W=60  L=1   nf=2  ad=17.4  as=17.4  pd=120.58  ps=120.58  $ 1:1 with XMQA
 XMQC    PMIRG NCAS  SNMID VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=12  L=1   nf=1  ad=3.48  as=3.48  pd=24.58   ps=24.58   $ cascode, small current
 XMRA    PMIRX PMIRG VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58   ps=24.58   $ PBIAS density, low-voltage cascode diode
@@ -45,7 +45,7 @@ XMNTD   NTAIL NTAIL VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=32  L=2   nf=
 XMNT    TN    NTAIL VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=39  L=2   nf=2  ad=11.31 as=11.31 pd=78.58  ps=78.58  m=16 mult=16  $ 195 uA, N-only UGF up to the P-only UGF at the rails
 
 * level shift, own deep n-well
-XML     CSN   CSN   TN    TN    sky130_fd_pr__nfet_01v8_lvt      W=400 L=0.5 nf=8  ad=116   as=116   pd=800.58  ps=800.58  $ 0.25 uA/um, widen first if headroom is short
+XML     CSN   CSN   TN    TN    sky130_fd_pr__nfet_01v8_lvt      W=400 L=0.5 nf=8  ad=116   as=116   pd=800.58  ps=800.58  $ 0.49 uA/um, widen first if headroom is short
 
 * pair, own deep n-well at source
 XMN1    FOLDR INP   CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=240 L=0.5 nf=8  ad=34.8  as=43.5  pd=480.58  ps=480.58  $ 88 uA, gm/ID 17 at tt, L=0.5 for headroom, 8 fingers halve the drain on FOLDR
@@ -59,7 +59,7 @@ XMNS2   SENSEN INN  CSN   CSN   sky130_fd_pr__nfet_g5v0d10v5     W=30  L=0.5 nf=
 * A plain PMOS diode would drop SENSEN to VDDA - 1.3 V, below the NMOS pair's
 * source at the top of the common-mode range. The follower lifts the diode so
 * that SENSEN sits a VSG minus a VGS (about 0.4 V) below VDDA.
-XMSA    SENSEN SGATE VDDA VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ PBIAS density, so PCAS fits the output
+XMSA    SENSEN SGATE VDDA VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 22 uA at full N current, VSG low enough for PCAS to hold XMSC
 XMSF    VDDA  SENSEN SGATE SGATE sky130_fd_pr__nfet_g5v0d10v5    W=20  L=1   nf=2  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ own deep n-well, VGS 0.4 V under the VSG of XMSA
 XMSK    SGATE NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=1.2 L=2   nf=1  ad=0.348 as=0.348 pd=2.98   ps=2.98    $ 3 uA floor, keeps the SGATE pole above the loop's band
 XMSKS   SGATE OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 2/3 of XMOB, follower current grows with the N sense current
@@ -88,7 +88,7 @@ XMOD    PTAIL SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=21  L=2   nf=
 *------------------------------------------------------------------
 
 * top sources
-XMPL    FOLDL PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=60  L=2   nf=5  ad=17.4  as=17.4  pd=120.58  ps=120.58  $ 5 PBIAS units, 50 uA: trim 4 to 8, branch 42 to 46
+XMPL    FOLDL PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=60  L=2   nf=5  ad=17.4  as=17.4  pd=120.58  ps=120.58  $ 5 PBIAS units, 50 uA shared by the branch and the trim current
 XMPR    FOLDR PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=60  L=2   nf=5  ad=17.4  as=17.4  pd=120.58  ps=120.58  $ as XMPL
 
 * top cascodes

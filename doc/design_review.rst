@@ -550,6 +550,13 @@ cause is not established. The core testbench shows the folded branch at
 1.47 mS at tt), and the out testbench shows the lowest A2 at the top rail at
 sf_hot_3v6 (4.4).
 
+The make-up sources then went from four to five sense units, which returns
+what the N pair takes from the folding nodes near the top rail. With the
+extracted core, on the ss_hot deck with the sf_hot header and six points of
+the sweep (1.6 to 2.9 V), sf_hot gives 20.8 MHz at 2.90 V (33.6 MHz highest,
+ratio 1.62) and 75.7 degrees there. sf_hot_3v6 and the full sweep were not
+run again after that change.
+
 2.9 Open cases
 --------------
 
@@ -567,7 +574,8 @@ so each must be mended and kept as a row, or listed.
    * - Follower UGF near the top rail (ugf_min, ugf_spread)
      - sf_hot, sf_hot_3v6
      - 13.0 and 11.7 MHz at VDDA - 0.1 V, ratios 2.81 and 3.29
-     - open, cause not established
+     - sf_hot mended to 20.8 MHz (section 2.8); sf_hot_3v6 not run again,
+       listed as crossing_sf_hot_ugf
    * - Parked decision resolved the wrong way (park_resolve)
      - ss_cold, ss_cold_3v6, sf_cold, sf_cold_3v6, sf_hot, sf_hot_3v6,
        fs_cold, fs_cold_3v6, tt_rc_high

@@ -1,6 +1,6 @@
 # Fanrail
 
-Fanrail is a trimmed rail-to-rail input and output buffer amplifier for an SKY130 microcontroller. It drives the SAR ADC and the comparator inputs and also serves as a user op-amp pin, holding at least 20 MHz of unity-gain frequency into 5 pF at every corner and common mode. Its complementary input stage uses a level-shift constant-gm technique (a diode-connected nfet_01v8_lvt in its own deep n-well in the NMOS tail), and a small successive-approximation logic trims the offset of each input pair itself.
+Fanrail is a trimmed rail-to-rail input and output buffer amplifier for an SKY130 microcontroller. It drives the SAR ADC and the comparator inputs and also serves as a user op-amp pin, holding at least 20 MHz of unity-gain frequency into 5 pF at every corner and common mode. Its complementary input stage uses a level-shift constant-gm technique (a diode-connected nfet_01v8_lvt in its own deep n-well in the NMOS tail delays the NMOS pair's turn-on), and a copy of the NMOS pair's sense current is fed into the PMOS tail's diode, so the PMOS tail falls as the NMOS pair turns on and the total input gm stays within about 1.3 of its lowest value over the common mode. A small successive-approximation logic trims the offset of each input pair itself. The input stage and folded cascode (fanrail_core) are drawn and extracted.
 
 ## 1 Block diagram
 
@@ -31,38 +31,43 @@ Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `d
 
 ## 2 Results
 
-The table below gives each row of the specification with its worst figure over the corners that the row binds. Every figure comes from the sign-off run `signoff run signoff/fanrail.toml` of this revision, on the schematic (transistors with junction areas and estimated wire loads; no block is drawn yet), at the locked corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 105 C). Rows with samples ran 20 fixed-seed mismatch instances at tt.
+The table below gives each row of the specification with its worst figure over the corners that the row binds. The figures come from `signoff run signoff/fanrail.toml` of this revision at the locked corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 105 C). Every row simulates fanrail_core as extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Rows with samples ran 20 fixed-seed mismatch instances at tt. signoff's own table labels these rows "on the schematic", because the configuration is of kind models, but its netlists (`build/signoff/fanrail/spec/*/*/cells.spice`) hold Magic's extracted core.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| dc_gain | gain.dc_gain_db | at least 70 dB | 81.1 dB | ff_hot | schematic |
-| ugf_min | cmsweep.ugf_min_mhz | at least 20 MHz | 20.7 MHz | ss_hot, VCM 0.1 V | schematic |
-| phase_margin | cmsweep.pm_min_deg | at least 55 deg | 58.9 deg | ff_cold | schematic |
-| ugf_spread | cmsweep.ugf_ratio | at most 2.5 | 2.32 | ff_hot | schematic |
-| settling | settle.t_1mv_ns | at most 150 ns | 91.5 ns | ss_hot | schematic |
-| offset_trimmed_lo | trim.vos_lo_mv | at most 0.5 mV | 0.23 mV | tt, 20 samples | schematic |
-| offset_trimmed_hi | trim.vos_hi_mv | at most 0.5 mV | 0.18 mV | tt, 20 samples | schematic |
-| offset_untrimmed_lo | trim.vos_untrimmed_lo_mv (sigma) | recorded | 3.24 mV | tt, 20 samples | schematic |
-| offset_untrimmed_hi | trim.vos_untrimmed_hi_mv (sigma) | recorded | 2.08 mV | tt, 20 samples | schematic |
-| quiescent | iq.iq_ma | at most 1.7 mA | 0.96 mA | tt | schematic |
-| noise (stretch) | noise.en_100k_nv | at most 20 nV/rtHz | 28.0 nV/rtHz, not met | ff_hot | schematic |
+| dc_gain | gain.dc_gain_db | at least 70 dB | 73.8 dB | ff_hot | extracted core |
+| ugf_min | cmsweep.ugf_min_mhz | at least 20 MHz | 25.9 MHz | ss_hot | extracted core |
+| phase_margin | cmsweep.pm_min_deg | at least 55 deg | 56.0 deg | ss_cold, VCM 1.65 V | extracted core |
+| ugf_spread | cmsweep.ugf_ratio | at most 2.5 | 1.37 | ff_hot | extracted core |
+| settling | settle.t_1mv_ns | at most 150 ns | 97.9 ns | ss_cold | extracted core |
+| offset_trimmed_lo | trim.vos_lo_mv | at most 0.5 mV | 0.20 mV | tt, 20 samples | extracted core |
+| offset_trimmed_hi | trim.vos_hi_mv | at most 0.5 mV | 0.21 mV | tt, 20 samples | extracted core |
+| offset_untrimmed_lo | trim.vos_untrimmed_lo_mv (sigma) | recorded | 1.29 mV | tt, 20 samples | extracted core |
+| offset_untrimmed_hi | trim.vos_untrimmed_hi_mv (sigma) | recorded | 0.98 mV | tt, 20 samples | extracted core |
+| quiescent | iq.iq_ma | at most 1.7 mA | 0.83 mA | tt | extracted core |
+| noise (stretch) | noise.en_100k_nv | at most 20 nV/rtHz | 25.1 nV/rtHz, not met (17.2 to 25.1 over the corners, 22.0 at tt) | ff_hot | extracted core |
 | drift (stretch) | model.drift_uv_per_c | at most 5 uV/C | not built | | model |
-| function_tt | whole.err_max_mv | at most 1.0 mV | 0.13 mV | tt | schematic |
-| function | whole.err_max_mv | at most 2.0 mV | 0.29 mV | ff_hot | schematic |
-| startup | startup.t_start_us | at most 10 us | 1.01 us | ss_hot | schematic |
+| function_tt | whole.err_max_mv | at most 1.0 mV | 0.087 mV | tt | extracted core |
+| function | whole.err_max_mv | at most 2.0 mV | 0.45 mV | ff_hot | extracted core |
+| startup | startup.t_start_us | at most 10 us | 1.11 us | ss_cold | extracted core |
 | model_ugf | model.ugf_err_pct | at most 15 % | not built | | model |
 | logic_bench, logic_reset | logic.failures, logic.unknown_after_reset | 0 | not built | | logic |
 | flow_setup_slack, flow_hold_slack, flow_violations | flow.* | | not built | | flow |
 
-The project's own rows and figures, from the same run, are below. They cover cases found in reviews of the plan (doc/design_review.rst).
+The project's own rows and figures, from the same run, are below. They cover cases found in reviews of the plan and of the first cut (doc/design_review.rst).
 
 | Row or figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| offset_trimmed_mid (trim.vos_mid_mv) | at most 1.0 mV | 1.60 mV, not met | tt, 20 samples | schematic |
-| offset_trimmed_top (trim.vos_top_mv) | at most 1.0 mV | 0.16 mV | tt, 20 samples | schematic |
-| park_resolve (resolve.wrong_decisions) | 0 | 0 of 4 wrong | tt | schematic |
-| gain.olgain_lo_db, gain.olgain_hi_db (test mode, OUT at mid-supply) | at least 86 dB (plan) | 75.1 dB, 78.0 dB | ff_hot | schematic |
-| cmsweep.gm_min_us (lowest total input gm over the sweep) | recorded | 673 uS at VCM 0.6 V (922 uS at ss_cold) | ss_hot | schematic |
+| offset_trimmed_mid (trim.vos_mid_mv) | at most 1.0 mV | 0.27 mV | tt, 20 samples | extracted core |
+| offset_trimmed_top (trim.vos_top_mv) | at most 1.0 mV | 0.19 mV | tt, 20 samples | extracted core |
+| park_resolve (resolve.wrong_decisions) | 0 | 0 of 4 wrong | tt | extracted core |
+| gain_margin (cmsweep.gain_margin_min_db) | at least 6 dB | 4.58 dB, not met | ss_cold | extracted core |
+| gain.olgain_lo_db, gain.olgain_hi_db (test mode, OUT at mid-supply) | at least 86 dB (plan) | 75.3 dB, 71.4 dB | ff_hot | extracted core |
+| settle.small_overshoot_pct (10 mV steps at twelve common modes) | recorded | 16.1 % at VCM 1.8 V (8.4 % at tt) | ss_cold | extracted core |
+| noise: each Miller switch's share, negative power | recorded | XSWNN negative at tt, ff_cold, ff_hot; the negative power is under 2e-6 (nV)^2/Hz at the input, so en_100k_nv and en_100k_raw_nv agree to five digits | | extracted core |
+| core.gm_ratio (signoff/fanrail_core.toml) | at most 2.5 | 1.31 | ss_cold | extracted core |
+
+The gain margin is the weak point of the loop. Above the nulling zero the loop gain flattens, and the output stage and its load form a lightly damped pole pair near 130 to 200 MHz, so 10 mV steps ring by up to about 15 % at ss_cold even though the phase margin there is 56 degrees. The noise figure is the sum of every device with positive noise power (tools/noise_split.py); the kit gives a fully-on nfet_g5v0d10v5 negative noise power, and the bench prints that power and each Miller switch's share beside the figure.
 
 The follower's UGF and phase margin over the common-mode sweep are plotted below (`make plot` after a sign-off run).
 
@@ -72,14 +77,14 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 ## 3 Set-up
 
-The machine needs ngspice 45 with d_cosim and Icarus Verilog, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. Python 3 with numpy, scipy, pytest and matplotlib runs the sizing tables, the plot and the tests (`.ci/run` installs them into `.venv`). Every package that the specification names (numpy, scipy, pytest) was served from PyPI, so none stands in for another; matplotlib draws the plot.
+The machine needs ngspice 45 with d_cosim and Icarus Verilog, Magic with the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs KLayout's and Magic's DRC and netgen's LVS on the drawn core. Python 3 with numpy, scipy, pytest, matplotlib and gdstk runs the sizing tables, the plot, the layout script and the tests (`.ci/run` installs them into `.venv`). Every package that the specification names (numpy, scipy, pytest) was served from PyPI, so none stands in for another; matplotlib draws the plot.
 
 ```
 make typical    # builds the trim logic, then runs the whole circuit and every bench at tt
-make check      # runs the tests, then `signoff run` on each configuration in signoff/
+make check      # runs the tests, draws the core, then `signoff run` on each configuration in signoff/
 ```
 
-`make typical` prints each bench's figures at tt with nominal devices. `make check` ends with the verdict of `signoff run signoff/fanrail.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list, `signoff/pending`, which CI prints. `make tables` writes the gm/ID tables that the size comments cite (to `build/gmid/`). `make crossings` runs the block testbenches at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's cmsweep at the sf and fs ones, outside CI (results in section 2 of the design review).
+`make typical` prints each bench's figures at tt with nominal devices. `make check` ends with the verdicts of `signoff run signoff/fanrail_core.toml` (the drawn core: DRC, LVS and its gm row) and `signoff run signoff/fanrail.toml` (every row of the specification, with the core extracted). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list, `signoff/pending`, which CI prints. `make tables` writes the gm/ID tables that the size comments cite (to `build/gmid/`). `make crossings` runs the block testbenches at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's cmsweep at the sf and fs ones, outside CI (results in section 2 of the design review).
 
 ## 4 Trim procedure
 
@@ -90,13 +95,80 @@ In production the part is reset, `start` is pulsed and the logic runs its search
 | Path | Contents |
 |---|---|
 | `design/` | one SPICE subcircuit a block, the top level, and the generator of the DAC netlist |
+| `layout/` | Magic device cells and the gdstk drawing script of fanrail_core, and its picture |
 | `rtl/` | trim logic (SystemVerilog) |
 | `benches/` | sign-off benches, one a row family; `benches/blocks/` holds the block testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tools/` | corner header, gm/ID tables, cmsweep plot |
-| `tests/` | pytest tests of the project's own measurement code |
+| `tools/` | corner header, gm/ID tables, cmsweep plot, noise split, mismatch runs, crossing runs |
+| `tests/` | pytest tests of the project's own measurement code; `tests/faults/` holds the planted faults |
 | `doc/` | design review table, design notes, plots |
 
 ## 6 Continuous integration
 
-`.ci/run` installs what it uses (apt packages where missing, Python packages into `.venv`), checks that ngspice, Icarus Verilog, `signoff` and the SKY130 kit are present, prints `signoff/pending` and calls `make check`. It passes with an empty HOME. Its last run on a clean clone took about 50 minutes on 8 cores (make check 2961 s), over the 30-minute aim, most of it the 20 mismatch samples of the in-loop trim bench (about 9 minutes of one core each).
+`.ci/run` installs what it uses (apt packages where missing, Python packages into `.venv`), checks that ngspice, Icarus Verilog, Magic, `signoff` and the SKY130 kit are present, prints `signoff/pending` and calls `make check`, which runs the tests, draws the core and runs `signoff run` on both configurations. It passes with an empty HOME and prints its own CPU time (user and system, with its children) and wall time at the end. Its last run on a clean clone of this revision, on 8 cores, ended `SIGNOFF OPEN fanrail` and `SIGNOFF PASS fanrail_core` and took 1330 s of wall time and 8765 s (146 core-minutes) of CPU, over the 30-minute aim and just inside 150 core-minutes, so a 2-core machine needs about 75 minutes.
+
+The three slowest benches of that run are below, as the time of one run with eight runs at once.
+
+| Bench | Runs | Time a run | Core-minutes |
+|---|---|---|---|
+| trim (in-loop trim search, 171 us) | 20 samples at tt | 296 s | 98.7 |
+| whole (the same deck) | 5 corners | 300 s | 25.0 |
+| cmsweep (65 to 69 points, two followers) | 5 corners | 141 s | 11.8 |
+
+## 7 Core layout
+
+fanrail_core is drawn from SKY130 device cells written by Magic's kit generators, one cell for each distinct unit, and a gdstk script places, wires and labels them (`layout/core_cells.tcl`, `layout/draw_core.py`). Every W, L, nf, m and terminal is read from `design/fanrail_core.spice` when the core is built, and the script holds only the floorplan, so `make layout` redraws the core after a resize. The build stops on a device that the floorplan does not place, and it notes any unit whose finger width differs from the netlist's. `make layout-png` writes the picture below.
+
+Every unit carries its own guard ring. The source, drain, gate pads and ring of a unit are strapped in metal 2. Each net drops in metal 3 to a metal-2 bus in the channel below its row, and nets that leave a row run on metal-3 spines along the left edge. Ports are labelled on their spine, or on their bus where the net stays within one row. Each deep n-well ring is tied to VDDA, and XMRS2 and XMREP sit in their own n-wells at RSTACK and NREP.
+
+The rows are listed below from the VDDA side down. A and B are the two halves of an input pair, a and b its sense devices, and D a dummy with every terminal on the pair's common source.
+
+| Row | Devices | Order |
+|---|---|---|
+| 1 Folding sources | XMPL, XMPR, XMKL, XMKR | L R R L R L R L L R, then KL KR KR KL |
+| 2 Top cascodes and PMOS mirrors | XMPCL, XMPCR, replica, sense and steal mirrors | CL CR CR CL, then mirror halves side by side |
+| 3 PMOS tail | XMPT, XMPTD | one unit for each copy of XMPT, half on each side of XMPTD |
+| 4 PMOS pair, n-well at CSP | XMP1, XMP2, XMPS1, XMPS2 | D A B B A a b b a A B B A D |
+| 5 NMOS pair, level shift, follower | XMN1, XMN2, XMNS1, XMNS2 in one deep n-well at CSN; XML in its own at TN; XMSF in its own at SGATE | D A B B A a b b a A B B A D |
+| 6 NMOS tail | XMNT, XMNTD | as row 3 |
+| 7 Bottom cascodes, mirrors, NBIAS units | XMNCL, XMNCR, XMNL, XMNR, XMQA, XMQB, NBIAS units | CL CR CR CL, L R R L, A B B A, then single devices |
+
+![Layout of fanrail_core](doc/core_layout.png)
+
+The figures below come from `signoff run signoff/fanrail_core.toml` of this revision, on the extracted core, with the bias block, output stage and trim DACs as schematics.
+
+| Figure | Value |
+|---|---|
+| Area | 172.2 x 324.0 um (55,773 um2) |
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS, Magic and netgen | match |
+| core_gm_spread (at most 2.5) | 1.169 tt, 1.314 ss_cold, 1.220 ss_hot, 1.272 ff_cold, 1.193 ff_hot |
+| Planted layout fault (body vias left out) | caught by LVS |
+
+Antenna and density rules were not run, and wire resistance is not extracted. The sense devices are drawn with fingers of half the netlist's width, so that each can be split across the common centroid. The matching is in one dimension only, within each row, and the wiring is not symmetric.
+
+## 8 Offset, trim range and mismatch
+
+`make mismatch` (outside CI) runs 200 fixed-seed mismatch samples of the untrimmed follower at tt, codes at mid-scale, each from a 12 us transient, and the DAC's range at three corners with nominal devices. The run below is on the schematic of this revision (the core's netlist without wire loads), 2 minutes 18 seconds on four workers.
+
+| Input | Mean | Sigma | Worst | Inside the DAC's reach |
+|---|---|---|---|---|
+| 0.3 V (P pair) | -0.21 mV | 1.36 mV | -3.78 mV | 100 % |
+| 1.65 V (both corrections) | 0.20 mV | 1.39 mV | 4.46 mV | 100 % |
+| 3.0 V (N pair) | 0.19 mV | 1.38 mV | 4.35 mV | 100 % |
+
+The DAC's range, code 0 to code 63, is referred to the input below, with half of it over the tt sigma at that trim point. The step at the P trim point at tt is 0.29 mV.
+
+| Corner | P range at 0.3 V | N range at VDD - 0.3 V | P in sigma | N in sigma |
+|---|---|---|---|---|
+| tt | 18.57 mV | 15.10 mV | 6.82 | 5.48 |
+| ss_cold | 13.71 mV | 11.42 mV | 5.03 | 4.14 |
+| ff_hot | 25.37 mV | 19.19 mV | 9.32 | 6.96 |
+
+The follower offset's sensitivity to each device's threshold at tt puts the summing stage (folding sources, bottom mirror, make-up sources, cascodes) at 0.83 mV sigma referred to the P pair and 0.62 mV referred to the N pair, over the 0.4 mV goal. The bottom mirror dominates, and a larger one costs phase margin (design notes, section 2.2). Where both pairs conduct, each DAC's correction falls with its own pair's share of the gm, so the summing stage is no longer corrected twice at mid-supply (offset_trimmed_mid in section 2).
+
+## 9 Crossing runs and planted faults
+
+`make crossings` (outside CI) runs every block testbench at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's loop gain at the sf and fs crossings. The tables are in section 2 of the design review. The open cases are listed in `signoff/pending` (dr13_fade, park_resolve_crossings, crossing_core_headroom). The follower's UGF at sf, 105 C, VCM 2.9 V, first 12.6 MHz there, is 20.8 MHz with the make-up sources of this revision (extracted core, deck of the ss_hot run with the sf header).
+
+Two faults are planted, each a patch applied by signoff to a copy of the project. `tests/faults/fault_circuit.patch` enters the class-AB stack's NMOS replica as W=7.8 in place of W=78, and the quiescent row catches it (2.47 mA at tt on the schematic). `tests/faults/fault_layout.patch` leaves out the body vias where the body is the source, and LVS catches it.
