@@ -263,9 +263,9 @@ they say extracted.
      - Phase margin 52.8 degrees at ff_cold. Dropped.
    * - Attempt 3: tails 1.8 times larger with the bottom mirror at L = 1.5.
      - The pair's gm grows faster than the mirror's.
-     - Kept. The summing stage still refers 0.83 mV sigma to the P pair and
-       0.62 mV to the N pair (sensitivity of the follower offset to each
-       device's threshold at tt), against a goal of 0.4 mV.
+     - Kept. The summing stage still refers 0.76 mV sigma to the P pair and
+       0.70 mV to the N pair (sensitivity of the follower offset to each
+       device's threshold at tt, schematic), against a goal of 0.4 mV.
    * - DAC step of 0.32 mV at the P trim point at tt after the tails grew.
      - The sense current grew faster than the pair's gm.
      - DAC input diode from 83 to 91 units: 0.29 mV.

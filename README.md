@@ -31,7 +31,7 @@ Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `d
 
 ## 2 Results
 
-The table below gives each row of the specification with its worst figure over the corners that the row binds. The figures come from `signoff run signoff/fanrail.toml` of this revision at the locked corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 105 C). Every row simulates fanrail_core as extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Rows with samples ran 20 fixed-seed mismatch instances at tt. signoff's own table labels these rows "on the schematic", because the configuration is of kind models, but its netlists (`build/signoff/fanrail/spec/*/*/cells.spice`) hold Magic's extracted core.
+The table below gives each row of the specification with its worst figure over the corners that the row binds. The figures come from `signoff run signoff/fanrail.toml` of this revision, in the clean-clone CI run of section 6, at the locked corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 105 C). Every row simulates fanrail_core as extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Rows with samples ran 20 fixed-seed mismatch instances at tt. signoff's own table labels these rows "on the schematic", because the configuration is of kind models, but its netlists (`build/signoff/fanrail/spec/*/*/cells.spice`) hold Magic's extracted core.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
@@ -84,7 +84,7 @@ make typical    # builds the trim logic, then runs the whole circuit and every b
 make check      # runs the tests, draws the core, then `signoff run` on each configuration in signoff/
 ```
 
-`make typical` prints each bench's figures at tt with nominal devices. `make check` ends with the verdicts of `signoff run signoff/fanrail_core.toml` (the drawn core: DRC, LVS and its gm row) and `signoff run signoff/fanrail.toml` (every row of the specification, with the core extracted). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list, `signoff/pending`, which CI prints. `make tables` writes the gm/ID tables that the size comments cite (to `build/gmid/`). `make crossings` runs the block testbenches at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's cmsweep at the sf and fs ones, outside CI (results in section 2 of the design review).
+`make typical` prints each bench's figures at tt with nominal devices. `make check` prints the verdict of `signoff run signoff/fanrail.toml` (every row of the specification, with the core extracted) and then of `signoff run signoff/fanrail_core.toml` (the drawn core: DRC, LVS and its gm row). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list, `signoff/pending`, which CI prints. `make tables` writes the gm/ID tables that the size comments cite (to `build/gmid/`). `make crossings` runs the block testbenches at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's cmsweep at the sf and fs ones, outside CI (results in section 2 of the design review).
 
 ## 4 Trim procedure
 
@@ -105,7 +105,7 @@ In production the part is reset, `start` is pulsed and the logic runs its search
 
 ## 6 Continuous integration
 
-`.ci/run` installs what it uses (apt packages where missing, Python packages into `.venv`), checks that ngspice, Icarus Verilog, Magic, `signoff` and the SKY130 kit are present, prints `signoff/pending` and calls `make check`, which runs the tests, draws the core and runs `signoff run` on both configurations. It passes with an empty HOME and prints its own CPU time (user and system, with its children) and wall time at the end. Its last run on a clean clone of this revision, on 8 cores, ended `SIGNOFF OPEN fanrail` and `SIGNOFF PASS fanrail_core` and took 1330 s of wall time and 8765 s (146 core-minutes) of CPU, over the 30-minute aim and just inside 150 core-minutes, so a 2-core machine needs about 75 minutes.
+`.ci/run` installs what it uses (apt packages where missing, Python packages into `.venv`), checks that ngspice, Icarus Verilog, Magic, `signoff` and the SKY130 kit are present, prints `signoff/pending` and calls `make check`, which runs the tests, draws the core and runs `signoff run` on both configurations. It passes with an empty HOME and prints its own CPU time (user and system, with its children) and wall time at the end. Its last run on a clean clone of this revision, on 8 cores, ended `SIGNOFF OPEN fanrail` and `SIGNOFF PASS fanrail_core` and took 1330 s of wall time and 8765 s (146 core-minutes) of CPU, within the 30-minute aim and just inside 150 core-minutes, so a 2-core machine needs about 75 minutes.
 
 The three slowest benches of that run are below, as the time of one run with eight runs at once.
 
@@ -165,7 +165,7 @@ The DAC's range, code 0 to code 63, is referred to the input below, with half of
 | ss_cold | 13.71 mV | 11.42 mV | 5.03 | 4.14 |
 | ff_hot | 25.37 mV | 19.19 mV | 9.32 | 6.96 |
 
-The follower offset's sensitivity to each device's threshold at tt puts the summing stage (folding sources, bottom mirror, make-up sources, cascodes) at 0.83 mV sigma referred to the P pair and 0.62 mV referred to the N pair, over the 0.4 mV goal. The bottom mirror dominates, and a larger one costs phase margin (design notes, section 2.2). Where both pairs conduct, each DAC's correction falls with its own pair's share of the gm, so the summing stage is no longer corrected twice at mid-supply (offset_trimmed_mid in section 2).
+The follower offset's sensitivity to each device's threshold at tt puts the summing stage (folding sources, bottom mirror, make-up sources, cascodes) at 0.76 mV sigma referred to the P pair and 0.70 mV referred to the N pair, over the 0.4 mV goal. The bottom mirror dominates, and a larger one costs phase margin (design notes, section 2.2). Where both pairs conduct, each DAC's correction falls with its own pair's share of the gm, so the summing stage is no longer corrected twice at mid-supply (offset_trimmed_mid in section 2).
 
 ## 9 Crossing runs and planted faults
 
