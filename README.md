@@ -105,9 +105,9 @@ In production the part is reset, `start` is pulsed and the logic runs its search
 
 ## 6 Continuous integration
 
-`.ci/run` installs what it uses (apt packages where missing, Python packages into `.venv`), checks that ngspice, Icarus Verilog, Magic, `signoff` and the SKY130 kit are present, prints `signoff/pending` and calls `make check`, which runs the tests, draws the core and runs `signoff run` on both configurations. It passes with an empty HOME and prints its own CPU time (user and system, with its children) and wall time at the end. Its last run on a clean clone of this revision, on 8 cores, ended `SIGNOFF OPEN fanrail` and `SIGNOFF PASS fanrail_core` and took 1330 s of wall time and 8765 s (146 core-minutes) of CPU, within the 30-minute aim and just inside 150 core-minutes, so a 2-core machine needs about 75 minutes.
+`.ci/run` installs what it uses (apt packages where missing, Python packages into `.venv`), checks that ngspice, Icarus Verilog, Magic, `signoff` and the SKY130 kit are present, prints `signoff/pending` and calls `make check`, which runs the tests, draws the core and runs `signoff run` on both configurations. It passes with an empty HOME and prints its own CPU time (user and system, with its children) and wall time at the end. A run on a clean clone of this revision, on an otherwise idle 8-core machine, ended `SIGNOFF OPEN fanrail` and `SIGNOFF PASS fanrail_core` and took 1143 s of wall time and 7492 s (125 core-minutes) of CPU, within the 30-minute aim and the 150 core-minutes, so a 2-core machine needs about an hour. An earlier run of the same circuit with other simulations on the machine took 1330 s and 146 core-minutes, because eight runs at once slow each other down.
 
-The three slowest benches of that run are below, as the time of one run with eight runs at once.
+The three slowest benches of the earlier run are below, as the time of one run with eight runs at once.
 
 | Bench | Runs | Time a run | Core-minutes |
 |---|---|---|---|
