@@ -28,11 +28,13 @@ specification, without simulation, and were then checked on the circuit.
      - Both pairs with bulk at source (NMOS pair in its own deep n-well),
        pairs in weak inversion, tails at VDSAT near 0.1 V, the lvt budgeted
        at its kit value.
-     - cmsweep at ss_cold (ugf_min, ugf_spread) and its lowest total input
-       gm over the sweep (gm_min_us: 922 uS at ss_cold, 673 uS at ss_hot, so
-       no dead zone) run in every sign-off.
-       The headroom sum of the first-cut core testbench was 2.66 V at
-       ss_cold against 2.90 V. The crossing runs are not run yet.
+     - cmsweep at ss_cold (ugf_min, ugf_spread) runs in every sign-off. The
+       core bench of signoff/fanrail_core.toml prints the lowest total input
+       gm over the sweep on the extracted core (CI run of this revision:
+       1448 uS at ss_cold, 989 uS at ss_hot, so no dead zone). The headroom
+       sum of the first-cut core testbench was 2.66 V at ss_cold against
+       2.90 V. The crossing runs are in section 2: no dead zone at any
+       crossing (lowest total gm 0.81 mS, core block bench, schematic).
    * - DR-2
      - ss_hot, VCM 0.1 V: lower gm, higher Cc and finite A2 take a 28 MHz
        design to 18 to 19 MHz.
@@ -73,8 +75,9 @@ specification, without simulation, and were then checked on the circuit.
      - Threshold at mid-supply, open-loop gain of at least 86 dB in test
        mode at both trim points.
      - gain bench prints olgain_lo_db and olgain_hi_db (test mode, OUT held
-       at mid-supply) in every sign-off: 91.4 and 89.6 dB at tt, but 75.1
-       and 78.0 dB at ff_hot, below the 86 dB of the plan.
+       at mid-supply) in every sign-off. CI run of this revision, extracted
+       core: 92.5 and 82.6 dB at tt, 75.3 and 71.4 dB at ff_hot, below the
+       86 dB of the plan (DR-17).
    * - DR-7
      - VDDA 3.6 V with VCCD 1.62 V, ss, -40 C: the up-translator may never
        flip.
@@ -127,8 +130,10 @@ specification, without simulation, and were then checked on the circuit.
        falls as the N pair turns on (total gm within 1.17 to 1.31 of its
        lowest value over the sweep, core bench on the extracted core).
      - cmsweep at every corner on the extracted core (rows ugf_min,
-       phase_margin, ugf_spread); settle prints the overshoot of 10 mV steps
-       at twelve common modes.
+       phase_margin, ugf_spread): lowest phase margin 56.0 degrees at
+       ss_cold in the CI run of this revision. settle prints the overshoot
+       of 10 mV steps at twelve common modes (up to 16 % at ss_cold; the
+       gain_margin row, 4.58 dB against 6 dB, is listed as unmet).
    * - DR-12
      - Trim range about plus and minus 8.7 mV at the P point against an
        untrimmed sigma of 2.8 to 3.2 mV: about 3 sigma.
@@ -158,7 +163,8 @@ specification, without simulation, and were then checked on the circuit.
      - medium
      - Tails 1.8 times larger with Cc 1.45 times larger, and the fold
        cascodes at L = 0.5.
-     - cmsweep at every corner on the extracted core.
+     - cmsweep at every corner on the extracted core: 25.9 MHz at ss_hot in
+       the CI run of this revision.
    * - DR-15
      - The Miller switches are fully-on g5v0d10v5 NMOS, which the kit gives
        negative noise power, so the noise figure can read low.
@@ -179,7 +185,8 @@ specification, without simulation, and were then checked on the circuit.
      - low
      - Not raised. The gain bench prints olgain_lo_db and olgain_hi_db; the
        term it adds at a trim point is 1.35 V over that gain, 0.24 mV at
-       75 dB, which the trimmed-offset rows at tt absorb.
+       75 dB and 0.36 mV at 71.4 dB (ff_hot, N trim point). The
+       trimmed-offset rows run at tt, where the gains are 92.5 and 82.6 dB.
      - gain bench at every corner.
 
 1.1 Reviews of the core's change

@@ -171,4 +171,4 @@ The follower offset's sensitivity to each device's threshold at tt puts the summ
 
 `make crossings` (outside CI) runs every block testbench at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's loop gain at the sf and fs crossings. The tables are in section 2 of the design review. The open cases are listed in `signoff/pending` (dr13_fade, park_resolve_crossings, crossing_core_headroom). The follower's UGF at sf, 105 C, VCM 2.9 V, first 12.6 MHz there, is 20.8 MHz with the make-up sources of this revision (extracted core, deck of the ss_hot run with the sf header).
 
-Two faults are planted, each a patch applied by signoff to a copy of the project. `tests/faults/fault_circuit.patch` enters the class-AB stack's NMOS replica as W=7.8 in place of W=78, and the quiescent row catches it (2.47 mA at tt on the schematic). `tests/faults/fault_layout.patch` leaves out the body vias where the body is the source, and LVS catches it.
+Two faults are planted, each a patch applied by signoff to a copy of the project. `tests/faults/fault_circuit.patch` enters the class-AB stack's NMOS replica as W=7.8 in place of W=78, and the quiescent row catches it (2.47 mA at tt, `signoff sim` of the iq bench on a patched copy, schematic core; the CI run of this revision reports the fault caught). `tests/faults/fault_layout.patch` leaves out the body vias where the body is the source, and LVS catches it.
