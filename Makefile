@@ -1,14 +1,23 @@
 # ----------------------------------------------------------------------------
 # Makefile   Fanrail build, typical run and checks
 # ----------------------------------------------------------------------------
-PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+PYTHON  := .venv/bin/python
+VENV    := .venv/requirements.stamp
 CONFIG  := signoff/fanrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := whole gain cmsweep settle iq noise startup
 
-.PHONY: all rtl layout layout-png tables headers plot typical mismatch fade crossings test check clean
+.PHONY: all venv rtl layout layout-png tables headers plot typical mismatch fade crossings test check clean
 
 all: rtl
+
+# Python packages, installed into .venv on first use
+venv: $(VENV)
+
+$(VENV): requirements.txt
+	test -x .venv/bin/python || python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # trim logic for ngspice's d_cosim (Icarus)
 rtl: build/rtl/fanrail_trim.vvp
@@ -23,9 +32,7 @@ LAYOUT_DIR := build/layout
 
 layout: build/gds/fanrail_core.gds
 
-build/gds/fanrail_core.gds: layout/draw_core.py layout/core_cells.tcl design/fanrail_core.spice
-	test -x .venv/bin/python || python3 -m venv .venv
-	.venv/bin/python -c "import gdstk" 2>/dev/null || .venv/bin/pip install -q --disable-pip-version-check gdstk
+build/gds/fanrail_core.gds: layout/draw_core.py layout/core_cells.tcl design/fanrail_core.spice $(VENV)
 	mkdir -p $(LAYOUT_DIR)/cells
 	.venv/bin/python layout/draw_core.py cells
 	CELL_LIST=$(LAYOUT_DIR)/cells.txt CELL_DIR=$(LAYOUT_DIR)/cells \
@@ -40,20 +47,20 @@ layout-png: build/gds/fanrail_core.gds
 	klayout -zz -r layout/core_png.py -rd gds=build/gds/fanrail_core.gds -rd png=doc/core_layout.png
 
 # model headers for the block testbenches in benches/blocks
-headers:
+headers: $(VENV)
 	mkdir -p build/hdr
 	for corner in tt ss_cold ss_hot ff_cold ff_hot sf_hot; do \
 	  $(PYTHON) tools/corner_header.py $$corner -o build/hdr/$$corner.spice || exit 1; \
 	done
 
 # UGF and phase margin plot from the last sign-off run
-plot:
+plot: $(VENV)
 	$(PYTHON) tools/plot_cmsweep.py doc/cmsweep.png \
 	  $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,$(corner)=build/signoff/fanrail/spec/cmsweep/$(corner)/run.log)
 
 # untrimmed offset over 200 mismatch samples and the DAC range, outside CI
 WORKERS ?= 4
-mismatch:
+mismatch: $(VENV)
 	$(PYTHON) tools/mismatch.py --samples 200 --workers $(WORKERS)
 
 # shift of the follower offset at 0.3 V from N code 0 to 63, outside CI
@@ -68,23 +75,23 @@ fade: headers
 
 # block testbenches at every crossing, and cmsweep at the sf and fs ones, outside CI
 CROSSING_WORKERS ?= 3
-crossings:
+crossings: $(VENV)
 	signoff sim $(CONFIG) cmsweep --corner ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
 	  -j $(CROSSING_WORKERS) --out build/crossings/signoff
 	$(PYTHON) tools/crossings.py --workers $(CROSSING_WORKERS) --out build/crossings \
 	  --cmsweep-from build/crossings/signoff
 
 # gm/ID sizing tables
-tables:
+tables: $(VENV)
 	$(PYTHON) tools/gmid_tables.py -o build/gmid
 
 # the whole circuit and every bench at tt, nominal devices
-typical: rtl
+typical: rtl $(VENV)
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-test:
+test: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 # sign-off of every configuration
