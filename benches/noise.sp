@@ -21,5 +21,10 @@ echo "en_out_100k_nv = $&en_out_nv"
 
 * every device's share, for tools/noise_split.py
 print all > noise_all.txt
+
+* density from 1 kHz to 100 MHz for the datasheet's curve
+noise v(out) Vin dec 10 1k 100meg
+setplot previous
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

@@ -43,6 +43,9 @@ let final_err_mv = 1000*(v_final - 2.3)
 echo "t_1mv_ns = $&t_1mv_ns"
 echo "final_err_mv = $&final_err_mv"
 
+* step waveform for the datasheet's curve
+wrdata settle_step.txt v(out) v(in_src)
+
 * overshoot of each 10 mV step against its own settled level
 * A second run with a coarser step limit covers the small steps, which
 * need only their first 400 ns each.

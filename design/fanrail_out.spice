@@ -25,10 +25,10 @@ XMABN  GP    ABN    GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=2 ad=4.
 *------------------------------------------------------------------
 * PMOS translinear stack
 *------------------------------------------------------------------
-* The output replicas are 1/13 of the output devices, not 1/20, because
+* The output replicas are 1/20 of the output devices, not 1/30, because
 * the outputs sit at VDS = VDDA/2 and gain about 40 % from DIBL over the
 * diodes at L = 0.5.
-XMRP   GPR   GPR    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=180 L=0.5 nf=3 ad=52.2 as=52.2 pd=360.58 ps=360.58  $ sets 0.4 mA quiescent at tt from 20 uA
+XMRP   GPR   GPR    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=120 L=0.5 nf=2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ sets 0.6 mA quiescent at tt from 20 uA: output gm for the pole pair near 150 MHz
 XMRAP1 ABP   ABP    GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ half of XMABP
 XMRAP2 ABP   ABP    GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ second copy, 20 uA at the density of XMABP
 XMSP1  ABP   NBIAS  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias unit, 10 uA
@@ -41,18 +41,18 @@ XMSN1  ABN   PBIAS  VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as
 XMSN2  ABN   PBIAS  VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ bias unit, 10 uA
 XMRAN1 ABN   ABN    GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half of XMABN
 XMRAN2 ABN   ABN    GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ second copy, 20 uA at the density of XMABN
-XMRN   GNR   GNR    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=78 L=0.5 nf=1 ad=22.62 as=22.62 pd=156.58 ps=156.58  $ sets 0.4 mA quiescent at tt from 20 uA
+XMRN   GNR   GNR    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=52 L=0.5 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58  $ sets 0.6 mA quiescent at tt from 20 uA
 
 *------------------------------------------------------------------
 * Miller branches
 *------------------------------------------------------------------
 XCCP   OUT   CCP    sky130_fd_pr__cap_mim_m3_1 W=34   L=34    $ 2.3 pF, 25 MHz or more at ss_hot with one pair
-XRZP   CCP   RZP    VSSA  sky130_fd_pr__res_high_po W=5.73 L=12   $ about 900 ohm: phase lead near the UGF, kept for the extracted core at ff_cold
+XRZP   CCP   RZP    VSSA  sky130_fd_pr__res_high_po W=5.73 L=6   $ about 470 ohm: phase lead near the UGF; a lower plateau above the zero for 6 dB of gain margin
 XSWPN  RZP   TESTHB GP    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
 XSWPP  RZP   TESTH  GP    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
 
 XCCN   OUT   CCN    sky130_fd_pr__cap_mim_m3_1 W=34   L=34    $ as XCCP
-XRZN   CCN   RZN    VSSA  sky130_fd_pr__res_high_po W=5.73 L=12   $ as XRZP
+XRZN   CCN   RZN    VSSA  sky130_fd_pr__res_high_po W=5.73 L=6   $ as XRZP
 XSWNN  RZN   TESTHB GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
 XSWNP  RZN   TESTH  GN    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
 

@@ -225,10 +225,20 @@ they say extracted.
      - Above the nulling zero the loop gain flattens at about gm1 Rz, and
        the output stage and its load form a lightly damped pole pair near
        130 to 200 MHz, where the phase passes -180 degrees.
-     - Rz of 650 Ohm raised it by about 1.5 dB but left 56 degrees of
-       phase margin at ff_cold on the extracted core, 1 degree over the
-       limit, so Rz stays near 900 Ohm. The project's gain_margin row
-       (6 dB) records the figure and is listed as unmet.
+     - Three attempts, each a cmsweep at ss_cold and ff_cold on the
+       extracted core (six common modes, VCM 0.3 to 2.0 V). Attempt 1:
+       Rz of 650 Ohm raised it by about 1.5 dB but left 56 degrees of
+       phase margin at ff_cold. Attempt 2: output quiescent current 1.5
+       times higher (replicas XMRP W = 120, XMRN W = 52) with Rz at 900
+       Ohm gave 4.44 dB at ss_cold and 61.5 degrees there, so the pole
+       pair is not the output stage's gm alone, but the phase margin
+       gained 5 degrees. Attempt 3, kept: attempt 2 with Rz near 470 Ohm
+       (L = 6), which lowers the plateau above the zero. Eighteen common
+       modes gave 7.0 dB and 64.3 degrees at ss_cold and 8.2 dB and 57.6
+       degrees at ff_cold, and fourteen gave 24.2 MHz of ugf_min at
+       ss_hot. Rz of 650 Ohm with the higher current gave 5.9 dB at
+       ss_cold. The quiescent current rose from 0.83 to 0.97 mA at tt,
+       and 10 mV steps at ss_cold now overshoot by 3.7 % in place of 16 %.
    * - UGF of 12.6 MHz at sf, 105 C, VCM 2.9 V (crossing run).
      - The folded branch fell to about 12 uA: the make-up sources gave back
        less than the N pair took near the top rail.

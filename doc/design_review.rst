@@ -309,36 +309,44 @@ input common mode from 0.1 V to VDDA - 0.1 V. The figures that matter are
 the total input gm over the sweep (its ratio bounds the ugf_spread row for
 the input stage alone), the sense currents ISP at 0.1 V and ISN at
 VDDA - 0.1 V that feed the trim DACs, the lowest folded-branch current and
-the common mode at which each tail keeps 90 % of its current (the
-testbench's headroom check).
+the testbench's headroom check. The N side of that check is the common mode
+at which the N tail keeps 90 % of its current with 0.3 V across it. The P
+side is the highest common mode at which the P pair, at its full tail
+current (its VSG at VCM = 0.3 V), would leave 0.3 V across its tail. The P
+side is a voltage limit because the overlap steal turns the P tail off from
+about 1.3 V of common mode at tt, well before the tail runs out of
+headroom, so a current-based P crossing does not exist (the P pair's source
+sits at 2.2 V with VCM at 3.2 V). The table below comes from
+`tools/crossings.py --benches core` on the schematic of this revision with
+nominal devices.
 
-===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ====================================
-Crossing     gm min (mS)  gm max (mS)  Ratio  ISP 0.1 V (uA)  ISN top (uA)  Branch min (uA)  N on (V)  P off (V)  Misses
-===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ====================================
-tt           1.213        1.484        1.22   17.5            19.0          34.3             1.36      not found  headroom check: P crossing not found
-ss_cold      1.438        1.822        1.27   15.0            16.8          28.2             1.57      not found  headroom check: P crossing not found
-ss_cold_3v6  1.523        1.892        1.24   15.8            17.5          28.0             1.56      not found  headroom check: P crossing not found
-ff_hot_3v0   0.959        1.233        1.28   19.4            20.3          37.2             1.15      not found  headroom check: P crossing not found
-sf_cold      1.455        1.853        1.27   16.0            15.7          17.6             1.35      1.35       none
-sf_cold_3v6  1.538        1.934        1.26   16.9            16.2          17.1             1.34      1.35       none
-sf_hot       0.826        1.172        1.42   20.3            15.0          12.4             1.07      1.19       none
-sf_hot_3v6   0.814        1.207        1.48   21.3            15.5          11.8             1.06      1.17       none
-fs_cold      1.444        1.854        1.28   13.3            19.3          40.2             1.63      not found  headroom check: P crossing not found
-fs_cold_3v6  1.530        1.932        1.26   14.1            20.0          40.4             1.63      not found  headroom check: P crossing not found
-fs_hot       0.897        1.164        1.30   11.8            21.2          45.8             1.36      not found  headroom check: P crossing not found
-fs_hot_3v6   0.897        1.197        1.33   12.3            21.8          46.1             1.35      not found  headroom check: P crossing not found
-tt_rc_high   1.213        1.484        1.22   17.5            19.0          34.3             1.36      not found  headroom check: P crossing not found
-tt_rc_low    1.213        1.484        1.22   17.5            19.0          34.3             1.36      not found  headroom check: P crossing not found
-===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ====================================
+===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ======
+Crossing     gm min (mS)  gm max (mS)  Ratio  ISP 0.1 V (uA)  ISN top (uA)  Branch min (uA)  N on (V)  P sat (V)  Misses
+===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ======
+tt           1.225        1.504        1.23   17.5            18.7          44.7             1.35      2.06       none
+ss_cold      1.437        1.852        1.29   15.0            16.7          44.1             1.57      1.58       none
+ss_cold_3v6  1.522        1.912        1.26   15.8            17.3          44.5             1.56      2.18       none
+ff_hot_3v0   0.969        1.244        1.28   19.4            19.9          44.6             1.15      1.95       none
+sf_cold      1.455        1.883        1.29   16.0            15.4          31.8             1.35      1.54       none
+sf_cold_3v6  1.537        1.953        1.27   16.9            16.0          31.8             1.34      2.14       none
+sf_hot       1.027        1.193        1.16   20.3            14.5          24.6             1.07      1.80       none
+sf_hot_3v6   1.018        1.227        1.21   21.3            15.0          24.2             1.06      2.40       none
+fs_cold      1.443        1.867        1.29   13.3            19.1          44.8             1.63      1.73       none
+fs_cold_3v6  1.529        1.934        1.26   14.1            19.8          45.2             1.63      2.33       none
+fs_hot       0.903        1.162        1.29   11.8            20.9          46.1             1.36      1.99       none
+fs_hot_3v6   0.903        1.194        1.32   12.3            21.6          46.5             1.35      2.59       none
+tt_rc_high   1.225        1.504        1.23   17.5            18.7          44.7             1.35      2.06       none
+tt_rc_low    1.225        1.504        1.23   17.5            18.7          44.7             1.35      2.06       none
+===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ======
 
-The headroom check fails at tt and at every crossing except the sf ones. The
-overlap steal cuts the P tail off from about 1.3 V of common mode at tt, well
-before the tail runs out of headroom, so the P crossing is never reached
-(the P pair's source sits at 2.19 V with VCM at 3.1 V). The check no longer
-fits the core and must be redefined. The gm figures show no dead zone at any
-crossing, with the lowest total gm 0.81 mS at sf_hot_3v6. Note that the
-folded branch falls to 12.4 uA at sf_hot and 11.8 uA at sf_hot_3v6, at
-VCM = VDDA - 0.1 V, against 34.3 uA at tt.
+The gm figures show no dead zone at any crossing, with the lowest total gm
+0.90 mS at fs_hot. The two sides of the headroom check come closest at
+ss_cold (3.0 V, -40 C), where the N tail reaches 90 % at 1.57 V and the P
+side's limit is 1.58 V. Their sum with VDDA, 2.98 V, is over the first-sizing
+budget of 2.90 V, which counts only 0.1 V across each tail. The total gm at
+ss_cold still varies by only 1.29 over the sweep, so the overlap holds
+there. The folded branch falls to 24.6 uA at sf_hot and 24.2 uA at
+sf_hot_3v6, at VCM = VDDA - 0.1 V, against 44.7 uA at tt.
 
 The testbench's loop gain, UGF and phase margin come from the stand-in output
 stage of the first cut (1.85 pF and 400 Ohm) and are not judged. They read
@@ -594,10 +602,11 @@ so each must be mended and kept as a row, or listed.
      - ff_hot_3v0, sf_hot, sf_hot_3v6, fs_hot, fs_hot_3v6
      - 0.082 to 0.345 mV against 0.05 mV
      - open
-   * - Core testbench headroom check finds no P crossing
+   * - Core testbench headroom check found no P crossing
      - tt and every crossing but the four sf ones
      - vcm_p_off not found
-     - open, the check must be redefined for the overlap steal
+     - closed: the P side is now the voltage limit of the P pair at its
+       full tail current (section 2.2); every crossing reads
 
 2.10 Not run
 ------------

@@ -67,10 +67,10 @@ def test_section_qualifies_names():
 
 
 def test_core_sentinel_is_a_fault():
-    text = "\n".join(f"{name} = 1" for name in crossings.FIGURES["core"]).replace("vcm_p_off = 1", "vcm_p_off = -1")
+    text = "\n".join(f"{name} = 1" for name in crossings.FIGURES["core"]).replace("vcm_p_sat = 1", "vcm_p_sat = -1")
     values, faults = crossings.read_figures("core", text)
-    assert faults == ["vcm_p_off not found by the testbench"]
-    assert "vcm_p_off" not in values and "headroom_sum" not in values
+    assert faults == ["vcm_p_sat not found by the testbench"]
+    assert "vcm_p_sat" not in values and "headroom_sum" not in values
 
 
 # judging

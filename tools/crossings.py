@@ -34,7 +34,7 @@ TRIMDAC_SECTIONS = ("isense 10u testh 0", "isense 10u testh 1", "isense 5u testh
 FIGURES = {
     "core": ("vgs_n", "vgs_lvt", "vsg_p", "gm_total_min", "gm_total_max", "isp_max", "isp_at_0p1",
              "isn_max", "isn_at_vdd_minus_0p1", "branch_current_min", "branch_current_max",
-             "follower_offset_max", "core_offset_max", "vcm_n_on", "vcm_p_off", "headroom_sum",
+             "follower_offset_max", "core_offset_max", "vcm_n_on", "vcm_p_sat", "headroom_sum",
              "noise_100k_at_0.3", "noise_100k_at_1.65", "noise_100k_at_3.0",
              "loop_gain_db", "ugf", "phase_margin", "bench_fail"),
     "out": ("iq", "istack", "iabp", "iabn", "gm_out", "c1", "a0_db", "ugf", "pm", "err_top",
@@ -60,7 +60,7 @@ FIGURES = {
 WORDS = {"decisions": ("ok", "wrong")}
 
 # The core testbench prints -1 where it finds no headroom crossing.
-NOT_FOUND = {"vcm_n_on": -1, "vcm_p_off": -1}
+NOT_FOUND = {"vcm_n_on": -1, "vcm_p_sat": -1}
 
 BLOCK_BENCHES = ("core", "out", "out_park", "trimdac", "lvl", "fade")
 
@@ -93,7 +93,7 @@ CHECKS = {
 # Columns of the summary table, derived figures included
 COLUMNS = {
     "core": ("gm_total_min", "gm_total_max", "gm_ratio", "isp_at_0p1", "isn_at_vdd_minus_0p1",
-             "branch_current_min", "follower_offset_max", "vcm_n_on", "vcm_p_off", "loop_gain_db", "ugf", "phase_margin"),
+             "branch_current_min", "follower_offset_max", "vcm_n_on", "vcm_p_sat", "loop_gain_db", "ugf", "phase_margin"),
     "out": ("iq", "gm_out", "a0_db", "ugf", "pm", "err_top", "err_bot", "a2_top", "a2_bot", "ctest"),
     "out_park": ("out_start", "out_park1", "out_dec1", "out_park2", "out_dec2", "settle_gn1", "decisions"),
     "trimdac": ("isense_voltage", "isense_over_unit[isense 10u testh 0]", "dnl_max[isense 10u testh 0]",
@@ -156,7 +156,7 @@ def read_figures(bench, text):
             faults.append(f"{name} not found by the testbench")
             continue
         values[name] = value
-    if bench == "core" and not ("vcm_n_on" in values and "vcm_p_off" in values):
+    if bench == "core" and not ("vcm_n_on" in values and "vcm_p_sat" in values):
         values.pop("headroom_sum", None)
     return values, faults
 

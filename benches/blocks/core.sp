@@ -152,24 +152,25 @@ let ibranch_max = vecmax(ibranch)
 let offset_max = vecmax(abs(offset))
 let core_offset_max = vecmax(abs(core_offset))
 
-* headroom: VCM where each tail carries 90 % of its current at 0.3 V across it
+* headroom: VCM where the N tail carries 90 % of its current at 0.3 V across
+* it, and the highest VCM at which the P pair, on its full tail current as at
+* VCM 0.3 V, would leave 0.3 V across its tail. The P side is taken from the
+* pair's own VSG because the overlap steal turns the P tail off well before
+* the tail runs out of headroom, so no P-side crossing exists in the sweep.
 let vtn = v(xcore.tn)
-let vsdp = $vsup - v(xcore.csp)
 let vcm_non = -1
-let vcm_poff = -1
 let in_ref = -1
-let ip_ref = -1
 meas dc in_ref find itailn when vtn = 0.3 rise = 1
-meas dc ip_ref find itailp when vsdp = 0.3 fall = 1
 let nrel = itailn / in_ref - 0.9
-let prel = itailp / ip_ref - 0.9
 meas dc vcm_non when nrel = 0 rise = 1
-meas dc vcm_poff when prel = 0 fall = 1
-if in_ref < 0 | ip_ref < 0 | vcm_non < 0 | vcm_poff < 0
+let vcm_axis = v(vin)
+let vsg_p_full = v(xcore.csp)[4] - vcm_axis[4]
+let vcm_psat = $vsup - 0.3 - vsg_p_full
+if in_ref < 0 | vcm_non < 0 | vcm_psat < 0
   set bench_fail = 1
   echo "error: headroom crossing not found"
 end
-let headroom_sum = vcm_non + $vsup - vcm_poff
+let headroom_sum = vcm_non + $vsup - vcm_psat
 
 echo "gm_total_min = $&gmtot_min"
 echo "gm_total_max = $&gmtot_max"
@@ -182,7 +183,7 @@ echo "branch_current_max = $&ibranch_max"
 echo "follower_offset_max = $&offset_max"
 echo "core_offset_max = $&core_offset_max"
 echo "vcm_n_on = $&vcm_non"
-echo "vcm_p_off = $&vcm_poff"
+echo "vcm_p_sat = $&vcm_psat"
 echo "headroom_sum = $&headroom_sum"
 
 *------------------------------------------------------------------
