@@ -74,6 +74,11 @@ crossings:
 	$(PYTHON) tools/crossings.py --workers $(CROSSING_WORKERS) --out build/crossings \
 	  --cmsweep-from build/crossings/signoff
 
+# trim logic through the stock flow to a routed layout
+.PHONY: flow
+flow:
+	flow/run_flow.sh
+
 # gm/ID sizing tables
 tables:
 	$(PYTHON) tools/gmid_tables.py -o build/gmid
