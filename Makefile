@@ -81,6 +81,11 @@ crossings: $(VENV)
 	$(PYTHON) tools/crossings.py --workers $(CROSSING_WORKERS) --out build/crossings \
 	  --cmsweep-from build/crossings/signoff
 
+# trim logic through the stock flow to a routed layout
+.PHONY: flow
+flow:
+	flow/run_flow.sh
+
 # gm/ID sizing tables
 tables: $(VENV)
 	$(PYTHON) tools/gmid_tables.py -o build/gmid
