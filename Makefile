@@ -6,7 +6,7 @@ CONFIG  := signoff/fanrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := whole gain cmsweep settle iq noise startup
 
-.PHONY: all rtl layout layout-png tables headers plot typical mismatch fade crossings test check clean
+.PHONY: all rtl logic layout layout-png tables headers plot typical mismatch fade crossings test check clean
 
 all: rtl
 
@@ -16,6 +16,10 @@ rtl: build/rtl/fanrail_trim.vvp
 build/rtl/fanrail_trim.vvp: rtl/fanrail_trim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# trim logic bench and reset test in Icarus
+logic:
+	sh benches/logic/run.sh
 
 # drawn core: kit device cells, deep n-well rings, then placement and wiring
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
