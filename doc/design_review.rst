@@ -57,7 +57,10 @@ specification, without simulation, and were then checked on the circuit.
      - Half-step cell in each DAC, steered by TESTH, so the search rounds;
        step at most 0.30 mV.
      - trim rows over 20 samples run in every sign-off. The trim-bench case
-       with a null just below a code boundary is not built yet.
+       with a null just below a code boundary is not built yet. At logic
+       level the logic bench (row logic_bench) places a null 0.01 step
+       below and above each of the 63 code boundaries on both pairs and
+       expects the nearest code (section 1.2).
    * - DR-5
      - tt, last decision: OUT starts at the rail and a -0.1 mV residual
        moves it only 1.1 V in 10 us, so the stale answer is fused.
@@ -92,8 +95,10 @@ specification, without simulation, and were then checked on the circuit.
      - After done TEST and PARK fall, cm_hi falls and the found codes are
        held until reset.
      - The whole and trim benches measure the follower after done. The
-       logic bench (done sequence, reset during a search, start during a
-       search) is not built yet.
+       logic bench (row logic_bench) checks the done sequence, reset and
+       start during a search and the fused codes after a reset with no
+       search, and the reset test (row logic_reset) counts unknown outputs
+       after reset (section 1.2). Both run in every sign-off.
    * - DR-9
      - ss_cold, 3.0 V, VCM 2.9 V: a plain PMOS diode on the N sense devices
        sits near VDDA - 1.2 V, below the NMOS pair's source, so the N
@@ -254,6 +259,110 @@ stage. The faults reported are below with what was done about each.
      - low
      - Corrected.
      - Reading of design/fanrail_core.spice.
+
+1.2 Trim logic sequences
+------------------------
+
+The logic bench runs fanrail_trim in Icarus with a 10 MHz clock and a
+behavioural amplifier. Each pair has its own signed offset. The DAC moves
+the correction 0.29 mV a code about code 31.5, less half a step while TEST
+is high. CMP is high when more code is needed and reads the P pair while
+cm_hi is low and the N pair while it is high. CMP gives the wrong answer
+until 9.6 us into each decision, so a search that samples it early fails.
+The reference expects the code that leaves the smallest offset with the
+half step off, found by trying all 64 codes, and the timing below. Every
+output is compared with the reference in the middle of every clock cycle,
+and a case fails once for each check that differs.
+
+The sequences and their cases are listed below. Cycles count from the
+clock edge that samples start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 56 24
+
+   * - Sequence
+     - Expected
+     - Cases
+   * - Search timing
+     - TEST is high for 1400 cycles (140 us), 14 decisions of 100 cycles.
+       PARK is high for the first 10 cycles of every decision. cm_hi is
+       high from decision 7, the settle-N decision, to the end.
+     - every search
+   * - Codes during the search
+     - P bits in decisions 1 to 6 and N bits in decisions 8 to 13, MSB
+       first, each tried with the bits found above it. The found P code is
+       held through the N search.
+     - every search
+   * - Found codes
+     - The nearest code, 0 or 63 beyond the range.
+     - 400 searches with fixed-seed offsets within 10 mV (53 of the 800
+       beyond the range), 126 with a null 0.01 step below and above every
+       code boundary, 11 with chosen nulls at the ends of the range, beyond
+       it and inside it (null codes -200 to 200, 40.9 included)
+   * - Done
+     - TEST, PARK and cm_hi fall and done rises at cycle 1400. trim_p and
+       trim_n hold the found codes for 40 cycles. Outside the start cases,
+       start is pulsed, CMP toggles and the fuse inputs change meanwhile.
+       The next reset returns the fuse inputs.
+     - every search
+   * - Reset during a search
+     - At 12 cycles from 0 to 1400, the outputs go to the idle state
+       without a clock edge and trim_p and trim_n pass the fuse inputs. A
+       new search then finds its own codes.
+     - 12
+   * - Start during a search
+     - Start pulses at 8 cycles from 0 to 1399, and start held high from
+       the search to 40 cycles after done, change nothing.
+     - 9
+   * - Fused codes after a reset with no search
+     - TEST, PARK, cm_hi and done stay low, and trim_p and trim_n follow the
+       fuse inputs (000000, 111111, 100000 and 17 random pairs, each changed
+       once) for 200 cycles while CMP toggles.
+     - 20
+
+The reset test runs two copies of fanrail_trim in Icarus and counts, for
+each copy, the output bits that are unknown (X or Z) at any sample from the
+assertion of reset. Its scenarios are listed below. The first scenario
+samples before the clock has run, so reset must act without a clock edge. A
+register that reaches no output
+before a search loads it (the cycle and decision counters and the CMP
+synchroniser) is not seen by this count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Scenario
+     - Inputs while reset is asserted
+     - Outputs counted
+   * - Unknown inputs
+     - Reset goes from X to low with the clock, start, CMP and fuse inputs
+       at X. The fuse inputs are then made known, and the clock then runs
+       5 cycles with start and CMP still at X.
+     - TEST, PARK, cm_hi and done throughout. trim_p and trim_n pass the
+       fuse inputs, so they are counted once those are known.
+   * - Random inputs
+     - The clock runs, start, CMP and the fuse inputs are random every
+       cycle, and reset goes from X to low in mid-cycle.
+     - all 16 bits
+
+After release both copies get known inputs, with CMP random every cycle,
+and run a search to past done, with all 16 bits counted in every cycle. The results of ``make logic`` on this revision are below.
+
+=============================  ========  ===============================
+Figure                         Value     Row
+=============================  ========  ===============================
+Cases of the logic bench       578       none, printed as cases
+Failures                       0         logic_bench, at most 0
+Samples of the reset test      3014      none, printed as reset_samples
+Unknown outputs after reset    0         logic_reset, at most 0
+Run time, both benches         14 s      none
+=============================  ========  ===============================
+
+The planted fault fault_logic counts the N code's bits from the LSB up.
+Applied to a copy, it gave 1089 failures in 558 failed searches, every
+search with a wrong N trial code and 531 with a wrong N code.
 
 2 Crossing runs
 ===============
