@@ -325,9 +325,8 @@ The reset test runs two copies of fanrail_trim in Icarus and counts, for
 each copy, the output bits that are unknown (X or Z) at any sample from the
 assertion of reset. Its scenarios are listed below. The first scenario
 samples before the clock has run, so reset must act without a clock edge. A
-register that reaches no output
-before a search loads it (the cycle and decision counters and the CMP
-synchroniser) is not seen by this count.
+register that reaches no output before a search loads it (the cycle and
+decision counters and the CMP synchroniser) is not seen by this count.
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +347,8 @@ synchroniser) is not seen by this count.
      - all 16 bits
 
 After release both copies get known inputs, with CMP random every cycle,
-and run a search to past done, with all 16 bits counted in every cycle. The results of ``make logic`` on this revision are below.
+and run a search to past done, with all 16 bits counted in every cycle.
+The results of ``make logic`` on this revision are below.
 
 =============================  ========  ===============================
 Figure                         Value     Row
