@@ -47,12 +47,12 @@ XMRN   GNR   GNR    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=52 L=0.5 nf=1 ad=
 * Miller branches
 *------------------------------------------------------------------
 XCCP   OUT   CCP    sky130_fd_pr__cap_mim_m3_1 W=34   L=34    $ 2.3 pF, 25 MHz or more at ss_hot with one pair
-XRZP   CCP   RZP    VSSA  sky130_fd_pr__res_high_po W=5.73 L=6   $ about 470 ohm: phase lead near the UGF; a lower plateau above the zero for 6 dB of gain margin
+XRZP   CCP   RZP    VSSA  sky130_fd_pr__res_high_po W=5.73 L=7   $ about 550 ohm: phase lead near the UGF; a lower plateau above the zero for 6 dB of gain margin
 XSWPN  RZP   TESTHB GP    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
 XSWPP  RZP   TESTH  GP    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
 
 XCCN   OUT   CCN    sky130_fd_pr__cap_mim_m3_1 W=34   L=34    $ as XCCP
-XRZN   CCN   RZN    VSSA  sky130_fd_pr__res_high_po W=5.73 L=6   $ as XRZP
+XRZN   CCN   RZN    VSSA  sky130_fd_pr__res_high_po W=5.73 L=7   $ as XRZP
 XSWNN  RZN   TESTHB GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
 XSWNP  RZN   TESTH  GN    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
 

@@ -27,6 +27,10 @@ SIGNOFF_DECK = """* run at ss, 3 V, -40 C, res high, cap high
 .param vccd=1.62
 .include cells.spice
 Vin in_src 0 dc 1.65
+.control
+.endc
+.param vdd=3.0
+.param vccd=1.62
 .end
 """
 
@@ -104,6 +108,9 @@ def test_swap_header():
     assert deck.startswith(CROSSING_HEADER + ".include cells.spice\n")
     assert ".temp -40" not in deck and "parameters_fet_ss" not in deck
     assert "Vin in_src 0 dc 1.65" in deck
+    # the repeated supply parameters after the control block follow the crossing
+    assert ".param vdd=3.0" not in deck and ".param vccd=1.62" not in deck
+    assert deck.count(".param vdd=3.6") == 2 and deck.count(".param vccd=1.95") == 2
 
 
 def test_swap_header_needs_whole_header():

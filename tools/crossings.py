@@ -242,7 +242,19 @@ def swap_header(deck, header):
             raise SystemExit(f"crossings: the deck's header has no single '{prefix.strip()}' line")
     if lines[end + 1:end + 2] != [".include cells.spice"]:
         raise SystemExit("crossings: the deck's header is not followed by .include cells.spice")
-    return header + "\n".join(lines[end + 1:]) + "\n"
+
+    # The sign-off deck repeats its supply parameters after the control block,
+    # and the last .param wins, so those lines take the crossing's values too.
+    supplies = {}
+    for line in header.splitlines():
+        for prefix in (".param vdd=", ".param vccd="):
+            if line.startswith(prefix):
+                supplies[prefix] = line
+    if len(supplies) != 2:
+        raise SystemExit("crossings: the crossing's header has no single vdd and vccd")
+    rest = [supplies.get(line.split("=")[0] + "=", line) if line.startswith((".param vdd=", ".param vccd=")) else line
+            for line in lines[end + 1:]]
+    return header + "\n".join(rest) + "\n"
 
 
 def nearest_locked(name):

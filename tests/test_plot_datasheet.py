@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# test_plot_datasheet.py   Readers of the datasheet plot script
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import plot_datasheet  # noqa
+
+
+def test_figures_read_by_name(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("title\nvos_lo_mv = 0.25\nvos_hi_mv = -1.5e-1\nnote = text\n")
+    assert plot_datasheet.read_figures(log) == {"vos_lo_mv": 0.25, "vos_hi_mv": -0.15}
+
+
+def test_log_without_figures_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("ngspice error\n")
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.read_figures(log)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.read_figures(tmp_path / "absent.log")
+
+
+def test_columns_checked(tmp_path):
+    table = tmp_path / "data.txt"
+    table.write_text(" 1e3 2e-8\n 1e4 1e-8\n")
+    assert plot_datasheet.read_columns(table, 2) == [[1e3, 2e-8], [1e4, 1e-8]]
+    table.write_text(" 1e3 2e-8\n 1e4\n")
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.read_columns(table, 2)
+    table.write_text(" 1e3 nan?\n")
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.read_columns(table, 2)
+
+
+def test_trim_sample_missing_figure_fails(tmp_path):
+    folder = tmp_path / "trim" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("vos_untrimmed_lo_mv = 1\nvos_untrimmed_hi_mv = 2\nvos_lo_mv = 0.1\n")
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.trim_samples(tmp_path)
+    (folder / "run.log").write_text("vos_untrimmed_lo_mv = 1\nvos_untrimmed_hi_mv = 2\nvos_lo_mv = 0.1\nvos_hi_mv = -0.2\n")
+    assert plot_datasheet.trim_samples(tmp_path)[0]["vos_hi_mv"] == -0.2

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plot_datasheet.py   Datasheet curves from a sign-off run
+# ----------------------------------------------------------------------------
+"""Draw the datasheet's typical curves from the run folders of one sign-off run."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+def read_figures(path):
+    """Every `name = number` line of a run log; a log without one fails."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RunError(f"cannot read {path}") from error
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    if not figures:
+        raise RunError(f"{path}: no figures")
+    return figures
+
+
+def read_columns(path, columns):
+    """Rows of a whitespace table with exactly `columns` numbers a line."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RunError(f"cannot read {path}") from error
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise RunError(f"{path}:{number}: {len(fields)} columns, {columns} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise RunError(f"{path}:{number}: bad number") from error
+    if not rows:
+        raise RunError(f"{path}: empty")
+    return rows
+
+
+def trim_samples(run):
+    """Untrimmed and trimmed offsets of every mismatch sample of the trim bench."""
+    names = ("vos_untrimmed_lo_mv", "vos_untrimmed_hi_mv", "vos_lo_mv", "vos_hi_mv")
+    folders = sorted(Path(run, "trim").glob("tt_sample_*"))
+    if not folders:
+        raise RunError(f"{run}/trim: no mismatch samples")
+    samples = []
+    for folder in folders:
+        figures = read_figures(folder / "run.log")
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise RunError(f"{folder}/run.log: missing {', '.join(missing)}")
+        samples.append({name: figures[name] for name in names})
+    return samples
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+def plot_settle(plt, run, output):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        rows = read_columns(Path(run, "settle", corner, "settle_step.txt"), 4)
+        time = [1e9 * row[0] for row in rows if row[0] <= 300e-9]
+        out = [row[1] for row in rows if row[0] <= 300e-9]
+        axis.plot(time, out, label=corner, linewidth=1)
+    rows = read_columns(Path(run, "settle", "tt", "settle_step.txt"), 4)
+    axis.plot([1e9 * row[2] for row in rows if row[2] <= 300e-9],
+              [row[3] for row in rows if row[2] <= 300e-9],
+              color="grey", linestyle="--", linewidth=0.8, label="source")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("OUT (V)")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def plot_noise(plt, run, output):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        rows = read_columns(Path(run, "noise", corner, "noise_density.txt"), 2)
+        axis.loglog([row[0] for row in rows], [1e9 * row[1] for row in rows], label=corner)
+    axis.axvline(100e3, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def plot_offset(plt, run, output):
+    samples = trim_samples(run)
+    figure, (low, high) = plt.subplots(1, 2, figsize=(6, 3.2), sharey=True)
+    index = range(1, len(samples) + 1)
+    for axis, side, title in ((low, "lo", "VCM 0.3 V, P pair"), (high, "hi", "VCM VDD - 0.3 V, N pair")):
+        axis.plot(index, [sample[f"vos_untrimmed_{side}_mv"] for sample in samples], "o",
+                  markersize=4, label="before trim")
+        axis.plot(index, [sample[f"vos_{side}_mv"] for sample in samples], "s",
+                  markersize=4, label="after trim")
+        axis.axhline(0.5, color="grey", linestyle="--", linewidth=0.8)
+        axis.axhline(-0.5, color="grey", linestyle="--", linewidth=0.8)
+        axis.set_title(title, fontsize=8)
+        axis.set_xlabel("mismatch sample")
+        axis.grid(alpha=0.3)
+    low.set_ylabel("offset (mV)")
+    low.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+PLOTS = {"settle": plot_settle, "noise": plot_noise, "offset": plot_offset}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plot", choices=sorted(PLOTS))
+    parser.add_argument("output")
+    parser.add_argument("--run", default="build/signoff/fanrail/spec",
+                        help="spec folder of the sign-off run")
+    args = parser.parse_args(argv)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    try:
+        PLOTS[args.plot](plt, args.run, args.output)
+    except RunError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
