@@ -232,18 +232,34 @@ they say extracted.
        times higher (replicas XMRP W = 120, XMRN W = 52) with Rz at 900
        Ohm gave 4.44 dB at ss_cold and 61.5 degrees there, so the pole
        pair is not the output stage's gm alone, but the phase margin
-       gained 5 degrees. Attempt 3, kept: attempt 2 with Rz near 470 Ohm
+       gained 5 degrees. Attempt 3: attempt 2 with Rz near 470 Ohm
        (L = 6), which lowers the plateau above the zero. Eighteen common
        modes gave 7.0 dB and 64.3 degrees at ss_cold and 8.2 dB and 57.6
        degrees at ff_cold, and fourteen gave 24.2 MHz of ugf_min at
        ss_hot. Rz of 650 Ohm with the higher current gave 5.9 dB at
        ss_cold. The quiescent current rose from 0.83 to 0.97 mA at tt,
-       and 10 mV steps at ss_cold now overshoot by 3.7 % in place of 16 %.
+       and 10 mV steps at ss_cold overshot by 3.7 % in place of 16 %.
+       Rz went to about 550 Ohm afterwards, with the make-up change below
+       (6.7 dB at ss_cold over the full sweep).
    * - UGF of 12.6 MHz at sf, 105 C, VCM 2.9 V (crossing run).
      - The folded branch fell to about 12 uA: the make-up sources gave back
        less than the N pair took near the top rail.
      - Make-up sources at five sense units: 20.8 MHz there on the extracted
        core.
+   * - After the gain-margin change the follower gave 19.7 MHz at sf,
+       105 C, 3.0 V, VCM 2.9 V and 18.9 MHz at 3.6 V, VCM 3.5 V
+       (cmsweep decks of ss_hot and ff_hot with the crossing's models,
+       extracted core).
+     - The folded branch still falls near the top rail, because the
+       make-up current follows the N sense current, which loses headroom
+       there, and the higher output current and lower Rz each took about
+       3 % of the UGF at that point.
+     - Tried: Cc of 2.1 pF (20.5 MHz, but 55.2 degrees at ff_cold), a
+       fifth output PMOS with its replica scaled (19.9 MHz), make-up at
+       six sense units (23.3 MHz, but 55.1 degrees at ff_cold). Kept:
+       make-up at 5.5 sense units with Rz near 550 Ohm, 21.9 MHz at 3.0 V
+       and 21.3 MHz at 3.6 V, with 57.6 degrees at ff_cold and 6.7 dB of
+       gain margin at ss_cold over the full sweeps.
    * - The loop-gain sweep took 6.6 minutes a corner.
      - Each point's operating point took about 3000 iterations of gmin
        stepping, most of them in the two trim DACs' 264 devices.
