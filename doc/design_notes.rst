@@ -295,10 +295,31 @@ they say extracted.
    * - DAC step of 0.32 mV at the P trim point at tt after the tails grew.
      - The sense current grew faster than the pair's gm.
      - DAC input diode from 83 to 91 units: 0.29 mV.
-   * - N-code shift of the 0.3 V null of 0.13 mV at sf, 105 C (make fade).
-     - The N pair conducts about 1 % of its current at VCM 0.3 V there, and
-       the correction fades with it.
-     - Not mended. Listed as dr13_fade.
+   * - N-code shift of the 0.3 V null of 0.13 mV at sf, 105 C and 0.35 mV
+       at fs, 105 C between code_n 0 and 63 (fade testbench, schematic),
+       against the 0.05 mV of DR-13.
+     - At sf, 105 C the N pair conducts about 1 % of its current at VCM
+       0.3 V. At fs, 105 C the sense pair carries only 8.4 nA, but XMSA is
+       in triode and its copy XMSB drives 32 times that into ISN (DR-27).
+     - Three attempts, below. Not met: best figures 0.12 mV at sf, 105 C
+       and 0.11 mV at fs, 105 C (attempt 3), 0.13 and 0.35 mV as built.
+       Listed as dr13_fade.
+   * - Attempt 1: SGATE follower on a 3 uA floor plus a share of the N
+       sense copy, in place of 10 uA.
+     - The clamp no longer leaks 53 to 125 nA at tt.
+     - Kept: 0.004 mV at tt, 0.13 mV at sf, 105 C, 0.35 mV at fs, 105 C.
+   * - Attempt 2: the N search first at VDDA - 0.3 V, then the P search at
+       0.3 V with the final N code in place (reviewed, DR-24 to DR-26).
+     - The P search then absorbs the leak: at fs, 105 C with offsets that
+       put the leak across a code boundary, the in-loop trim gave 0.169 mV
+       at 0.3 V against 0.214 mV in the specified order.
+     - Not built, because the specification runs the search at 0.3 V
+       first.
+   * - Attempt 3: SGATE follower floor of 1 uA (XMSK W = 0.42).
+     - A lower SGATE lowers the current that XMSB copies at fs.
+     - 0.11 mV at fs, 105 C and 0.12 mV at sf, 105 C (0.35 and 0.13 mV
+       as built). Not kept: sf does not move, and DR-19 found 10 dB of
+       peaking in the loop with a 0.5 uA floor.
 
 2.3 Benches
 -----------

@@ -368,6 +368,81 @@ The planted fault fault_logic counts the N code's bits from the LSB up.
 Applied to a copy, it gave 1089 failures in 558 failed searches, every
 search with a wrong N trial code and 531 with a wrong N code.
 
+1.3 Review of a change of the trim order
+----------------------------------------
+
+To remove the N DAC's leak from the 0.3 V null (DR-13), the search was
+proposed to find the N code first at VDDA - 0.3 V and then the P code at
+0.3 V with the final N code in place. A reviewer who got only the
+specification and the change ran it on the schematic (DC operating points
+at 15 corners, ten in-loop trim runs with the swapped RTL in d_cosim, the
+logic bench and the reset test) and reported the faults below. The change
+was not built, because of DR-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - DR-24
+     - The specification runs the search at 0.3 V and then at
+       VDD - 0.3 V; the swap reverses that order.
+     - high
+     - The order stays as specified. DR-13 stays open (signoff/pending,
+       dr13_fade) with three attempts in the design notes.
+     - Reading of the specification.
+   * - DR-25
+     - The logic bench, its reference model and the fault_logic patch
+       follow the specified order: with the swapped RTL 558 of 578 cases
+       fail and the patch no longer applies.
+     - medium
+     - None needed while the order stays.
+     - logic bench in every sign-off.
+   * - DR-26
+     - At sf and ff, 105 C the N leak depends on common mode (0.063 mV at
+       0.3 V, 0.010 mV at 0.1 V at sf, 105 C), so a P code that absorbs it
+       at 0.3 V moves about 0.05 mV of error to 0.1 V.
+     - low
+     - None needed while the order stays.
+     - DC operating points in the review.
+   * - DR-27
+     - At fs, 105 C and VCM 0.3 V the N sense pair carries 8.4 nA, but
+       SENSEN sits 1.4 mV below VDDA, so XMSA is in triode and its copy
+       XMSB drives 269 nA into ISN, 32 times the sense current. That is
+       the fs mechanism of DR-13. At sf, 105 C the N pair itself conducts
+       (0.84 uA in the tail at 0.3 V).
+     - low
+     - A lower SGATE follower floor (1 uA) takes the fs shift from 0.35
+       to 0.11 mV and leaves sf at 0.12 mV (design notes, DR-13
+       attempts). Not kept, because DR-19 found peaking with a 0.5 uA
+       floor and the 1 uA floor was not run in the loop.
+     - ``make fade`` style runs at tt, sf and fs, 105 C; dr13_fade in
+       signoff/pending.
+   * - DR-28
+     - fs, 105 C, VCM 0.1 V: the P sense pair is in triode (CSP 0.82 V,
+       SENSEP 0.78 V), so the P DAC's range there is 0.63 of its range at
+       0.3 V (0.91 at fs, -40 C, 0.96 or more at the other corners). A P
+       offset of 2.2 to 2.4 mV left 0.53 to 0.77 mV at 0.1 V in-loop; by
+       the DC model an offset of 5.4 mV (3.9 sigma of the untrimmed
+       spread) leaves 2 mV, the function row's limit.
+     - medium
+     - Open. A sense sink that leaves the sense pair out of triode at
+       0.1 V would need a change of the core and its layout.
+     - In-loop trim runs in the review; listed in signoff/pending as
+       dr28_fs_bottom_range.
+   * - DR-29
+     - sf, 105 C, VDDA - 0.1 V: the N DAC's range is 0.81 of its range at
+       VDDA - 0.3 V, so an N offset of 8 mV left 1.48 mV at the top.
+     - low
+     - Open. Scaled to 3 sigma of the untrimmed spread (4.1 mV), the
+       residual there is about 0.8 mV.
+     - In-loop trim runs in the review; listed in signoff/pending as
+       dr29_sf_top_range.
+
 2 Crossing runs
 ===============
 
