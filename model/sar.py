@@ -1,0 +1,227 @@
+# ----------------------------------------------------------------------------
+# sar.py   SAR sampling error of the follower over a long record
+# ----------------------------------------------------------------------------
+"""Sampling error of a 12-bit, 1 MS/s SAR ADC driven by the follower.
+
+Each period the follower's input steps to a new random value and the ADC's
+sampling capacitor, still holding the previous sample (the DAC code of the
+last conversion), is connected to OUT through its switch for the
+acquisition time. The error of a sample is the settling error left at the
+end of acquisition, the trimmed offset at that input, and the sampled noise.
+Quantisation is not part of it.
+"""
+from dataclasses import dataclass, fields, replace
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+from scipy.linalg import expm
+
+import fanrail_model as fm
+
+BOLTZMANN = 1.380649e-23
+SAMPLE = 5                      # sampling capacitor node after the stage's five
+
+
+@dataclass(frozen=True)
+class SamplingNetwork:
+    capacitance: float = 2e-12      # sampling capacitor
+    resistance: float = 500.0       # switch on-resistance
+    acquisition: float = 250e-9     # track time in each period
+    rate: float = 1e6               # samples a second
+    bits: int = 12
+
+
+class GateLimit:
+    """Largest current into the gates against INP and INN, either sign.
+
+    up holds the limit with INN above INP and down the one with INN below,
+    each on a square grid of common-mode points (INP along the first axis).
+    """
+
+    def __init__(self, grid, up, down):
+        self.grid = np.asarray(grid, dtype=float)
+        self.up = np.asarray(up, dtype=float)
+        self.down = np.asarray(down, dtype=float)
+        shape = (self.grid.size, self.grid.size)
+        if self.up.shape != shape or self.down.shape != shape:
+            raise fm.ModelError("gate limit tables do not match their grid")
+        if not (np.all(self.up > 0) and np.all(self.down > 0)):
+            raise fm.ModelError("a gate current limit is not positive")
+
+    def at(self, inp, inn):
+        return bilinear(self.grid, self.up, inp, inn), bilinear(self.grid, self.down, inp, inn)
+
+
+def bilinear(grid, table, x, y):
+    x = np.clip(x, grid[0], grid[-1])
+    y = np.clip(y, grid[0], grid[-1])
+    i = np.clip(np.searchsorted(grid, x) - 1, 0, grid.size - 2)
+    j = np.clip(np.searchsorted(grid, y) - 1, 0, grid.size - 2)
+    u = (x - grid[i]) / (grid[i + 1] - grid[i])
+    v = (y - grid[j]) / (grid[j + 1] - grid[j])
+    return ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
+            + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+
+
+# ----------------------------------------------------------------------------
+# Parameters between the fitted points
+# ----------------------------------------------------------------------------
+
+def interpolate_stage(points, stages, at):
+    """Field by field linear interpolation of fitted dataclasses."""
+    first = stages[0]
+    values = {}
+    for field in fields(first):
+        items = [getattr(stage, field.name) for stage in stages]
+        if hasattr(items[0], "__dataclass_fields__"):
+            values[field.name] = interpolate_stage(points, items, at)
+        else:
+            values[field.name] = float(np.interp(at, points, items))
+    return replace(first, **values)
+
+
+# ----------------------------------------------------------------------------
+# Large-signal step of the follower into the sampling network
+# ----------------------------------------------------------------------------
+
+def gate_current(difference, gm, up, down):
+    """Current into both gates for INN - INP after the first stage's poles."""
+    return np.where(difference > 0,
+                    up * np.tanh(gm * difference / up),
+                    down * np.tanh(gm * difference / down))
+
+
+def step_system(first, output, load, network):
+    """Continuous-time matrices of the follower loaded by the sampling network.
+
+    State: GP, GN, OUT, the Miller mid-nodes, the sample node, then the two
+    first-stage pole states, which follow INN - INP = OUT - IN.
+    """
+    stage_g, stage_c = fm.stage_matrices(first, output, load)
+    nodes = fm.STAGE_NODES + 1
+    conductance = np.zeros((nodes, nodes))
+    capacitance = np.zeros((nodes, nodes))
+    conductance[:fm.STAGE_NODES, :fm.STAGE_NODES] = stage_g
+    capacitance[:fm.STAGE_NODES, :fm.STAGE_NODES] = stage_c
+
+    switch = 1 / network.resistance
+    conductance[fm.OUT, fm.OUT] += switch
+    conductance[SAMPLE, SAMPLE] += switch
+    conductance[fm.OUT, SAMPLE] -= switch
+    conductance[SAMPLE, fm.OUT] -= switch
+    capacitance[SAMPLE, SAMPLE] += network.capacitance
+
+    inverse = np.linalg.inv(capacitance)
+    pole_a = 2 * np.pi * first.pole_a
+    pole_b = 2 * np.pi * first.pole_b
+    states = nodes + 2
+    first_pole, second_pole = nodes, nodes + 1
+
+    system = np.zeros((states, states))
+    system[:nodes, :nodes] = -inverse @ conductance
+    system[first_pole, fm.OUT] = pole_a
+    system[first_pole, first_pole] = -pole_a
+    system[second_pole, first_pole] = pole_b
+    system[second_pole, second_pole] = -pole_b
+
+    from_input = np.zeros(states)
+    from_input[first_pole] = -pole_a
+    from_gates = np.zeros(states)
+    from_gates[:nodes] = inverse @ np.pad(fm.injection(first), (0, 1))
+    return system, from_input, from_gates, second_pole
+
+
+def discrete_step(first, output, load, network, time_step):
+    """Exact discretisation with the gate current held over each time step."""
+    system, from_input, from_gates, difference = step_system(first, output, load, network)
+    states = system.shape[0]
+    augmented = np.zeros((states + 2, states + 2))
+    augmented[:states, :states] = system
+    augmented[:states, states] = from_input
+    augmented[:states, states + 1] = from_gates
+    transition = expm(augmented * time_step)
+
+    # final value of the sample node per volt of step, first stage in its linear range
+    linear = system + np.outer(from_gates, np.eye(states)[difference]) * first.gm
+    final = -np.linalg.solve(linear, from_input)[SAMPLE]
+    return transition[:states, :states], transition[:states, states], transition[:states, states + 1], final
+
+
+def settling_table(grid, first_at, output_at, limit, load, network, time_step=0.1e-9):
+    """Sample-node error at the end of acquisition, start value by end value.
+
+    Every element takes its value at the end value of the step, except the
+    gate current limit, which follows INN as OUT moves.
+    """
+    grid = np.asarray(grid, dtype=float)
+    firsts = [first_at(end) for end in grid]
+    parts = [discrete_step(first, output_at(end), load, network, time_step)
+             for first, end in zip(firsts, grid)]
+    hold = np.stack([part[0] for part in parts])
+    by_input = np.stack([part[1] for part in parts])
+    by_gates = np.stack([part[2] for part in parts])
+    final = np.array([part[3] for part in parts])
+    gm = np.array([first.gm for first in firsts])[:, None]
+    _, _, _, difference = step_system(firsts[0], output_at(grid[0]), load, network)
+
+    # steps[end, start]; the state starts settled at the start value
+    steps = grid[:, None] - grid[None, :]
+    state = np.zeros(steps.shape + (hold.shape[1],))
+    end = np.broadcast_to(grid[:, None], steps.shape)
+    for _ in range(int(round(network.acquisition / time_step))):
+        offset = state[..., difference]
+        up, down = limit.at(end, end + offset)
+        current = gate_current(offset, gm, up, down)
+        state = (np.einsum("esi,eji->esj", state, hold)
+                 + steps[..., None] * by_input[:, None, :] + current[..., None] * by_gates[:, None, :])
+    return (state[..., SAMPLE] - final[:, None] * steps).T
+
+
+# ----------------------------------------------------------------------------
+# Noise at the sampling instant
+# ----------------------------------------------------------------------------
+
+def sampled_noise(frequency, density, closed_loop, network, temperature):
+    """RMS of the follower's noise through the switch, with kT/C of the capacitor.
+
+    The follower's part is integrated over the .noise sweep, flicker noise
+    included, and taken as independent from sample to sample.
+    """
+    s = 2j * np.pi * frequency
+    switch = 1 / (1 + s * network.resistance * network.capacitance)
+    follower = fm.output_noise_rms(frequency, density, closed_loop * switch)
+    capacitor = BOLTZMANN * (temperature + 273.15) / network.capacitance
+    return float(np.sqrt(follower ** 2 + capacitor))
+
+
+# ----------------------------------------------------------------------------
+# Long record
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class RecordResult:
+    rms_lsb: float
+    worst_lsb: float
+    settling_worst_lsb: float
+    offset_worst_lsb: float
+    noise_rms_lsb: float
+    samples: int
+
+
+def record(table_grid, table, offset_grid, offset, noise_grid, noise_rms,
+           low, high, lsb, samples=1_000_000, seed=1):
+    """Errors of a record of random full-scale inputs, in LSB."""
+    generator = np.random.default_rng(seed)
+    inputs = generator.uniform(low, high, samples + 1)
+    previous, current = inputs[:-1], inputs[1:]
+
+    settling = RegularGridInterpolator((table_grid, table_grid), table)(np.stack([previous, current], -1))
+    static = np.interp(current, offset_grid, offset)
+    noise = generator.standard_normal(samples) * np.interp(current, noise_grid, noise_rms)
+    error = (settling + static + noise) / lsb
+    return RecordResult(rms_lsb=float(np.sqrt(np.mean(error ** 2))),
+                        worst_lsb=float(np.max(np.abs(error))),
+                        settling_worst_lsb=float(np.max(np.abs(settling)) / lsb),
+                        offset_worst_lsb=float(np.max(np.abs(static)) / lsb),
+                        noise_rms_lsb=float(np.sqrt(np.mean(noise ** 2)) / lsb),
+                        samples=samples)
