@@ -39,9 +39,11 @@ LOOP_NAMES = ("lo", "mid", "hi")
 TRIM_P, TRIM_N = 1, 7
 TEMPERATURES = (27, -40, 105)
 
-# ngspice lines that void a run
-FAILURE = re.compile(r"error|warning|singular|too small|converge|failed|abort|cannot|can't|no such",
+# ngspice lines that void a run, less the stepping attempts that a later
+# attempt recovers; a chain that ends in a transient operating point fails
+FAILURE = re.compile(r"error|warning|singular|too small|converge|failed|abort|cannot|can't|no such|transient op",
                      re.IGNORECASE)
+RECOVERED = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed$", re.IGNORECASE)
 VALUE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
@@ -95,7 +97,7 @@ class Run:
         if result.returncode != 0:
             raise BenchError(f"{self.name}: ngspice exited with {result.returncode}")
         for line in text.splitlines():
-            if FAILURE.search(line):
+            if FAILURE.search(line) and not RECOVERED.match(line.strip()):
                 raise BenchError(f"{self.name}: {line.strip()}")
             match = VALUE.match(line.strip())
             if match:

@@ -1,0 +1,277 @@
+# ----------------------------------------------------------------------------
+# test_model.py   Follower model, its fits and the model bench's readers
+# ----------------------------------------------------------------------------
+import itertools
+import os
+import stat
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import fanrail_model as fm  # noqa: E402
+import model_bench  # noqa: E402
+import sar  # noqa: E402
+
+
+def integrator(gm=1e-3, miller=2.5e-12):
+    """A loop that is gm over s times both Miller capacitors, up to far poles."""
+    first = fm.FirstStage(gm=gm, share_n=0.5, pole_a=1e12, pole_b=1e12, conductance=1e-9)
+    branch = fm.MillerBranch(capacitance=miller, resistance=1.0, gate_drain=0.0)
+    output = fm.OutputStage(gate_p=1e-15, gate_n=1e-15, float_p=1.0, float_n=1.0,
+                            gm_p=1.0, gm_n=1.0, conductance=0.0, capacitance=1e-15,
+                            miller_p=branch, miller_n=branch)
+    return first, output
+
+
+# ----------------------------------------------------------------------------
+# Unity-gain frequency
+# ----------------------------------------------------------------------------
+
+def test_single_pole_ugf():
+    first, output = integrator()
+    expected = 1e-3 / (2 * np.pi * 5e-12)
+    assert fm.model_unity_gain_frequency(first, output, fm.Load()) == pytest.approx(expected, rel=0.01)
+
+
+def test_ugf_follows_gm():
+    first, output = integrator(gm=1e-3)
+    double, _ = integrator(gm=2e-3)
+    base = fm.model_unity_gain_frequency(first, output, fm.Load())
+    assert fm.model_unity_gain_frequency(double, output, fm.Load()) / base == pytest.approx(2, rel=0.01)
+
+
+def test_crossing_of_a_known_gain():
+    frequency = np.logspace(5, 9, 65)
+    gain = 3e7 / (1j * frequency)
+    assert fm.unity_gain_frequency(frequency, gain) == pytest.approx(3e7, rel=1e-6)
+
+
+def test_no_crossing_fails():
+    frequency = np.logspace(5, 9, 65)
+    with pytest.raises(fm.ModelError):
+        fm.unity_gain_frequency(frequency, 1e12 / (1j * frequency))
+    with pytest.raises(fm.ModelError):
+        fm.unity_gain_frequency(frequency, 1e3 / (1j * frequency))
+
+
+def test_garbled_gain_fails():
+    frequency = np.logspace(5, 9, 65)
+    gain = 3e7 / (1j * frequency)
+    gain[10] = np.nan
+    with pytest.raises(fm.ModelError):
+        fm.unity_gain_frequency(frequency, gain)
+    with pytest.raises(fm.ModelError):
+        fm.unity_gain_frequency(frequency[::-1], gain)
+
+
+def test_middlebrook_recovers_the_loop():
+    loop, ratio = 5 + 2j, 0.3
+    voltage = loop * (1 + ratio) + ratio
+    current = loop * (1 + 1 / ratio) + 1 / ratio
+    injected = current / (current - 1)
+    assert fm.middlebrook(-voltage, 1.0, injected) == pytest.approx(loop)
+
+
+# ----------------------------------------------------------------------------
+# Worst error
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", list(itertools.permutations([3.0, -8.0, 5.0])))
+def test_worst_error_in_any_order(order):
+    value, index = fm.worst_error(order)
+    assert value == -8.0
+    assert order[index] == -8.0
+
+
+def test_relative_error_sign():
+    assert fm.relative_error_pct(44.0, 40.0) == pytest.approx(10.0)
+    assert fm.relative_error_pct(36.0, 40.0) == pytest.approx(-10.0)
+    with pytest.raises(fm.ModelError):
+        fm.relative_error_pct(36.0, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Drift and trim
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [-3e-6, 7e-6])
+def test_drift_slope_with_sign(slope):
+    temperature = [27, -40, 105]
+    offset = [2e-3 + slope * (t - 27) for t in temperature]
+    assert fm.drift_slope(temperature, offset) == pytest.approx(slope, rel=1e-9)
+
+
+def test_drift_needs_usable_points():
+    with pytest.raises(fm.ModelError):
+        fm.drift_slope([27], [1e-3])
+    with pytest.raises(fm.ModelError):
+        fm.drift_slope([27, 27, 27], [1e-3, 2e-3, 3e-3])
+
+
+@pytest.mark.parametrize("steps, code", [(10.2, 42), (-4.6, 27)])
+def test_trim_finds_nearest_code(steps, code):
+    point = fm.OffsetPoint(common_mode=0.3, imbalance=0.0, gm=1e-3, sense_p=10e-6, sense_n=0.0)
+    gain = 0.022
+    step = fm.trim_step(point, gain, point.sense_p)
+    found = fm.nearest_code(point, steps * step, gain, gain, fm.MID_CODE, fm.MID_CODE, "p")
+    assert found == code
+    left = fm.follower_offset(point, steps * step, gain, gain, found, fm.MID_CODE)
+    assert abs(left) <= step / 2 + 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Fits against element values that are known
+# ----------------------------------------------------------------------------
+
+KNOWN = fm.OutputStage(gate_p=2e-12, gate_n=1.2e-12, float_p=3e-4, float_n=4e-4,
+                       gm_p=7e-3, gm_n=6e-3, conductance=3e-4, capacitance=2e-12,
+                       miller_p=fm.MillerBranch(2.3e-12, 1300.0, 0.5e-12),
+                       miller_n=fm.MillerBranch(2.3e-12, 900.0, 0.3e-12))
+
+
+def responses(stage, frequency):
+    no_core = fm.FirstStage(gm=1.0, share_n=0.5, pole_a=1e12, pole_b=1e12, conductance=0.0)
+    conductance, capacitance = fm.stage_matrices(no_core, stage, fm.Load())
+    result = []
+    for node in (fm.GP, fm.GN):
+        current = np.zeros(fm.STAGE_NODES)
+        current[node] = 1.0
+        voltage = np.array([np.linalg.solve(conductance + 2j * np.pi * f * capacitance, current)
+                            for f in frequency])
+        result.append((voltage[:, fm.OUT], voltage[:, fm.GP], voltage[:, fm.GN]))
+    return result
+
+
+def test_miller_fit_recovers_branch():
+    frequency = np.logspace(6, 9, 31)
+    branch = KNOWN.miller_p
+    fitted = fm.fit_miller_branch(frequency, branch.admittance(2j * np.pi * frequency))
+    assert fitted.capacitance == pytest.approx(branch.capacitance, rel=0.01)
+    assert fitted.resistance == pytest.approx(branch.resistance, rel=0.01)
+    assert fitted.gate_drain == pytest.approx(branch.gate_drain, rel=0.01)
+
+
+def test_output_fit_recovers_stage():
+    frequency = np.logspace(6, 9, 31)
+    fitted = fm.fit_output_stage(frequency, *responses(KNOWN, frequency),
+                                 KNOWN.miller_p, KNOWN.miller_n, fm.Load())
+    for name in ("gate_p", "gate_n", "float_p", "float_n", "gm_p", "gm_n", "conductance", "capacitance"):
+        assert getattr(fitted, name) == pytest.approx(getattr(KNOWN, name), rel=0.01), name
+
+
+def test_first_stage_fit_recovers_poles():
+    frequency = np.logspace(6, 9, 31)
+    known = fm.FirstStage(gm=1.5e-3, share_n=0.25, pole_a=1.2e8, pole_b=2.8e8, conductance=2e-6)
+    current = known.transconductance(2j * np.pi * frequency)
+    fitted = fm.fit_first_stage(0.75 * known.gm, 0.25 * known.gm, known.conductance, frequency,
+                                0.75 * current, 0.25 * current)
+    assert fitted.gm == pytest.approx(known.gm)
+    assert fitted.share_n == pytest.approx(0.25)
+    assert fitted.pole_a == pytest.approx(known.pole_a, rel=0.01)
+    assert fitted.pole_b == pytest.approx(known.pole_b, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# SAR record
+# ----------------------------------------------------------------------------
+
+def test_noise_of_the_capacitor_alone():
+    frequency = np.logspace(0, 9, 46)
+    network = sar.SamplingNetwork()
+    rms = sar.sampled_noise(frequency, np.zeros_like(frequency), np.ones_like(frequency), network, 27)
+    assert rms == pytest.approx(np.sqrt(sar.BOLTZMANN * 300.15 / network.capacitance))
+
+
+def test_record_of_a_constant_offset():
+    grid = np.linspace(0.1, 3.2, 5)
+    result = sar.record(grid, np.zeros((5, 5)), grid, np.full(5, 2e-3), grid, np.zeros(5),
+                        0.1, 3.2, 1e-3, samples=1000)
+    assert result.rms_lsb == pytest.approx(2.0)
+    assert result.worst_lsb == pytest.approx(2.0)
+
+
+def test_long_acquisition_settles():
+    first, output = integrator(gm=1.5e-3)
+    limit = sar.GateLimit([0.1, 1.65, 3.2], np.full((3, 3), 1.6e-4), np.full((3, 3), 1.6e-4))
+    grid = np.array([0.1, 1.65, 3.2])
+    table = sar.settling_table(grid, lambda value: first, lambda value: output, limit, fm.Load(),
+                               sar.SamplingNetwork(), time_step=0.5e-9)
+    assert np.max(np.abs(table)) < 1e-6
+    short = sar.SamplingNetwork(acquisition=20e-9)
+    table = sar.settling_table(grid, lambda value: first, lambda value: output, limit, fm.Load(),
+                               short, time_step=0.5e-9)
+    assert abs(table[0, 2]) > 0.5 and table[0, 2] < 0 < table[2, 0]
+
+
+# ----------------------------------------------------------------------------
+# Simulation output of the model bench
+# ----------------------------------------------------------------------------
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_table_reads_numbers(tmp_path):
+    path = write(tmp_path / "t.txt", " frequency v(a) v(a)\n 1e6 0.5 -0.25\n 2e6 0.25 -0.5\n")
+    data = model_bench.read_table(path, 2, rows=2)
+    assert data[1, 2] == -0.5
+
+
+@pytest.mark.parametrize("text", [
+    " frequency v(a) v(a)\n 1e6 0.5 abc\n",
+    " frequency v(a) v(a)\n 1e6 0.5\n",
+    " frequency v(a)\n 1e6 0.5\n",
+    " frequency v(a) v(a)\n 1e6 nan 0.1\n",
+    " frequency v(a) v(a)\n",
+])
+def test_garbled_table_fails(tmp_path, text):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_table(write(tmp_path / "t.txt", text), 2)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_table(str(tmp_path / "none.txt"), 2)
+
+
+def test_row_count_is_checked(tmp_path):
+    path = write(tmp_path / "t.txt", " v-sweep i(a)\n 0 1\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_table(path, 1, rows=2)
+
+
+def fake_run(tmp_path, monkeypatch, log):
+    """A Run whose ngspice only prints the given log."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\ncat <<'END'\n" + log + "END\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": write(tmp_path / "h.spice", "* h\n"),
+           "SIGNOFF_NETLIST": write(tmp_path / "c.spice", "* c\n")}
+    return model_bench.Run("loop", env)
+
+
+def test_clean_log_is_read(tmp_path, monkeypatch):
+    log = ("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
+           "gp_0 = 2.4265\nloop_done = 1\n")
+    run = fake_run(tmp_path, monkeypatch, log).simulate()
+    assert run.value("gp_0") == 2.4265
+    with pytest.raises(model_bench.BenchError):
+        run.value("gp_1")
+
+
+@pytest.mark.parametrize("log", [
+    "gp_0 = 2.4\n",
+    "Error: no such vector inoise_spectrum\nloop_done = 1\n",
+    "Note: Transient op started\nloop_done = 1\n",
+    "gp_0 = 2.4x\nloop_done = 1\n",
+    "Warning: singular matrix\nloop_done = 1\n",
+])
+def test_failed_run_fails(tmp_path, monkeypatch, log):
+    with pytest.raises(model_bench.BenchError):
+        fake_run(tmp_path, monkeypatch, log).simulate()
