@@ -17,7 +17,7 @@ Vmid    mid    0      {vdd/2}
 
 .control
 set num_threads=1
-save v(gpo) v(gno) v(outo)
+save v(gpo) v(gno)
 foreach j 0 1 2
   let celsius = temp_{$j}
   option temp = $&celsius
