@@ -39,8 +39,9 @@ LOOP_NAMES = ("lo", "mid", "hi")
 TRIM_P, TRIM_N = 1, 7
 TEMPERATURES = (27, -40, 105)
 
-# ngspice lines that void a run, less the stepping attempts that a later
-# attempt recovers; a chain that ends in a transient operating point fails
+# ngspice lines that void a run. A stepping attempt that a later one
+# recovers is no failure, but a chain that ends in a transient operating
+# point is.
 FAILURE = re.compile(r"error|warning|singular|too small|converge|failed|abort|cannot|can't|no such|transient op",
                      re.IGNORECASE)
 RECOVERED = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed$", re.IGNORECASE)
@@ -79,7 +80,8 @@ class Run:
         os.symlink(env["SIGNOFF_HEADER"], os.path.join(self.folder, "header.spice"))
         os.symlink(env["SIGNOFF_NETLIST"], os.path.join(self.folder, "cells.spice"))
         with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
-            handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+            handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                         "set num_threads=1\n"
                          f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
         for file_name, text in (includes or {}).items():
             with open(os.path.join(self.folder, file_name), "w") as handle:
@@ -286,6 +288,7 @@ def sar_record(env, core_run, firsts, stages, points, trimmed):
     def output_at(value):
         return sar.interpolate_stage(loop_modes, [stages[point] for point in LOOP_POINTS], value)
 
+    # inputs over the specified common-mode range, ADC reference at VDDA
     low, high = 0.1, vdd - 0.1
     table_grid = np.linspace(low, high, 25)
     table = sar.settling_table(table_grid, first_at, output_at, gate_limits(core_run, points), load, network)

@@ -9,6 +9,10 @@ last conversion), is connected to OUT through its switch for the
 acquisition time. The error of a sample is the settling error left at the
 end of acquisition, the trimmed offset at that input, and the sampled noise.
 Quantisation is not part of it.
+
+The gate current limits are DC currents into held gates, so the core's
+slower inner nodes are taken as settled. Transistor transients of a falling
+full-scale step settle more slowly than this model does.
 """
 from dataclasses import dataclass, fields, replace
 

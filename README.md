@@ -46,11 +46,11 @@ The table below gives each row of the specification with its worst figure over t
 | offset_untrimmed_hi | trim.vos_untrimmed_hi_mv (sigma) | recorded | 0.98 mV | tt, 20 samples | extracted core |
 | quiescent | iq.iq_ma | at most 1.7 mA | 0.83 mA | tt | extracted core |
 | noise (stretch) | noise.en_100k_nv | at most 20 nV/rtHz | 25.1 nV/rtHz, not met (17.2 to 25.1 over the corners, 22.0 at tt) | ff_hot | extracted core |
-| drift (stretch) | model.drift_uv_per_c | at most 5 uV/C | not built | | model |
+| drift (stretch) | model.drift_uv_per_c | at most 5 uV/C | 18.1 uV/C, not met (`signoff sim` of the model bench, not yet in a CI run) | tt | model, block runs on the extracted core |
 | function_tt | whole.err_max_mv | at most 1.0 mV | 0.087 mV | tt | extracted core |
 | function | whole.err_max_mv | at most 2.0 mV | 0.45 mV | ff_hot | extracted core |
 | startup | startup.t_start_us | at most 10 us | 1.11 us | ss_cold | extracted core |
-| model_ugf | model.ugf_err_pct | at most 15 % | not built | | model |
+| model_ugf | model.ugf_err_pct | at most 15 % | 7.5 % (`signoff sim` of the model bench, not yet in a CI run) | ss_cold | model against the extracted core |
 | logic_bench, logic_reset | logic.failures, logic.unknown_after_reset | 0 | not built | | logic |
 | flow_setup_slack, flow_hold_slack, flow_violations | flow.* | | not built | | flow |
 
@@ -100,6 +100,7 @@ In production the part is reset, `start` is pulsed and the logic runs its search
 | `benches/` | sign-off benches, one a row family; `benches/blocks/` holds the block testbenches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tools/` | corner header, gm/ID tables, cmsweep plot, noise split, mismatch runs, crossing runs |
+| `model/` | error and noise model of the follower, its block-run decks and its sign-off bench |
 | `tests/` | pytest tests of the project's own measurement code; `tests/faults/` holds the planted faults |
 | `doc/` | design review table, design notes, plots |
 
@@ -171,4 +172,4 @@ The follower offset's sensitivity to each device's threshold at tt puts the summ
 
 `make crossings` (outside CI) runs every block testbench at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's loop gain at the sf and fs crossings. The tables are in section 2 of the design review. The open cases are listed in `signoff/pending` (dr13_fade, park_resolve_crossings, crossing_core_headroom). The follower's UGF at sf, 105 C, VCM 2.9 V, first 12.6 MHz there, is 20.8 MHz with the make-up sources of this revision (extracted core, deck of the ss_hot run with the sf header).
 
-Two faults are planted, each a patch applied by signoff to a copy of the project. `tests/faults/fault_circuit.patch` enters the class-AB stack's NMOS replica as W=7.8 in place of W=78, and the quiescent row catches it (2.47 mA at tt, `signoff sim` of the iq bench on a patched copy, schematic core; the CI run of this revision reports the fault caught). `tests/faults/fault_layout.patch` leaves out the body vias where the body is the source, and LVS catches it.
+Three faults are planted, each a patch applied by signoff to a copy of the project. `tests/faults/fault_circuit.patch` enters the class-AB stack's NMOS replica as W=7.8 in place of W=78, and the quiescent row catches it (2.47 mA at tt, `signoff sim` of the iq bench on a patched copy, schematic core; the CI run of this revision reports the fault caught). `tests/faults/fault_layout.patch` leaves out the body vias where the body is the source, and LVS catches it. `tests/faults/fault_circuit_model.patch` enters the top level's GP wire load as 20p in place of 20f, which the model's block runs do not include, and the model_ugf row catches it (40.0 % at tt and 47.5 % at ss_hot, `signoff sim` of the model bench on a patched copy, extracted core).
