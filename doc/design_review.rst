@@ -40,8 +40,9 @@ specification, without simulation, and were then checked on the circuit.
        design to 18 to 19 MHz.
      - high
      - Single-pair target of 34 MHz at tt, gm_n and gm_p within 10 percent.
-     - cmsweep at ss_hot and ff_hot runs in every sign-off. model_ugf is not
-       built yet.
+     - cmsweep at ss_hot and ff_hot runs in every sign-off, and the model
+       bench (row model_ugf) compares the model's UGF with the transistors'
+       at 0.1 V, mid-supply and VDD - 0.1 V at every corner.
    * - DR-3
      - ff_cold, both pairs on: the output gate capacitance puts the output
        pole near 84 MHz and the phase margin near 51 degrees.
@@ -599,9 +600,36 @@ and a 0.1 mV residual moves OUT only 0.05 to 0.9 V in 9 us, so the result
 depends on where the park leaves OUT. At ss_cold, a locked corner, OUT parks
 at 1.595 V and the -0.1 mV residual takes it only to 1.502 V, above the
 1.5 V mid-supply. At sf_cold both decisions end below mid-supply (1.227 V and
-1.288 V). The testbench uses a core stand-in of fixed gm and 5 MOhm, and the
-whole amplifier's resolve bench was not run at any crossing, so the case
-must be confirmed there before it is mended or listed.
+1.288 V). The testbench uses a core stand-in of fixed gm and 5 MOhm. The
+whole amplifier's resolve bench (extracted core, four decisions of 0.1 mV
+after OUT started at a rail) was then run at the five locked corners with
+``signoff sim`` and at the twelve crossings with the tt deck's model header
+and supplies swapped (``tools/crossings.py`` swap_header). It made no wrong
+decision anywhere. The block testbench's misses come from its stand-in,
+whose fixed gm and output resistance leave OUT far from where the real core
+parks it. The test-mode nulls that the resolve bench finds are below.
+
+===========  ====================  ==================  ==================
+Case         Wrong of 4 decisions  Null at 0.3 V (mV)  Null at top (mV)
+===========  ====================  ==================  ==================
+tt           0                     0.134               -0.366
+ss_cold      0                     0.059               -0.178
+ss_hot       0                     0.250               -0.594
+ff_cold      0                     0.087               -0.261
+ff_hot       0                     0.460               -0.910
+ss_cold_3v6  0                     0.053               -0.200
+ff_hot_3v0   0                     0.476               -0.923
+sf_cold      0                     0.097               -0.186
+sf_cold_3v6  0                     0.092               -0.198
+sf_hot       0                     0.757               -0.518
+sf_hot_3v6   0                     0.763               -0.537
+fs_cold      0                     0.059               -0.246
+fs_cold_3v6  0                     0.057               -0.257
+fs_hot       0                     0.218               -1.266
+fs_hot_3v6   0                     0.216               -1.310
+tt_rc_high   0                     0.135               -0.369
+tt_rc_low    0                     0.135               -0.369
+===========  ====================  ==================  ==================
 
 2.4 Trim DAC
 ------------
@@ -777,15 +805,16 @@ so each must be mended and kept as a row, or listed.
    * - Follower UGF near the top rail (ugf_min, ugf_spread)
      - sf_hot, sf_hot_3v6
      - 13.0 and 11.7 MHz at VDDA - 0.1 V, ratios 2.81 and 3.29
-     - sf_hot mended to 20.8 MHz (section 2.8); sf_hot_3v6 not run again,
-       listed as crossing_sf_hot_ugf
+     - mended: after the later gain-margin change, 21.9 MHz at sf_hot and
+       21.3 MHz at sf_hot_3v6 with the make-up at 5.5 sense units
+       (design notes, section 2.1)
    * - Parked decision resolved the wrong way (park_resolve)
      - ss_cold, ss_cold_3v6, sf_cold, sf_cold_3v6, sf_hot, sf_hot_3v6,
        fs_cold, fs_cold_3v6, tt_rc_high
      - OUT parked up to 0.33 V from mid-supply, 0.05 to 0.9 V of swing in
        9 us
-     - open, seen with a core stand-in only; the resolve bench must confirm
-       it
+     - closed: the whole amplifier's resolve bench made no wrong decision
+       at the locked corners or at any crossing (section 2.3)
    * - Shift of the 0.3 V offset with the N code (DR-13)
      - ff_hot_3v0, sf_hot, sf_hot_3v6, fs_hot, fs_hot_3v6
      - 0.082 to 0.345 mV against 0.05 mV
