@@ -5,9 +5,9 @@ PYTHON  := .venv/bin/python
 VENV    := .venv/requirements.stamp
 CONFIG  := signoff/fanrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := whole gain cmsweep settle iq noise startup
+BENCHES := whole boundary gain cmsweep settle iq noise startup resolve model logic flow
 
-.PHONY: all venv rtl logic layout layout-png tables headers plot typical mismatch fade crossings test check clean
+.PHONY: all venv rtl logic layout layout-png tables headers datasheet typical mismatch fade crossings test check clean
 
 all: rtl
 
@@ -57,10 +57,17 @@ headers: $(VENV)
 	  $(PYTHON) tools/corner_header.py $$corner -o build/hdr/$$corner.spice || exit 1; \
 	done
 
-# UGF and phase margin plot from the last sign-off run
-plot: $(VENV)
+# datasheet curves from the last sign-off run
+SIGNOFF_RUN ?= build/signoff
+CURVES      := settle noise offset model
+
+datasheet: $(VENV)
 	$(PYTHON) tools/plot_cmsweep.py doc/cmsweep.png \
-	  $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,$(corner)=build/signoff/fanrail/spec/cmsweep/$(corner)/run.log)
+	  $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,$(corner)=$(SIGNOFF_RUN)/fanrail/spec/cmsweep/$(corner)/run.log)
+	for curve in $(CURVES); do \
+	  $(PYTHON) tools/plot_datasheet.py $$curve doc/datasheet_$$curve.png --run $(SIGNOFF_RUN)/fanrail/spec || exit 1; \
+	done
+	$(PYTHON) tools/plot_datasheet.py gm doc/datasheet_gm.png --run $(SIGNOFF_RUN)/fanrail_core/spec
 
 # untrimmed offset over 200 mismatch samples and the DAC range, outside CI
 WORKERS ?= 4
@@ -95,7 +102,7 @@ tables: $(VENV)
 	$(PYTHON) tools/gmid_tables.py -o build/gmid
 
 # the whole circuit and every bench at tt, nominal devices
-typical: rtl $(VENV)
+typical: rtl layout $(VENV)
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done

@@ -48,3 +48,22 @@ def test_trim_sample_missing_figure_fails(tmp_path):
         plot_datasheet.trim_samples(tmp_path)
     (folder / "run.log").write_text("vos_untrimmed_lo_mv = 1\nvos_untrimmed_hi_mv = 2\nvos_lo_mv = 0.1\nvos_hi_mv = -0.2\n")
     assert plot_datasheet.trim_samples(tmp_path)[0]["vos_hi_mv"] == -0.2
+
+
+def test_gm_points_read_and_garbled_line_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("point vcm=0.1 gm_us=1225.5\npoint vcm=0.15 gm_us=1230\ngm_ratio = 1.2\n")
+    assert plot_datasheet.gm_points(log) == [(0.1, 1225.5), (0.15, 1230.0)]
+    log.write_text("point vcm=0.1 gm=1225.5\n")
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.gm_points(log)
+
+
+def test_model_curves_need_both_curves(tmp_path):
+    path = tmp_path / "model_curves.json"
+    path.write_text('{"drift": {}}')
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.model_curves(path)
+    path.write_text("not json")
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.model_curves(path)

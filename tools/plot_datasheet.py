@@ -4,12 +4,14 @@
 # ----------------------------------------------------------------------------
 """Draw the datasheet's typical curves from the run folders of one sign-off run."""
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+GM_POINT = re.compile(r"^point vcm=(\S+) gm_us=(\S+)\s*$")
 
 
 class RunError(RuntimeError):
@@ -78,9 +80,78 @@ def trim_samples(run):
     return samples
 
 
+def gm_points(path):
+    """(vcm, gm in uS) of every point line of a core bench log."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RunError(f"cannot read {path}") from error
+    rows = []
+    for number, line in enumerate(lines, 1):
+        if not line.startswith("point "):
+            continue
+        match = GM_POINT.match(line)
+        if not match:
+            raise RunError(f"{path}:{number}: unparsed point line")
+        try:
+            rows.append((float(match.group(1)), float(match.group(2))))
+        except ValueError as error:
+            raise RunError(f"{path}:{number}: bad number") from error
+    if not rows:
+        raise RunError(f"{path}: no point lines")
+    return rows
+
+
+def model_curves(path):
+    """Drift and SAR curves that the model bench writes beside its log."""
+    try:
+        curves = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise RunError(f"cannot read {path}") from error
+    for key in ("drift", "sar"):
+        if key not in curves:
+            raise RunError(f"{path}: no {key} curve")
+    return curves
+
+
 # ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
+
+def plot_gm(plt, run, output):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        rows = gm_points(Path(run, "core", corner, "run.log"))
+        axis.plot([row[0] for row in rows], [row[1] / 1000 for row in rows], label=corner)
+    axis.set_xlabel("input common mode (V)")
+    axis.set_ylabel("total input gm (mS)")
+    axis.set_ylim(bottom=0)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def plot_model(plt, run, output):
+    curves = model_curves(Path(run, "model", "tt", "model_curves.json"))
+    drift, sar = curves["drift"], curves["sar"]
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6, 3.2))
+    left.plot(drift["temperatures"], drift["offset_lo_uv"], "o-", label="0.3 V (P)")
+    left.plot(drift["temperatures"], drift["offset_hi_uv"], "s-", label="VDD - 0.3 V (N)")
+    left.set_xlabel("temperature (C)")
+    left.set_ylabel("offset after a 27 C trim (uV)")
+    left.legend(fontsize=7)
+    left.grid(alpha=0.3)
+    edges, counts = sar["edges_lsb"], sar["counts"]
+    right.stairs(counts, edges)
+    right.set_yscale("log")
+    right.set_xlabel("sampling error (LSB)")
+    right.set_ylabel("samples")
+    right.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 
 def plot_settle(plt, run, output):
     figure, axis = plt.subplots(figsize=(6, 3.2))
@@ -135,7 +206,8 @@ def plot_offset(plt, run, output):
     figure.savefig(output, dpi=90)
 
 
-PLOTS = {"settle": plot_settle, "noise": plot_noise, "offset": plot_offset}
+PLOTS = {"settle": plot_settle, "noise": plot_noise, "offset": plot_offset, "gm": plot_gm,
+         "model": plot_model}
 
 
 def main(argv=None):
@@ -143,7 +215,7 @@ def main(argv=None):
     parser.add_argument("plot", choices=sorted(PLOTS))
     parser.add_argument("output")
     parser.add_argument("--run", default="build/signoff/fanrail/spec",
-                        help="spec folder of the sign-off run")
+                        help="spec folder of the sign-off run (build/signoff/fanrail_core/spec for gm)")
     args = parser.parse_args(argv)
 
     import matplotlib
