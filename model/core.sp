@@ -76,40 +76,6 @@ foreach k 0 4 8
 end
 
 *------------------------------------------------------------------
-* Largest current into the gates, INP and INN at two loop points
-*------------------------------------------------------------------
-* The gates are held at their levels for OUT at INN. At one point for both,
-* INN is taken 0.3 V above and below INP.
-foreach k 0 4 8
-  foreach m 0 4 8
-    let vp = vcm_{$k}
-    let gp_level = gp_{$m}
-    let gn_level = gn_{$m}
-    alter Vcm dc = $&vp
-    alter Vgp dc = $&gp_level
-    alter Vgn dc = $&gn_level
-    if $k eq $m
-      alter Vdn dc = 0.3
-      op
-      let total = i(Vgp) + i(Vgn)
-      echo "islew_{$k}_{$m}_up = $&total"
-      alter Vdn dc = -0.3
-      op
-      let total = i(Vgp) + i(Vgn)
-      echo "islew_{$k}_{$m}_down = $&total"
-    else
-      let vn = vcm_{$m}
-      let difference = vn - vp
-      alter Vdn dc = $&difference
-      op
-      let total = i(Vgp) + i(Vgn)
-      echo "islew_{$k}_{$m} = $&total"
-    end
-  end
-end
-alter Vdn dc = 0
-
-*------------------------------------------------------------------
 * Trim steps: P DAC at code 63 and 0 at point 1, N DAC at point 7
 *------------------------------------------------------------------
 let vc = vcm_1

@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 
 # one thread for the linear algebra too, as for every simulation
 for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
@@ -46,6 +47,9 @@ FAILURE = re.compile(r"error|warning|singular|too small|converge|failed|abort|ca
                      re.IGNORECASE)
 RECOVERED = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed$", re.IGNORECASE)
 VALUE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+
+# input edge of model/steps.sp
+EDGE = 0.1e-9
 
 
 class BenchError(Exception):
@@ -252,27 +256,69 @@ def drift(env, code_p, code_n):
 # SAR record
 # ----------------------------------------------------------------------------
 
-def gate_limits(core_run, points):
-    """Largest current into the gates, INP at one loop point and INN at another."""
-    size = len(LOOP_POINTS)
-    up = np.zeros((size, size))
-    down = np.zeros((size, size))
-    for row, inp in enumerate(LOOP_POINTS):
-        for column, inn in enumerate(LOOP_POINTS):
-            resting = core_run.value(f"igp_{inn}") + core_run.value(f"ign_{inn}")
-            if inp == inn:
-                up[row, column] = core_run.value(f"islew_{inp}_{inn}_up") - resting
-                down[row, column] = resting - core_run.value(f"islew_{inp}_{inn}_down")
-            elif inn > inp:
-                up[row, column] = up[column, row] = core_run.value(f"islew_{inp}_{inn}") - resting
-            else:
-                down[row, column] = down[column, row] = resting - core_run.value(f"islew_{inp}_{inn}")
-    return sar.GateLimit([points[point].common_mode for point in LOOP_POINTS], up, down)
+def step_levels(vdd):
+    """Start and end of each transistor step, in the order of model/steps.sp."""
+    low, high = 0.1, vdd - 0.1
+    return {"fall": (high, low), "rise": (low, high), "mid_fall": (vdd / 2, low)}
 
 
-def sar_record(env, core_run, firsts, stages, points, trimmed):
+def crossing_time(time, value, level):
+    """First time the waveform reaches level, interpolated."""
+    side = np.sign(value - level)
+    if side[0] == 0:
+        return float(time[0])
+    reached = np.nonzero(side != side[0])[0]
+    if reached.size == 0:
+        raise BenchError(f"the step never reaches {level:.4g} V")
+    k = reached[0]
+    return float(time[k - 1] + (level - value[k - 1]) * (time[k] - time[k - 1]) / (value[k] - value[k - 1]))
+
+
+def slew_rate(time, value, start, end):
+    """Mean rate of OUT between 10 % and 90 % of the step."""
+    early = crossing_time(time, value, start + 0.1 * (end - start))
+    late = crossing_time(time, value, start + 0.9 * (end - start))
+    if not late > early:
+        raise BenchError("the step's 90 % point comes before its 10 % point")
+    return 0.8 * abs(end - start) / (late - early)
+
+
+def value_at(time, value, at):
+    if not time[0] <= at <= time[-1]:
+        raise BenchError(f"the step's record ends before {at * 1e9:.4g} ns")
+    return float(np.interp(at, time, value))
+
+
+@dataclass(frozen=True)
+class StepRecord:
+    slew: float                 # V/s of OUT, 10 % to 90 %
+    error: float                # sample node at the end of acquisition less its settled value
+
+
+def transistor_steps(env, network):
+    """Slew rate and sampling error of each full-scale step on the transistors."""
+    levels = step_levels(float(env["SIGNOFF_VDD"]))
+    lines = [f".param switch_resistance = {network.resistance:.9g}",
+             f".param sample_capacitance = {network.capacitance:.9g}"]
+    for index, (start, end) in enumerate(levels.values()):
+        lines += [f".csparam start_{index} = {start:.9g}", f".csparam end_{index} = {end:.9g}"]
+    run = Run("steps", env, {"steps.inc": "\n".join(lines) + "\n"}).simulate()
+
+    # acquisition counted from the middle of the input edge
+    sampled = EDGE / 2 + network.acquisition
+    records = {}
+    for index, (name, (start, end)) in enumerate(levels.items()):
+        data = run.table(f"step_{index}.txt", 2)
+        time, out, sample = data[:, 0], data[:, 1], data[:, 2]
+        if np.any(np.diff(time) <= 0):
+            raise BenchError(f"step_{index}.txt: time is not increasing")
+        records[name] = StepRecord(slew=slew_rate(time, out, start, end),
+                                   error=value_at(time, sample, sampled) - run.value(f"final_{index}"))
+    return levels, records
+
+
+def sar_record(env, core_run, firsts, stages, points, trimmed, network, slew):
     vdd = float(env["SIGNOFF_VDD"])
-    network = sar.SamplingNetwork()
     load = fm.Load()
     loop_modes = [points[point].common_mode for point in LOOP_POINTS]
     grid_modes = [point.common_mode for point in points]
@@ -291,7 +337,7 @@ def sar_record(env, core_run, firsts, stages, points, trimmed):
     # inputs over the specified common-mode range, ADC reference at VDDA
     low, high = 0.1, vdd - 0.1
     table_grid = np.linspace(low, high, 25)
-    table = sar.settling_table(table_grid, first_at, output_at, gate_limits(core_run, points), load, network)
+    table = sar.settling_table(table_grid, first_at, output_at, slew, load, network)
 
     noise_rms = []
     for point in LOOP_POINTS:
@@ -300,7 +346,17 @@ def sar_record(env, core_run, firsts, stages, points, trimmed):
         noise_rms.append(sar.sampled_noise(data[:, 0], data[:, 1], response, network,
                                            float(env["SIGNOFF_TEMP"])))
     lsb = vdd / 2 ** network.bits
-    return sar.record(table_grid, table, grid_modes, trimmed, loop_modes, noise_rms, low, high, lsb)
+    result = sar.record(table_grid, table, grid_modes, trimmed, loop_modes, noise_rms, low, high, lsb)
+    return result, table_grid, table, lsb
+
+
+def table_entry(grid, table, start, end):
+    """The settling table's value for a step between two of its grid points."""
+    row = np.nonzero(np.isclose(grid, start, rtol=0, atol=1e-9))[0]
+    column = np.nonzero(np.isclose(grid, end, rtol=0, atol=1e-9))[0]
+    if row.size != 1 or column.size != 1:
+        raise BenchError(f"the settling table has no step from {start:.4g} to {end:.4g} V")
+    return float(table[row[0], column[0]])
 
 
 # ----------------------------------------------------------------------------
@@ -377,14 +433,22 @@ def main():
         data = core_run.table(f"noise_{point}.txt", 1)
         figures[f"en_100k_{name}_nv"] = fm.density_at(data[:, 0], data[:, 1], 1e5) * 1e9
 
-    # SAR sampling error
-    result = sar_record(env, core_run, firsts, stages, points, trimmed)
+    # SAR sampling error, slew rates from the transistor steps
+    network = sar.SamplingNetwork()
+    levels, steps = transistor_steps(env, network)
+    slew = sar.SlewRate(fall=steps["fall"].slew, rise=steps["rise"].slew)
+    result, table_grid, table, lsb = sar_record(env, core_run, firsts, stages, points, trimmed, network, slew)
     figures["sar_rms_lsb"] = result.rms_lsb
     figures["sar_worst_lsb"] = result.worst_lsb
     figures["sar_settling_worst_lsb"] = result.settling_worst_lsb
     figures["sar_offset_worst_lsb"] = result.offset_worst_lsb
     figures["sar_noise_rms_lsb"] = result.noise_rms_lsb
     figures["sar_samples"] = result.samples
+    figures["sar_slew_fall_v_per_us"] = slew.fall * 1e-6
+    figures["sar_slew_rise_v_per_us"] = slew.rise * 1e-6
+    for name, (start, end) in levels.items():
+        figures[f"sar_{name}_model_lsb"] = table_entry(table_grid, table, start, end) / lsb
+        figures[f"sar_{name}_transistor_lsb"] = steps[name].error / lsb
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

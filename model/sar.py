@@ -10,9 +10,12 @@ acquisition time. The error of a sample is the settling error left at the
 end of acquisition, the trimmed offset at that input, and the sampled noise.
 Quantisation is not part of it.
 
-The gate current limits are DC currents into held gates, so the core's
-slower inner nodes are taken as settled. Transistor transients of a falling
-full-scale step settle more slowly than this model does.
+Beyond its linear range the first stage delivers the current that the
+transistors show in motion. It is taken from the slew rate of OUT in a
+full-scale transistor step of each direction, times the charge that the
+model's gates take per volt of OUT while they slew. The core's current into
+held gates at DC overstates a falling step, because the N pair's source
+node and the makeup mirror lag OUT.
 """
 from dataclasses import dataclass, fields, replace
 
@@ -35,36 +38,10 @@ class SamplingNetwork:
     bits: int = 12
 
 
-class GateLimit:
-    """Largest current into the gates against INP and INN, either sign.
-
-    up holds the limit with INN above INP and down the one with INN below,
-    each on a square grid of common-mode points (INP along the first axis).
-    """
-
-    def __init__(self, grid, up, down):
-        self.grid = np.asarray(grid, dtype=float)
-        self.up = np.asarray(up, dtype=float)
-        self.down = np.asarray(down, dtype=float)
-        shape = (self.grid.size, self.grid.size)
-        if self.up.shape != shape or self.down.shape != shape:
-            raise fm.ModelError("gate limit tables do not match their grid")
-        if not (np.all(self.up > 0) and np.all(self.down > 0)):
-            raise fm.ModelError("a gate current limit is not positive")
-
-    def at(self, inp, inn):
-        return bilinear(self.grid, self.up, inp, inn), bilinear(self.grid, self.down, inp, inn)
-
-
-def bilinear(grid, table, x, y):
-    x = np.clip(x, grid[0], grid[-1])
-    y = np.clip(y, grid[0], grid[-1])
-    i = np.clip(np.searchsorted(grid, x) - 1, 0, grid.size - 2)
-    j = np.clip(np.searchsorted(grid, y) - 1, 0, grid.size - 2)
-    u = (x - grid[i]) / (grid[i + 1] - grid[i])
-    v = (y - grid[j]) / (grid[j + 1] - grid[j])
-    return ((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
-            + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
+@dataclass(frozen=True)
+class SlewRate:
+    fall: float                     # V/s of OUT, falling step
+    rise: float                     # V/s of OUT, rising step
 
 
 # ----------------------------------------------------------------------------
@@ -88,11 +65,14 @@ def interpolate_stage(points, stages, at):
 # Large-signal step of the follower into the sampling network
 # ----------------------------------------------------------------------------
 
-def gate_current(difference, gm, up, down):
-    """Current into both gates for INN - INP after the first stage's poles."""
+def gate_current(difference, gm, fall, rise):
+    """Current into both gates for INN - INP after the first stage's poles.
+
+    A positive difference pushes OUT down, so fall limits that side.
+    """
     return np.where(difference > 0,
-                    up * np.tanh(gm * difference / up),
-                    down * np.tanh(gm * difference / down))
+                    fall * np.tanh(gm * difference / fall),
+                    rise * np.tanh(gm * difference / rise))
 
 
 def step_system(first, output, load, network):
@@ -135,6 +115,18 @@ def step_system(first, output, load, network):
     return system, from_input, from_gates, second_pole
 
 
+def slew_capacitance(system, from_gates, network):
+    """Charge into the gates per volt of OUT under a constant gate current.
+
+    The slope of OUT is read half way through the acquisition, after the
+    gates' own transient and long before their conductance holds them.
+    """
+    slope = (expm(system * network.acquisition / 2) @ from_gates)[fm.OUT]
+    if not slope < 0:
+        raise fm.ModelError("OUT does not fall for current into the gates")
+    return -1 / slope
+
+
 def discrete_step(first, output, load, network, time_step):
     """Exact discretisation with the gate current held over each time step."""
     system, from_input, from_gates, difference = step_system(first, output, load, network)
@@ -148,15 +140,18 @@ def discrete_step(first, output, load, network, time_step):
     # final value of the sample node per volt of step, first stage in its linear range
     linear = system + np.outer(from_gates, np.eye(states)[difference]) * first.gm
     final = -np.linalg.solve(linear, from_input)[SAMPLE]
-    return transition[:states, :states], transition[:states, states], transition[:states, states + 1], final
+    capacitance = slew_capacitance(system, from_gates, network)
+    return (transition[:states, :states], transition[:states, states], transition[:states, states + 1],
+            final, capacitance)
 
 
-def settling_table(grid, first_at, output_at, limit, load, network, time_step=0.1e-9):
+def settling_table(grid, first_at, output_at, slew, load, network, time_step=0.1e-9):
     """Sample-node error at the end of acquisition, start value by end value.
 
-    Every element takes its value at the end value of the step, except the
-    gate current limit, which follows INN as OUT moves.
+    Every element takes its value at the end value of the step.
     """
+    if not (slew.fall > 0 and slew.rise > 0):
+        raise fm.ModelError("a slew rate is not positive")
     grid = np.asarray(grid, dtype=float)
     firsts = [first_at(end) for end in grid]
     parts = [discrete_step(first, output_at(end), load, network, time_step)
@@ -165,17 +160,20 @@ def settling_table(grid, first_at, output_at, limit, load, network, time_step=0.
     by_input = np.stack([part[1] for part in parts])
     by_gates = np.stack([part[2] for part in parts])
     final = np.array([part[3] for part in parts])
+    capacitance = np.array([part[4] for part in parts])[:, None]
     gm = np.array([first.gm for first in firsts])[:, None]
     _, _, _, difference = step_system(firsts[0], output_at(grid[0]), load, network)
+
+    # gate current limits in motion
+    fall = capacitance * slew.fall
+    rise = capacitance * slew.rise
 
     # steps[end, start]; the state starts settled at the start value
     steps = grid[:, None] - grid[None, :]
     state = np.zeros(steps.shape + (hold.shape[1],))
-    end = np.broadcast_to(grid[:, None], steps.shape)
     for _ in range(int(round(network.acquisition / time_step))):
         offset = state[..., difference]
-        up, down = limit.at(end, end + offset)
-        current = gate_current(offset, gm, up, down)
+        current = gate_current(offset, gm, fall, rise)
         state = (np.einsum("esi,eji->esj", state, hold)
                  + steps[..., None] * by_input[:, None, :] + current[..., None] * by_gates[:, None, :])
     return (state[..., SAMPLE] - final[:, None] * steps).T
