@@ -194,15 +194,91 @@ def test_record_of_a_constant_offset():
 
 def test_long_acquisition_settles():
     first, output = integrator(gm=1.5e-3)
-    limit = sar.GateLimit([0.1, 1.65, 3.2], np.full((3, 3), 1.6e-4), np.full((3, 3), 1.6e-4))
+    slew = sar.SlewRate(fall=30e6, rise=30e6)
     grid = np.array([0.1, 1.65, 3.2])
-    table = sar.settling_table(grid, lambda value: first, lambda value: output, limit, fm.Load(),
+    table = sar.settling_table(grid, lambda value: first, lambda value: output, slew, fm.Load(),
                                sar.SamplingNetwork(), time_step=0.5e-9)
     assert np.max(np.abs(table)) < 1e-6
     short = sar.SamplingNetwork(acquisition=20e-9)
-    table = sar.settling_table(grid, lambda value: first, lambda value: output, limit, fm.Load(),
+    table = sar.settling_table(grid, lambda value: first, lambda value: output, slew, fm.Load(),
                                short, time_step=0.5e-9)
     assert abs(table[0, 2]) > 0.5 and table[0, 2] < 0 < table[2, 0]
+
+
+def test_slew_capacitance_of_the_integrator():
+    first, output = integrator(gm=1.5e-3, miller=2.5e-12)
+    system, _, from_gates, _ = sar.step_system(first, output, fm.Load(), sar.SamplingNetwork())
+    assert sar.slew_capacitance(system, from_gates, sar.SamplingNetwork()) == pytest.approx(5e-12, rel=0.02)
+
+
+def test_each_direction_slews_at_its_own_rate():
+    first, output = integrator(gm=1.5e-3)
+    slew = sar.SlewRate(fall=4e6, rise=8e6)
+    grid = np.array([0.1, 3.2])
+    table = sar.settling_table(grid, lambda value: first, lambda value: output, slew, fm.Load(),
+                               sar.SamplingNetwork(), time_step=0.5e-9)
+    # table[start, end]: OUT still short of the end by the step less rate times acquisition
+    assert table[1, 0] == pytest.approx(3.1 - 4e6 * 250e-9, abs=0.05)
+    assert table[0, 1] == pytest.approx(-(3.1 - 8e6 * 250e-9), abs=0.05)
+
+
+def test_slew_rate_must_be_positive():
+    first, output = integrator()
+    with pytest.raises(fm.ModelError):
+        sar.settling_table([0.1, 3.2], lambda value: first, lambda value: output,
+                           sar.SlewRate(fall=-4e6, rise=8e6), fm.Load(), sar.SamplingNetwork())
+
+
+# ----------------------------------------------------------------------------
+# Transistor steps
+# ----------------------------------------------------------------------------
+
+def ramp(start, end, rate, settle=300e-9, rows=601):
+    """OUT of a step that slews at rate from t = 10 ns and then holds its end."""
+    time = np.linspace(0, settle, rows)
+    value = start + np.sign(end - start) * rate * np.clip(time - 10e-9, 0, None)
+    value = np.clip(value, min(start, end), max(start, end))
+    return time, value
+
+
+@pytest.mark.parametrize("start, end", [(3.2, 0.1), (0.1, 3.2)])
+def test_slew_rate_of_a_ramp(start, end):
+    time, value = ramp(start, end, 12e6)
+    assert model_bench.slew_rate(time, value, start, end) == pytest.approx(12e6, rel=1e-3)
+
+
+def test_crossing_is_the_first_one():
+    time = np.array([0, 1, 2, 3, 4.0])
+    value = np.array([3.0, 2.0, 1.0, 2.0, 1.0])
+    assert model_bench.crossing_time(time, value, 1.5) == pytest.approx(1.5)
+
+
+def test_step_short_of_its_level_fails():
+    time, value = ramp(3.2, 0.1, 5e6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.slew_rate(time, value, 3.2, 0.1)
+
+
+def test_sample_after_the_record_fails():
+    time, value = ramp(0.1, 3.2, 30e6, settle=200e-9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.value_at(time, value, 250.05e-9)
+
+
+def test_step_levels_span_the_range():
+    levels = model_bench.step_levels(3.3)
+    assert levels["fall"] == pytest.approx((3.2, 0.1))
+    assert levels["rise"] == pytest.approx((0.1, 3.2))
+    assert levels["mid_fall"] == pytest.approx((1.65, 0.1))
+
+
+def test_table_entry_needs_a_grid_point():
+    grid = np.linspace(0.1, 3.2, 25)
+    table = np.arange(625.0).reshape(25, 25)
+    assert model_bench.table_entry(grid, table, 3.2, 0.1) == table[24, 0]
+    assert model_bench.table_entry(grid, table, 1.65, 0.1) == table[12, 0]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.table_entry(grid, table, 1.6, 0.1)
 
 
 # ----------------------------------------------------------------------------
@@ -243,17 +319,24 @@ def test_row_count_is_checked(tmp_path):
         model_bench.read_table(path, 1, rows=2)
 
 
-def fake_run(tmp_path, monkeypatch, log):
-    """A Run whose ngspice only prints the given log."""
+def fake_ngspice(tmp_path, monkeypatch, log, files=None):
+    """An ngspice that writes the given files into its folder and prints the log."""
     tools = tmp_path / "tools"
     tools.mkdir()
     script = tools / "ngspice"
-    script.write_text("#!/bin/sh\ncat <<'END'\n" + log + "END\n")
+    text = "#!/bin/sh\n"
+    for name, content in (files or {}).items():
+        text += f"cat > {name} <<'END'\n{content}END\n"
+    script.write_text(text + "cat <<'END'\n" + log + "END\n")
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": write(tmp_path / "h.spice", "* h\n"),
-           "SIGNOFF_NETLIST": write(tmp_path / "c.spice", "* c\n")}
-    return model_bench.Run("loop", env)
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": write(tmp_path / "h.spice", "* h\n"),
+            "SIGNOFF_NETLIST": write(tmp_path / "c.spice", "* c\n"), "SIGNOFF_VDD": "3.3"}
+
+
+def fake_run(tmp_path, monkeypatch, log):
+    """A Run whose ngspice only prints the given log."""
+    return model_bench.Run("loop", fake_ngspice(tmp_path, monkeypatch, log))
 
 
 def test_clean_log_is_read(tmp_path, monkeypatch):
@@ -275,3 +358,36 @@ def test_clean_log_is_read(tmp_path, monkeypatch):
 def test_failed_run_fails(tmp_path, monkeypatch, log):
     with pytest.raises(model_bench.BenchError):
         fake_run(tmp_path, monkeypatch, log).simulate()
+
+
+def step_table(start, end, rate):
+    time, value = ramp(start, end, rate, settle=260e-9, rows=521)
+    lines = [" time v(out) v(sample)"] + [f" {t:.6e} {v:.6e} {v:.6e}" for t, v in zip(time, value)]
+    return "\n".join(lines) + "\n"
+
+
+STEP_LOG = "final_0 = 0.1\nfinal_1 = 3.2\nfinal_2 = 0.1\nsteps_done = 1\n"
+STEP_FILES = {"step_0.txt": step_table(3.2, 0.1, 12e6), "step_1.txt": step_table(0.1, 3.2, 30e6),
+              "step_2.txt": step_table(1.65, 0.1, 10e6)}
+
+
+def test_transistor_steps_are_read(tmp_path, monkeypatch):
+    env = fake_ngspice(tmp_path, monkeypatch, STEP_LOG, STEP_FILES)
+    _, steps = model_bench.transistor_steps(env, sar.SamplingNetwork())
+    assert steps["fall"].slew == pytest.approx(12e6, rel=1e-3)
+    assert steps["rise"].slew == pytest.approx(30e6, rel=1e-3)
+    assert steps["fall"].error == pytest.approx(3.1 - 12e6 * 240.05e-9, abs=1e-6)
+    assert steps["rise"].error == pytest.approx(0, abs=1e-9)
+    assert steps["mid_fall"].error == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("log, files", [
+    (STEP_LOG, {name: text for name, text in STEP_FILES.items() if name != "step_1.txt"}),
+    (STEP_LOG.replace("final_2 = 0.1\n", ""), STEP_FILES),
+    (STEP_LOG, dict(STEP_FILES, **{"step_2.txt": STEP_FILES["step_2.txt"][:200] + "x\n"})),
+    (STEP_LOG, dict(STEP_FILES, **{"step_0.txt": step_table(3.2, 1.0, 10e6)})),
+])
+def test_broken_transistor_steps_fail(tmp_path, monkeypatch, log, files):
+    env = fake_ngspice(tmp_path, monkeypatch, log, files)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.transistor_steps(env, sar.SamplingNetwork())
