@@ -48,8 +48,10 @@ FAILURE = re.compile(r"error|warning|singular|too small|converge|failed|abort|ca
 RECOVERED = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed$", re.IGNORECASE)
 VALUE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
-# input edge of model/steps.sp
+# input edge of model/steps.sp, and how far its settled start may lie from
+# the start level (the untrimmed offset is a few mV)
 EDGE = 0.1e-9
+START_TOLERANCE = 0.02
 
 
 class BenchError(Exception):
@@ -312,6 +314,8 @@ def transistor_steps(env, network):
         time, out, sample = data[:, 0], data[:, 1], data[:, 2]
         if np.any(np.diff(time) <= 0):
             raise BenchError(f"step_{index}.txt: time is not increasing")
+        if abs(out[0] - start) > START_TOLERANCE:
+            raise BenchError(f"step_{index}.txt: OUT starts at {out[0]:.4g} V, not at {start:.4g} V")
         records[name] = StepRecord(slew=slew_rate(time, out, start, end),
                                    error=value_at(time, sample, sampled) - run.value(f"final_{index}"))
     return levels, records

@@ -386,6 +386,7 @@ def test_transistor_steps_are_read(tmp_path, monkeypatch):
     (STEP_LOG.replace("final_2 = 0.1\n", ""), STEP_FILES),
     (STEP_LOG, dict(STEP_FILES, **{"step_2.txt": STEP_FILES["step_2.txt"][:200] + "x\n"})),
     (STEP_LOG, dict(STEP_FILES, **{"step_0.txt": step_table(3.2, 1.0, 10e6)})),
+    (STEP_LOG, dict(STEP_FILES, **{"step_1.txt": step_table(0.2, 3.2, 30e6)})),
 ])
 def test_broken_transistor_steps_fail(tmp_path, monkeypatch, log, files):
     env = fake_ngspice(tmp_path, monkeypatch, log, files)
