@@ -11,11 +11,14 @@ end of acquisition, the trimmed offset at that input, and the sampled noise.
 Quantisation is not part of it.
 
 Beyond its linear range the first stage delivers the current that the
-transistors show in motion. It is taken from the slew rate of OUT in a
-full-scale transistor step of each direction, times the charge that the
+transistors show in motion. It is taken from the 10 to 90 % slew rate of OUT
+in a full-scale transistor step of each direction, times the charge that the
 model's gates take per volt of OUT while they slew. The core's current into
-held gates at DC overstates a falling step, because the N pair's source
-node and the makeup mirror lag OUT.
+held gates at DC does not describe a large step, because the N pair's source
+node, the makeup and steal mirrors and the P tail lag OUT.
+
+The transistors slow down over the last 0.3 V of a fall to the bottom rail
+and then undershoot the end, which the constant slew rate leaves out.
 """
 from dataclasses import dataclass, fields, replace
 
