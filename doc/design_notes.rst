@@ -348,3 +348,52 @@ they say extracted.
      - Levels of 5 us before the search and 4 us after it (171 us in all).
        At tt every printed offset moved by less than 1 uV against the
        longer deck and the codes were the same (31 and 33).
+
+2.3 Model
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model's SAR record settled a full-scale falling step to 6.6 LSB
+       at ss_cold, where a transistor step into the same sampling network
+       leaves 292 LSB (extracted core).
+     - The record took the first stage's gate current limits from DC runs
+       with the gates held. In motion the N pair's source node and the
+       make-up and steal mirrors (SGATE, PTAIL) lag OUT, so the core
+       delivers about 100 uA in place of 163 uA while the N pair drives,
+       dips to about 30 uA at the handover, and gives only the branch
+       current while the P pair fills FBR.
+     - Three attempts, below. Not reached at tt and ff_cold; listed as
+       sar_falling_step.
+   * - Attempt 1: gate current limits from DC runs with held gates.
+     - As above.
+     - Dropped: 6.6 against 292 LSB at ss_cold.
+   * - Attempt 2: a slew-rate limit per direction, the transistors' 10 to
+       90 % rate of a full-scale step at the corner times the model's slew
+       capacitance.
+     - The transistors slow down over the last 0.3 V above the bottom rail
+       and undershoot the end by about 15 mV while FBR recovers, which a
+       constant rate does not do.
+     - Kept. The fall agrees within 30 % or 1 LSB at ss_cold (336 against
+       292 LSB), ss_hot and ff_hot and the rise at every corner, but at tt
+       the model leaves 2.4 against -11.4 LSB and at ff_cold 1.4 against
+       30.7 LSB.
+   * - Attempt 3: a slew-rate table over the level of OUT.
+     - Same cause: the slow-down depends on the state of SGATE and FBR, not
+       on the level of OUT alone.
+     - Did not move tt or ff_cold. Dropped. A model with SGATE and FBR as
+       states would be needed.
+   * - Every operating point of the core with the DACs needs gmin stepping,
+       on the extracted and the schematic core alike.
+     - Not established.
+     - Nine common-mode points, each an operating point and a one-point AC,
+       in place of a 63-point DC sweep (30 s).
+   * - .noise failed with "no data saved for Noise analysis".
+     - A save list was in force.
+     - ``delete all`` before the noise run, and the save list set again
+       after it.

@@ -8,6 +8,7 @@ Run by sign-off as a command bench, once a corner, from the project's root.
 Every deck runs in its own folder under $SIGNOFF_DIR, next to links to the
 corner's header ($SIGNOFF_HEADER) and the cells ($SIGNOFF_NETLIST).
 """
+import json
 import os
 import re
 import shutil
@@ -454,8 +455,27 @@ def main():
         figures[f"sar_{name}_model_lsb"] = table_entry(table_grid, table, start, end) / lsb
         figures[f"sar_{name}_transistor_lsb"] = steps[name].error / lsb
 
+    write_curves(figures, result)
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def write_curves(figures, result):
+    """Drift and SAR curves for the datasheet, beside the run's log."""
+    curves = {"sar": {"edges_lsb": list(result.histogram_edges),
+                      "counts": list(result.histogram_counts)}}
+    if "drift_uv_per_c" in figures:
+        labels = [f"m{-temperature}" if temperature < 0 else str(temperature)
+                  for temperature in sorted(TEMPERATURES)]
+        curves["drift"] = {
+            "temperatures": sorted(TEMPERATURES),
+            "offset_lo_uv": [figures[f"vos_trimmed_{label}c_lo_mv"] * 1e3 for label in labels],
+            "offset_hi_uv": [figures[f"vos_trimmed_{label}c_hi_mv"] * 1e3 for label in labels],
+        }
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    with open(os.path.join(folder, "model_curves.json"), "w") as handle:
+        json.dump(curves, handle, indent=1)
 
 
 if __name__ == "__main__":

@@ -211,6 +211,8 @@ class RecordResult:
     offset_worst_lsb: float
     noise_rms_lsb: float
     samples: int
+    histogram_edges: tuple = ()
+    histogram_counts: tuple = ()
 
 
 def record(table_grid, table, offset_grid, offset, noise_grid, noise_rms,
@@ -224,9 +226,15 @@ def record(table_grid, table, offset_grid, offset, noise_grid, noise_rms,
     static = np.interp(current, offset_grid, offset)
     noise = generator.standard_normal(samples) * np.interp(current, noise_grid, noise_rms)
     error = (settling + static + noise) / lsb
+
+    # magnitude histogram on log bins for the datasheet curve
+    edges = np.logspace(-3, 3, 61)
+    counts, _ = np.histogram(np.clip(np.abs(error), edges[0], edges[-1]), edges)
     return RecordResult(rms_lsb=float(np.sqrt(np.mean(error ** 2))),
                         worst_lsb=float(np.max(np.abs(error))),
                         settling_worst_lsb=float(np.max(np.abs(settling)) / lsb),
                         offset_worst_lsb=float(np.max(np.abs(static)) / lsb),
                         noise_rms_lsb=float(np.sqrt(np.mean(noise ** 2)) / lsb),
-                        samples=samples)
+                        samples=samples,
+                        histogram_edges=tuple(float(edge) for edge in edges),
+                        histogram_counts=tuple(int(count) for count in counts))

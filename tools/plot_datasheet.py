@@ -144,8 +144,9 @@ def plot_model(plt, run, output):
     left.grid(alpha=0.3)
     edges, counts = sar["edges_lsb"], sar["counts"]
     right.stairs(counts, edges)
+    right.set_xscale("log")
     right.set_yscale("log")
-    right.set_xlabel("sampling error (LSB)")
+    right.set_xlabel("|sampling error| (LSB)")
     right.set_ylabel("samples")
     right.grid(alpha=0.3)
     figure.tight_layout()
