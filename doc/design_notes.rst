@@ -349,7 +349,7 @@ they say extracted.
        At tt every printed offset moved by less than 1 uV against the
        longer deck and the codes were the same (31 and 33).
 
-2.3 Model
+2.4 Model
 ---------
 
 .. list-table::
