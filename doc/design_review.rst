@@ -512,20 +512,20 @@ nominal devices.
 ===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ======
 Crossing     gm min (mS)  gm max (mS)  Ratio  ISP 0.1 V (uA)  ISN top (uA)  Branch min (uA)  N on (V)  P sat (V)  Misses
 ===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ======
-tt           1.225        1.504        1.23   17.5            18.7          44.7             1.35      2.06       none
-ss_cold      1.437        1.852        1.29   15.0            16.7          44.1             1.57      1.58       none
-ss_cold_3v6  1.522        1.912        1.26   15.8            17.3          44.5             1.56      2.18       none
-ff_hot_3v0   0.969        1.244        1.28   19.4            19.9          44.6             1.15      1.95       none
-sf_cold      1.455        1.883        1.29   16.0            15.4          31.8             1.35      1.54       none
-sf_cold_3v6  1.537        1.953        1.27   16.9            16.0          31.8             1.34      2.14       none
-sf_hot       1.027        1.193        1.16   20.3            14.5          24.6             1.07      1.80       none
-sf_hot_3v6   1.018        1.227        1.21   21.3            15.0          24.2             1.06      2.40       none
-fs_cold      1.443        1.867        1.29   13.3            19.1          44.8             1.63      1.73       none
-fs_cold_3v6  1.529        1.934        1.26   14.1            19.8          45.2             1.63      2.33       none
-fs_hot       0.903        1.162        1.29   11.8            20.9          46.1             1.36      1.99       none
-fs_hot_3v6   0.903        1.194        1.32   12.3            21.6          46.5             1.35      2.59       none
-tt_rc_high   1.225        1.504        1.23   17.5            18.7          44.7             1.35      2.06       none
-tt_rc_low    1.225        1.504        1.23   17.5            18.7          44.7             1.35      2.06       none
+tt           1.228        1.509        1.23   17.5            18.6          44.7             1.35      2.06       none
+ss_cold      1.437        1.857        1.29   15.0            16.6          44.1             1.57      1.58       none
+ss_cold_3v6  1.522        1.917        1.26   15.8            17.2          44.5             1.56      2.18       none
+ff_hot_3v0   0.972        1.244        1.28   19.4            19.8          44.6             1.15      1.95       none
+sf_cold      1.455        1.895        1.30   16.0            15.3          39.0             1.35      1.54       none
+sf_cold_3v6  1.537        1.959        1.27   16.9            15.8          39.2             1.34      2.14       none
+sf_hot       1.029        1.199        1.17   20.3            14.4          30.9             1.07      1.80       none
+sf_hot_3v6   1.020        1.233        1.21   21.3            14.8          30.7             1.06      2.40       none
+fs_cold      1.443        1.868        1.29   13.3            19.1          44.8             1.63      1.73       none
+fs_cold_3v6  1.529        1.929        1.26   14.1            19.7          45.2             1.63      2.33       none
+fs_hot       0.903        1.156        1.28   11.8            20.8          46.2             1.36      1.99       none
+fs_hot_3v6   0.903        1.187        1.31   12.3            21.5          46.6             1.35      2.59       none
+tt_rc_high   1.228        1.509        1.23   17.5            18.6          44.7             1.35      2.06       none
+tt_rc_low    1.228        1.509        1.23   17.5            18.6          44.7             1.35      2.06       none
 ===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ======
 
 The gm figures show no dead zone at any crossing, with the lowest total gm
@@ -553,20 +553,20 @@ ugf_min and phase_margin rows with that stand-in.
 ===========  =======  =======  =======  =========  ========  ======  =========  ======
 Crossing     IQ (uA)  gm (mS)  A0 (dB)  UGF (MHz)  PM (deg)  A2 top  A2 bottom  Misses
 ===========  =======  =======  =======  =========  ========  ======  =========  ======
-tt           341      12.1     95.8     23.5       95.0      7.1     5.2        none
-ss_cold      259      11.5     96.3     22.4       99.7      9.8     7.1        none
-ss_cold_3v6  335      14.7     97.4     21.8       99.2      9.2     6.7        none
-ff_hot_3v0   358      10.4     94.2     25.2       90.5      5.1     3.9        none
-sf_cold      268      12.0     96.0     24.0       96.2      9.2     7.0        none
-sf_cold_3v6  362      15.8     97.2     23.6       96.8      8.6     6.6        none
-sf_hot       334      9.7      94.4     23.7       94.2      5.0     4.1        none
-sf_hot_3v6   398      11.4     95.3     23.5       94.9      4.4     3.8        none
-fs_cold      283      12.6     96.2     23.5       95.4      9.7     6.7        none
-fs_cold_3v6  359      15.7     97.2     23.4       96.2      9.1     6.4        none
-fs_hot       330      9.6      94.3     23.3       93.3      5.5     3.9        none
-fs_hot_3v6   392      11.2     95.2     23.4       94.3      4.9     3.6        none
-tt_rc_high   341      12.1     95.8     21.6       98.3      7.1     5.2        none
-tt_rc_low    341      12.1     95.8     25.6       91.6      7.1     5.2        none
+tt           497      17.1     96.5     23.1       94.4      6.4     5.0        none
+ss_cold      379      16.4     97.1     21.8       98.6      9.3     7.2        none
+ss_cold_3v6  491      20.8     98.1     21.3       97.0      8.4     6.6        none
+ff_hot_3v0   519      14.7     94.9     25.0       91.4      4.5     3.7        none
+sf_cold      386      16.8     96.7     23.4       95.3      8.6     7.2        none
+sf_cold_3v6  527      22.2     97.8     23.2       95.3      7.8     6.5        none
+sf_hot       485      13.7     95.2     23.3       94.4      4.4     3.9        none
+sf_hot_3v6   576      16.0     96.0     23.1       94.2      3.8     3.6        none
+fs_cold      416      18.0     96.9     23.1       94.8      9.3     6.7        none
+fs_cold_3v6  525      22.2     97.8     23.0       94.7      8.4     6.2        none
+fs_hot       481      13.6     95.2     23.0       93.5      4.9     3.7        none
+fs_hot_3v6   569      15.9     96.0     22.9       93.7      4.2     3.3        none
+tt_rc_high   497      17.1     96.5     21.1       96.5      6.4     5.0        none
+tt_rc_low    497      17.1     96.5     25.4       92.0      6.4     5.0        none
 ===========  =======  =======  =======  =========  ========  ======  =========  ======
 
 The out_park testbench opens the loop in test mode, parks GP and GN for 1 us
@@ -579,20 +579,20 @@ park.
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
 Crossing     Parked 1 (V)  Decision 1 (V)  Parked 2 (V)  Decision 2 (V)  GN settle (ns)  Decisions  Misses
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
-tt           1.679         1.594           1.519         2.008           592             ok         none
-ss_cold      1.595         1.502           1.349         1.794           983             wrong      park_resolve: decision wrong
-ss_cold_3v6  1.914         1.820           1.679         2.128           555             wrong      park_resolve: decision wrong
-ff_hot_3v0   1.423         1.324           1.356         1.864           454             ok         none
-sf_cold      1.406         1.227           1.173         1.288           759             wrong      park_resolve: decision wrong
-sf_cold_3v6  1.741         1.557           1.542         1.638           447             wrong      park_resolve: decision wrong
-sf_hot       1.408         1.284           1.254         1.490           711             wrong      park_resolve: decision wrong
-sf_hot_3v6   1.695         1.574           1.526         1.772           506             wrong      park_resolve: decision wrong
-fs_cold      1.636         1.588           1.495         2.261           803             wrong      park_resolve: decision wrong
-fs_cold_3v6  1.933         1.886           1.783         2.570           451             wrong      park_resolve: decision wrong
-fs_hot       1.497         1.359           1.489         2.334           339             ok         none
-fs_hot_3v6   1.767         1.639           1.757         2.626           204             ok         none
-tt_rc_high   1.716         1.655           1.526         2.028           641             wrong      park_resolve: decision wrong
-tt_rc_low    1.644         1.534           1.513         1.985           546             ok         none
+tt           1.705         1.623           1.515         2.017           624             ok         none
+ss_cold      1.629         1.537           1.333         1.788           10000           wrong      park_resolve: decision wrong
+ss_cold_3v6  1.950         1.856           1.673         2.128           573             wrong      park_resolve: decision wrong
+ff_hot_3v0   1.437         1.341           1.357         1.878           488             ok         none
+sf_cold      1.419         1.241           1.133         1.258           830             wrong      park_resolve: decision wrong
+sf_cold_3v6  1.766         1.582           1.530         1.636           459             wrong      park_resolve: decision wrong
+sf_hot       1.432         1.310           1.247         1.498           766             wrong      park_resolve: decision wrong
+sf_hot_3v6   1.723         1.604           1.522         1.782           530             wrong      park_resolve: decision wrong
+fs_cold      1.664         1.616           1.495         2.272           871             wrong      park_resolve: decision wrong
+fs_cold_3v6  1.957         1.910           1.778         2.574           465             wrong      park_resolve: decision wrong
+fs_hot       1.503         1.365           1.494         2.353           370             ok         none
+fs_hot_3v6   1.770         1.643           1.759         2.640           214             ok         none
+tt_rc_high   1.747         1.688           1.525         2.037           676             wrong      park_resolve: decision wrong
+tt_rc_low    1.666         1.557           1.508         1.994           575             ok         none
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
 
 The parked output lies up to 0.33 V from mid-supply (sf_cold, second park)
@@ -722,20 +722,20 @@ and at N code 63. The shift is held to 0.05 mV (DR-13).
 ===========  ===========  ============  ==========  =========================
 Crossing     Code 0 (mV)  Code 63 (mV)  Shift (mV)  Misses
 ===========  ===========  ============  ==========  =========================
-tt           -0.252       -0.256        -0.0044     none
-ss_cold      -0.151       -0.151        -0.0003     none
-ss_cold_3v6  -0.148       -0.149        -0.0004     none
-ff_hot_3v0   -0.505       -0.588        -0.0824     DR-13: shift over 0.05 mV
-sf_cold      -0.193       -0.193        -0.0001     none
-sf_cold_3v6  -0.188       -0.188        -0.0002     none
-sf_hot       -0.681       -0.808        -0.1265     DR-13: shift over 0.05 mV
-sf_hot_3v6   -0.632       -0.768        -0.1360     DR-13: shift over 0.05 mV
-fs_cold      -0.128       -0.164        -0.0354     none
-fs_cold_3v6  -0.126       -0.161        -0.0348     none
-fs_hot       -0.159       -0.503        -0.3449     DR-13: shift over 0.05 mV
-fs_hot_3v6   -0.150       -0.491        -0.3410     DR-13: shift over 0.05 mV
-tt_rc_high   -0.252       -0.256        -0.0044     none
-tt_rc_low    -0.252       -0.256        -0.0044     none
+tt           -0.246       -0.251        -0.0044     none
+ss_cold      -0.149       -0.150        -0.0003     none
+ss_cold_3v6  -0.147       -0.148        -0.0004     none
+ff_hot_3v0   -0.468       -0.551        -0.0823     DR-13: shift over 0.05 mV
+sf_cold      -0.190       -0.190        -0.0001     none
+sf_cold_3v6  -0.185       -0.185        -0.0002     none
+sf_hot       -0.595       -0.722        -0.1264     DR-13: shift over 0.05 mV
+sf_hot_3v6   -0.556       -0.692        -0.1360     DR-13: shift over 0.05 mV
+fs_cold      -0.127       -0.162        -0.0354     none
+fs_cold_3v6  -0.125       -0.160        -0.0348     none
+fs_hot       -0.160       -0.505        -0.3451     DR-13: shift over 0.05 mV
+fs_hot_3v6   -0.153       -0.494        -0.3412     DR-13: shift over 0.05 mV
+tt_rc_high   -0.246       -0.251        -0.0044     none
+tt_rc_low    -0.246       -0.251        -0.0044     none
 ===========  ===========  ============  ==========  =========================
 
 The shift misses at every hot crossing, sf_hot included, which is the case
@@ -753,46 +753,45 @@ and ff_hot for the 3.6 V ones). Its model header lines were swapped for the
 crossing's from the corner header tool and the deck was run by ngspice with
 the sign-off run's ngspice settings. These runs are therefore built by the
 project and are not sign-off runs. As a check of the method, the ff_cold deck
-with the ss_hot header gave exactly the sign-off figures of ss_hot (25.81 MHz
-at 2.90 V, ratio 1.35, 78.4 degrees). The figures are the lowest UGF and
+with the ss_hot header gave exactly the sign-off figures of ss_hot on an
+earlier revision (25.81 MHz at 2.90 V, ratio 1.35, 78.4 degrees). The figures are the lowest UGF and
 where it falls, the highest UGF, their ratio and the lowest phase margin,
 judged against the ugf_min (20 MHz), phase_margin (55 degrees) and
 ugf_spread (2.5) rows.
 
-===========  =============  ==========  =============  =====  ============  ==========  ===================
+===========  =============  ==========  =============  =====  ============  ==========  ======
 Crossing     UGF min (MHz)  At VCM (V)  UGF max (MHz)  Ratio  PM min (deg)  At VCM (V)  Misses
-===========  =============  ==========  =============  =====  ============  ==========  ===================
-sf_cold      44.5           2.90        65.8           1.48   67.3          1.15        none
-sf_cold_3v6  42.9           3.50        65.8           1.53   66.9          3.45        none
-sf_hot       13.0           2.90        36.6           2.81   74.8          1.30        ugf_min, ugf_spread
-sf_hot_3v6   11.7           3.50        38.3           3.29   74.8          1.35        ugf_min, ugf_spread
-fs_cold      49.0           1.55        58.7           1.20   67.5          2.35        none
-fs_cold_3v6  47.9           1.55        61.4           1.28   69.1          2.75        none
-fs_hot       26.1           1.25        36.0           1.38   72.3          1.65        none
-fs_hot_3v6   25.8           1.25        37.9           1.47   73.2          1.70        none
-===========  =============  ==========  =============  =====  ============  ==========  ===================
+===========  =============  ==========  =============  =====  ============  ==========  ======
+sf_cold      44.4           0.10        57.4           1.29   56.6          1.25        none
+sf_cold_3v6  44.3           0.10        57.2           1.29   63.0          1.25        none
+sf_hot       21.8           2.90        33.9           1.55   67.9          1.35        none
+sf_hot_3v6   21.2           3.50        35.0           1.66   67.9          1.40        none
+fs_cold      43.5           0.10        51.6           1.19   61.0          2.20        none
+fs_cold_3v6  44.2           0.10        53.1           1.20   62.0          2.55        none
+fs_hot       25.0           1.30        33.0           1.32   64.0          1.70        none
+fs_hot_3v6   25.8           1.25        34.5           1.34   65.1          1.80        none
+===========  =============  ==========  =============  =====  ============  ==========  ======
 
-At sf_hot the UGF holds 32 to 36 MHz up to 2.75 V and then falls to
-30.1 MHz at 2.80 V, 25.6 MHz at 2.85 V and 13.0 MHz at 2.90 V. At sf_hot_3v6
-it falls the same way over the last 150 mV, from 30.0 MHz at 3.40 V to
-11.7 MHz at 3.50 V. The locked ss_hot corner gives 25.8 MHz at 2.90 V. The
-cause is not established. The core testbench shows the folded branch at
-12.4 uA and the total gm at 0.83 mS at the same point of sf_hot (34.3 uA and
-1.47 mS at tt), and the out testbench shows the lowest A2 at the top rail at
-sf_hot_3v6 (4.4).
+The table comes from ``make crossings`` of this revision on the extracted
+core, with the make-up sources at 5.5 sense units and Rz near 550 Ohm. The
+supply parameters that the sign-off deck repeats after its control block
+now take the crossing's values too; before that fix a deck kept the supply
+of the locked corner that it came from, which matched for every crossing of
+this table because each is taken from a locked corner of the same supply.
 
-The make-up sources then went from four to five sense units, which returns
-what the N pair takes from the folding nodes near the top rail. With the
-extracted core, on the ss_hot deck with the sf_hot header and six points of
-the sweep (1.6 to 2.9 V), sf_hot gives 20.8 MHz at 2.90 V (33.6 MHz highest,
-ratio 1.62) and 75.7 degrees there. sf_hot_3v6 and the full sweep were not
-run again after that change.
+At sf_hot the UGF still falls over the last 100 mV below the top rail, from
+about 31 MHz at 2.80 V to 21.8 MHz at 2.90 V, and at sf_hot_3v6 to 21.2 MHz
+at 3.50 V. It read 13.0 and 11.7 MHz there with the make-up at four sense
+units, 20.8 MHz at sf_hot with five, and 19.7 and 18.9 MHz after the
+gain-margin change, before the make-up went to 5.5 units (design notes,
+section 2.1). The lowest phase margin at a crossing is 56.6 degrees, at
+sf_cold with VCM 1.25 V, where both pairs conduct.
 
 2.9 Open cases
 --------------
 
-The cases below miss a row or a check at a crossing. None has been mended,
-so each must be mended and kept as a row, or listed.
+The cases below missed a row or a check at a crossing, with what became of
+each.
 
 .. list-table::
    :header-rows: 1
@@ -818,7 +817,8 @@ so each must be mended and kept as a row, or listed.
    * - Shift of the 0.3 V offset with the N code (DR-13)
      - ff_hot_3v0, sf_hot, sf_hot_3v6, fs_hot, fs_hot_3v6
      - 0.082 to 0.345 mV against 0.05 mV
-     - open
+     - listed as dr13_fade after three attempts (design notes, section
+       2.2); DR-27 names the fs mechanism
    * - Core testbench headroom check found no P crossing
      - tt and every crossing but the four sf ones
      - vcm_p_off not found
@@ -829,9 +829,11 @@ so each must be mended and kept as a row, or listed.
 ------------
 
 The follower's cmsweep was not run at ss_cold_3v6, ff_hot_3v0, tt_rc_high or
-tt_rc_low. The whole amplifier's other benches (gain, settle, iq, noise,
-startup, resolve, trim and whole) were not run at any crossing. Every run was
-on the schematic with nominal devices, with no mismatch samples and no
-extracted core. The two logic-rail crossings of section 2.6 were not
-repeated. The corners do not count as closed while the cases of section 2.9
-stand.
+tt_rc_low. The whole amplifier's resolve bench ran at every crossing
+(section 2.3); its other benches (gain, settle, iq, noise, startup, trim and
+whole) were not run at any crossing. The block testbenches ran on the
+schematic, and the cmsweep and resolve decks held the extracted core, all
+with nominal devices and no mismatch samples. The two logic-rail crossings
+of section 2.6 were not repeated. Of the cases of section 2.9, DR-13 stays
+open, and so do DR-28 and DR-29 of section 1.3, which were found in in-loop
+trim runs at the crossings.
