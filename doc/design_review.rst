@@ -595,12 +595,13 @@ tt_rc_high   1.747         1.688           1.525         2.037           676    
 tt_rc_low    1.666         1.557           1.508         1.994           575             ok         none
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
 
-The parked output lies up to 0.33 V from mid-supply (sf_cold, second park)
-and a 0.1 mV residual moves OUT only 0.05 to 0.9 V in 9 us, so the result
+The parked output lies up to 0.37 V from mid-supply (sf_cold, second park)
+and a 0.1 mV residual moves OUT only 0.05 to 0.8 V in 9 us, so the result
 depends on where the park leaves OUT. At ss_cold, a locked corner, OUT parks
-at 1.595 V and the -0.1 mV residual takes it only to 1.502 V, above the
-1.5 V mid-supply. At sf_cold both decisions end below mid-supply (1.227 V and
-1.288 V). The testbench uses a core stand-in of fixed gm and 5 MOhm. The
+at 1.629 V and the -0.1 mV residual takes it only to 1.537 V, above the
+1.5 V mid-supply, and GN does not settle within the 10 us window. At sf_cold
+both decisions end below mid-supply (1.241 V and 1.258 V). The testbench
+uses a core stand-in of fixed gm and 5 MOhm. The
 whole amplifier's resolve bench (extracted core, four decisions of 0.1 mV
 after OUT started at a rail) was then run at the five locked corners with
 ``signoff sim`` and at the twelve crossings with the tt deck's model header
