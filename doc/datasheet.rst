@@ -130,3 +130,138 @@ Load                   5 pF to ground and 10 kOhm to mid-supply
 The locked sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C),
 ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 105 C),
 with high passives at the slow corners and low passives at the fast ones.
+
+6 Electrical characteristics
+============================
+
+@@TABLE@@
+
+7 Typical characteristics
+=========================
+
+The curves below are drawn by ``make datasheet`` from the run folders of
+@@RUN@@. Each curve is from the extracted core with the other blocks as
+schematics, except the drift and SAR curves, which come from the model.
+
+The unity-gain frequency and phase margin of the follower over the input
+common mode, at the five corners, are below (cmsweep bench).
+
+.. image:: cmsweep.png
+
+The total input gm of the core over the input common mode, from the core
+bench of the drawn core's own configuration, is below.
+
+.. image:: datasheet_gm.png
+
+The response to the 1.0 V to 2.3 V step of the settling row, at the five
+corners, is below (settle bench, 1 ns edge through 1 kOhm).
+
+.. image:: datasheet_settle.png
+
+The input noise density of the follower at mid-supply, from ``.noise``, is
+below. The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise
+power, so the Miller switches' share reads slightly low.
+
+.. image:: datasheet_noise.png
+
+The follower offset at both trim points before and after the in-loop trim,
+over the 20 mismatch samples at tt, is below (trim bench).
+
+.. image:: datasheet_offset.png
+
+The offset at both trim points after a trim at 27 C, from -40 C to 105 C,
+and the distribution of the SAR sampling error over one million samples at
+tt are below (model bench at tt).
+
+.. image:: datasheet_model.png
+
+8 Production trim procedure
+===========================
+
+8.1 Test-bus settings
+---------------------
+
+The trim runs with the part on its test bus, and the test program sets the
+bus as listed below for the whole search.
+
+=========================  ======================================================
+Setting                    Value
+=========================  ======================================================
+Inputs                     INP and INN shorted to one source of about 1 kOhm
+Common mode                0.3 V while cm_hi is low, VDDA - 0.3 V while it is high
+Follower loop              OUT disconnected from INN while TEST is high
+Load on OUT                the application load may stay connected
+Clock                      10 MHz on clk
+Fuse inputs                the fuse bank as read, 100000 on an unblown part
+=========================  ======================================================
+
+8.2 Sequence
+------------
+
+After reset, one pulse on start begins the search. TEST rises, which opens
+the Miller branches, switches on the comparator translator and the DACs'
+half-step cells. Each decision takes 100 clock cycles (10 us), with PARK
+high for the first 10 cycles so that OUT starts near mid-supply, and CMP is
+sampled at the end of the decision through a two-stage synchroniser. The
+decisions are listed below, with each code tried MSB first from 100000.
+
+=========  ==========  ======  ==================================================
+Decision   Time (us)   cm_hi   Action
+=========  ==========  ======  ==================================================
+0          0 to 10     low     settle at 0.3 V, P code 100000 applied
+1 to 6     10 to 70    low     P bits 5 to 0: keep the bit when CMP is high
+7          70 to 80    high    settle at VDDA - 0.3 V, N code 100000 applied
+8 to 13    80 to 140   high    N bits 5 to 0: keep the bit when CMP is high
+=========  ==========  ======  ==================================================
+
+At 140 us done rises, TEST and PARK fall and cm_hi returns low. trim_p and
+trim_n hold the found codes until the next reset, so the trimmed follower
+can be measured with the loop closed before any fuse is blown.
+
+8.3 Fuse map and check after fusing
+-----------------------------------
+
+The two codes are fused as read from trim_p and trim_n after done, as below.
+
+=============  ===============  =====================================
+Fuse bank      Bits             Source
+=============  ===============  =====================================
+fuse_p[5:0]    MSB to LSB       trim_p after done (P pair, 0.3 V)
+fuse_n[5:0]    MSB to LSB       trim_n after done (N pair, VDDA - 0.3 V)
+=============  ===============  =====================================
+
+After fusing, a reset with no search makes the logic drive the fused codes.
+The follower's offset is then measured with the loop closed at 0.3 V and at
+VDDA - 0.3 V (at most 0.5 mV each) and at mid-supply and VDDA - 0.1 V (at
+most 1 mV each), the limits of section 6.
+
+9 Trim logic
+============
+
+The trim logic contains 28 flip-flops with an asynchronous reset. It passes
+its self-checking testbench and a reset test in Icarus, and the stock
+OpenROAD flow places and routes it on sky130hd at 10 MHz, timed at the slow
+and fast corners together with a 5 % derate.
+
+@@LOGIC@@
+
+10 Layout of the core
+=====================
+
+fanrail_core is drawn from SKY130 device cells written by Magic's kit
+generators and placed and wired by a gdstk script that reads every size from
+the netlist. Each input pair is drawn as a common centroid in one row with
+dummies at both ends, and each pair sits in its own well (the NMOS pair in a
+deep n-well at its common source).
+
+@@LAYOUT@@
+
+.. image:: core_layout.png
+
+11 Open items
+=============
+
+The items below are not met or not built, each with its reason. They are
+listed in signoff/pending.
+
+@@OPEN@@

@@ -22,14 +22,17 @@ class RunError(RuntimeError):
 # Readers
 # ----------------------------------------------------------------------------
 
-def read_figures(path):
-    """Every `name = number` line of a run log; a log without one fails."""
+def read_lines(path):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text().splitlines()
     except OSError as error:
         raise RunError(f"cannot read {path}") from error
+
+
+def read_figures(path):
+    """Every `name = number` line of a run log; a log without one fails."""
     figures = {}
-    for line in text.splitlines():
+    for line in read_lines(path):
         match = FIGURE.match(line)
         if not match:
             continue
@@ -44,10 +47,7 @@ def read_figures(path):
 
 def read_columns(path, columns):
     """Rows of a whitespace table with exactly `columns` numbers a line."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise RunError(f"cannot read {path}") from error
+    lines = read_lines(path)
     rows = []
     for number, line in enumerate(lines, 1):
         fields = line.split()
@@ -82,10 +82,7 @@ def trim_samples(run):
 
 def gm_points(path):
     """(vcm, gm in uS) of every point line of a core bench log."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise RunError(f"cannot read {path}") from error
+    lines = read_lines(path)
     rows = []
     for number, line in enumerate(lines, 1):
         if not line.startswith("point "):
@@ -118,6 +115,14 @@ def model_curves(path):
 # Plots
 # ----------------------------------------------------------------------------
 
+def finish(figure, axis, output, legend=True):
+    if legend:
+        axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def plot_gm(plt, run, output):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
@@ -126,10 +131,7 @@ def plot_gm(plt, run, output):
     axis.set_xlabel("input common mode (V)")
     axis.set_ylabel("total input gm (mS)")
     axis.set_ylim(bottom=0)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    finish(figure, axis, output)
 
 
 def plot_model(plt, run, output):
@@ -167,10 +169,7 @@ def plot_settle(plt, run, output):
               color="grey", linestyle="--", linewidth=0.8, label="source")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("OUT (V)")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    finish(figure, axis, output)
 
 
 def plot_noise(plt, run, output):
@@ -181,10 +180,7 @@ def plot_noise(plt, run, output):
     axis.axvline(100e3, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    finish(figure, axis, output)
 
 
 def plot_offset(plt, run, output):
