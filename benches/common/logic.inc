@@ -8,7 +8,9 @@
 * The clock reaches only the logic, never an analog pin, so it gets no kit
 * buffer, whose fast inner edges, 20 a microsecond, held the time step down for
 * most of the run.
-Vclk   clk_src   0 pulse(0 {vccd} 25n 2n 2n 48n 100n)
+* 10 ns edges: the clock reaches only the bridge, and each edge's breakpoint
+* restarts the time step, so sharper edges cost run time and change nothing.
+Vclk   clk_src   0 pulse(0 {vccd} 25n 10n 10n 40n 100n)
 Rclk   clk_src   clk_pad   1k
 
 * reset and start through 1 kOhm into input buffers

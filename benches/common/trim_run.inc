@@ -37,7 +37,8 @@ xp a off b well sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps
 set num_threads=1
 save v(out) v(follow) v(done) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5)
 + v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(test) v(cmp)
-tran 10n 171u
+* step limit of 50 ns: the levels are read as averages over 2 us windows
+tran 10n 171u 0 50n
 
 let err = v(out) - v(follow)
 

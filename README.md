@@ -77,14 +77,14 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 
 ## 3 Set-up
 
-The machine needs ngspice 45 with d_cosim and Icarus Verilog, Magic with the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs KLayout's and Magic's DRC and netgen's LVS on the drawn core. Python 3 with numpy, scipy, pytest, matplotlib and gdstk runs the sizing tables, the plot, the layout script and the tests (`.ci/run` installs them into `.venv`). Every package that the specification names (numpy, scipy, pytest) was served from PyPI, so none stands in for another; matplotlib draws the plot.
+The machine needs ngspice 45 with d_cosim and Icarus Verilog, Magic with the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command, which runs KLayout's and Magic's DRC and netgen's LVS on the drawn core. Python 3 with numpy, scipy, pytest, matplotlib and gdstk runs the model, the sizing tables, the plots, the layout script and the tests; the Makefile creates `.venv` from `requirements.txt` on first use, so the two commands below do all the set-up on a fresh clone. The trim logic's flow needs Yosys, OpenROAD and KLayout with the OpenROAD flow scripts under `FLOW_HOME`. Every package that the specification names (numpy, scipy, pytest) was served from PyPI, so none stands in for another; matplotlib draws the plots.
 
 ```
-make typical    # builds the trim logic, then runs the whole circuit and every bench at tt
+make typical    # builds the trim logic and the core's layout, then runs every bench at tt
 make check      # runs the tests, draws the core, then `signoff run` on each configuration in signoff/
 ```
 
-`make typical` prints each bench's figures at tt with nominal devices. `make check` prints the verdict of `signoff run signoff/fanrail.toml` (every row of the specification, with the core extracted) and then of `signoff run signoff/fanrail_core.toml` (the drawn core: DRC, LVS and its gm row). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list, `signoff/pending`, which CI prints. `make tables` writes the gm/ID tables that the size comments cite (to `build/gmid/`). `make crossings` runs the block testbenches at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's cmsweep at the sf and fs ones, outside CI (results in section 2 of the design review).
+`make typical` prints each bench's figures at tt with nominal devices (the model, the logic bench and the flow included). `make check` prints the verdict of `signoff run signoff/fanrail.toml` (every row of the specification, with the core extracted) and then of `signoff run signoff/fanrail_core.toml` (the drawn core: DRC, LVS and its gm row). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list, `signoff/pending`, which CI prints. `make tables` writes the gm/ID tables that the size comments cite (to `build/gmid/`). `make crossings` runs the block testbenches at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's cmsweep at the sf and fs ones, outside CI (results in section 2 of the design review).
 
 ## 4 Trim procedure
 
@@ -97,12 +97,13 @@ In production the part is reset, `start` is pulsed and the logic runs its search
 | `design/` | one SPICE subcircuit a block, the top level, and the generator of the DAC netlist |
 | `layout/` | Magic device cells and the gdstk drawing script of fanrail_core, and its picture |
 | `rtl/` | trim logic (SystemVerilog) |
-| `benches/` | sign-off benches, one a row family; `benches/blocks/` holds the block testbenches |
+| `benches/` | sign-off benches, one a row family; `benches/blocks/` holds the block testbenches and `benches/logic/` the trim logic's testbench and reset test |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tools/` | corner header, gm/ID tables, cmsweep plot, noise split, mismatch runs, crossing runs |
+| `tools/` | corner header, gm/ID tables, plots, noise split, mismatch runs, crossing runs |
+| `flow/` | OpenROAD flow settings, constraints and script of the trim logic |
 | `model/` | error and noise model of the follower, its block-run decks and its sign-off bench |
 | `tests/` | pytest tests of the project's own measurement code; `tests/faults/` holds the planted faults |
-| `doc/` | design review table, design notes, plots |
+| `doc/` | datasheet, design review table, design notes, plots |
 
 ## 6 Continuous integration
 
