@@ -348,6 +348,17 @@ they say extracted.
      - Levels of 5 us before the search and 4 us after it (171 us in all).
        At tt every printed offset moved by less than 1 uV against the
        longer deck and the codes were the same (31 and 33).
+   * - CI took 167 core-minutes once the model, the flow and the boundary
+       bench were added, over the 150 core-minutes of the specification;
+       the trim deck still took about 300 s a run.
+     - The pulse clock's four breakpoints a period restarted the time step
+       every 10 to 40 ns, which held it near 5 ns over the whole 171 us
+       (38,600 time points at tt). Softer pulse edges and a 50 ns step
+       limit saved only 2 %.
+     - A sine clock through the same 1 kOhm into the bridge, rising
+       through VCCD/2 at the same instants: about 2.5 times faster, with
+       every offset within 0.02 uV to 0.1 uV and the same codes at tt, in
+       two mismatch samples and in the boundary bench.
 
 2.4 Model
 ---------

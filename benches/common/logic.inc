@@ -8,9 +8,11 @@
 * The clock reaches only the logic, never an analog pin, so it gets no kit
 * buffer, whose fast inner edges, 20 a microsecond, held the time step down for
 * most of the run.
-* 10 ns edges: the clock reaches only the bridge, and each edge's breakpoint
-* restarts the time step, so sharper edges cost run time and change nothing.
-Vclk   clk_src   0 pulse(0 {vccd} 25n 10n 10n 40n 100n)
+* A sine clock, rising through VCCD/2 at 30 ns and every 100 ns after: a pulse
+* source's four breakpoints a period restart the time step and held it near
+* 5 ns over the whole run. The clock reaches only the bridge, whose threshold
+* gives the logic the same edges.
+Vclk   clk_src   0 sin({vccd/2} {vccd/2} 10meg 0 0 -108)
 Rclk   clk_src   clk_pad   1k
 
 * reset and start through 1 kOhm into input buffers

@@ -31,49 +31,49 @@ Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `d
 
 ## 2 Results
 
-The table below gives each row of the specification with its worst figure over the corners that the row binds. The figures come from `signoff run signoff/fanrail.toml` of this revision, in the clean-clone CI run of section 6, at the locked corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 105 C). Every row simulates fanrail_core as extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Rows with samples ran 20 fixed-seed mismatch instances at tt. signoff's own table labels these rows "on the schematic", because the configuration is of kind models, but its netlists (`build/signoff/fanrail/spec/*/*/cells.spice`) hold Magic's extracted core.
+The table below gives each row of the specification with its worst figure over the corners that the row binds. The figures come from `signoff run signoff/fanrail.toml` in the clean-clone CI run of section 6, at the locked corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 105 C). Every row simulates fanrail_core as extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Rows with samples ran 20 fixed-seed mismatch instances at tt. signoff's own table labels these rows "on the schematic", because the configuration is of kind models, but its netlists (`build/signoff/fanrail/spec/*/*/cells.spice`) hold Magic's extracted core. The run ended `SIGNOFF PASS fanrail`. The same figures, with minimum, typical and maximum, are in the datasheet (`doc/datasheet.rst`).
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| dc_gain | gain.dc_gain_db | at least 70 dB | 73.8 dB | ff_hot | extracted core |
-| ugf_min | cmsweep.ugf_min_mhz | at least 20 MHz | 25.9 MHz | ss_hot | extracted core |
-| phase_margin | cmsweep.pm_min_deg | at least 55 deg | 56.0 deg | ss_cold, VCM 1.65 V | extracted core |
-| ugf_spread | cmsweep.ugf_ratio | at most 2.5 | 1.37 | ff_hot | extracted core |
-| settling | settle.t_1mv_ns | at most 150 ns | 97.9 ns | ss_cold | extracted core |
-| offset_trimmed_lo | trim.vos_lo_mv | at most 0.5 mV | 0.20 mV | tt, 20 samples | extracted core |
-| offset_trimmed_hi | trim.vos_hi_mv | at most 0.5 mV | 0.21 mV | tt, 20 samples | extracted core |
-| offset_untrimmed_lo | trim.vos_untrimmed_lo_mv (sigma) | recorded | 1.29 mV | tt, 20 samples | extracted core |
-| offset_untrimmed_hi | trim.vos_untrimmed_hi_mv (sigma) | recorded | 0.98 mV | tt, 20 samples | extracted core |
-| quiescent | iq.iq_ma | at most 1.7 mA | 0.83 mA | tt | extracted core |
-| noise (stretch) | noise.en_100k_nv | at most 20 nV/rtHz | 25.1 nV/rtHz, not met (17.2 to 25.1 over the corners, 22.0 at tt) | ff_hot | extracted core |
-| drift (stretch) | model.drift_uv_per_c | at most 5 uV/C | 18.1 uV/C, not met (`signoff sim` of the model bench, not yet in a CI run) | tt | model, block runs on the extracted core |
-| function_tt | whole.err_max_mv | at most 1.0 mV | 0.087 mV | tt | extracted core |
-| function | whole.err_max_mv | at most 2.0 mV | 0.45 mV | ff_hot | extracted core |
-| startup | startup.t_start_us | at most 10 us | 1.11 us | ss_cold | extracted core |
-| model_ugf | model.ugf_err_pct | at most 15 % | 7.5 % (`signoff sim` of the model bench, not yet in a CI run) | ss_cold | model against the extracted core |
-| logic_bench, logic_reset | logic.failures, logic.unknown_after_reset | 0 | not built | | logic |
-| flow_setup_slack, flow_hold_slack, flow_violations | flow.* | | not built | | flow |
+| dc_gain | gain.dc_gain_db | at least 70 dB | 73.2 dB | ff_hot | extracted core |
+| ugf_min | cmsweep.ugf_min_mhz | at least 20 MHz | 24.3 MHz | ss_hot | extracted core |
+| phase_margin | cmsweep.pm_min_deg | at least 55 deg | 57.6 deg | ff_cold | extracted core |
+| ugf_spread | cmsweep.ugf_ratio | at most 2.5 | 1.34 | ff_hot | extracted core |
+| settling | settle.t_1mv_ns | at most 150 ns | 101.4 ns | ss_cold | extracted core |
+| offset_trimmed_lo | trim.vos_lo_mv | at most 0.5 mV | 0.20 mV | tt sample 20 | extracted core |
+| offset_trimmed_hi | trim.vos_hi_mv | at most 0.5 mV | 0.25 mV | tt sample 2 | extracted core |
+| offset_untrimmed_lo | trim.vos_untrimmed_lo_mv (sigma) | recorded | 0.91 mV | tt, sigma of 20 samples | extracted core |
+| offset_untrimmed_hi | trim.vos_untrimmed_hi_mv (sigma) | recorded | 1.34 mV | tt, sigma of 20 samples | extracted core |
+| quiescent | iq.iq_ma | at most 1.7 mA | 0.91 mA | tt | extracted core |
+| noise (stretch) | noise.en_100k_nv | at most 20 nV/rtHz | 25.3 nV/rtHz, not met (17.2 to 25.3 over the corners, 22.1 at tt) | ff_hot | extracted core |
+| drift (stretch) | model.drift_uv_per_c | at most 5 uV/C | 17.9 uV/C, not met | tt | model, block runs on the extracted core |
+| function_tt | whole.err_max_mv | at most 1.0 mV | 0.104 mV | tt | extracted core |
+| function | whole.err_max_mv | at most 2.0 mV | 0.56 mV | ff_hot | extracted core |
+| startup | startup.t_start_us | at most 10 us | 1.02 us | ss_hot | extracted core |
+| model_ugf | model.ugf_err_pct | at most 15 % | 7.0 % | ss_hot | model against the extracted core |
+| logic_bench | logic.failures | 0 | 0 | one run | logic (Icarus) |
+| logic_reset | logic.unknown_after_reset | 0 | 0 | one run | logic (Icarus) |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 58.62 ns | slow and fast corners | routed logic (OpenROAD) |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.097 ns | slow and fast corners | routed logic (OpenROAD) |
+| flow_violations | flow.route_violations | 0 | 0 | slow and fast corners | routed logic (OpenROAD) |
 
-The project's own rows and figures, from the same run, are below. They cover cases found in reviews of the plan and of the first cut (doc/design_review.rst).
+The project's own rows, from the same run, are below. They cover cases found in reviews of the plan, of the first cut and of later changes (doc/design_review.rst).
 
-| Row or figure | Limit | Worst | Where | Source |
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| offset_trimmed_mid (trim.vos_mid_mv) | at most 1.0 mV | 0.27 mV | tt, 20 samples | extracted core |
-| offset_trimmed_top (trim.vos_top_mv) | at most 1.0 mV | 0.19 mV | tt, 20 samples | extracted core |
-| park_resolve (resolve.wrong_decisions) | 0 | 0 of 4 wrong | tt | extracted core |
-| gain_margin (cmsweep.gain_margin_min_db) | at least 6 dB | 4.58 dB, not met | ss_cold | extracted core |
-| gain.olgain_lo_db, gain.olgain_hi_db (test mode, OUT at mid-supply) | at least 86 dB (plan) | 75.3 dB, 71.4 dB | ff_hot | extracted core |
-| settle.small_overshoot_pct (10 mV steps at twelve common modes) | recorded | 16.1 % at VCM 1.8 V (8.4 % at tt) | ss_cold | extracted core |
-| noise: each Miller switch's share, negative power | recorded | XSWNN negative at tt, ff_cold, ff_hot; the negative power is under 2e-6 (nV)^2/Hz at the input, so en_100k_nv and en_100k_raw_nv agree to five digits | | extracted core |
-| core.gm_ratio (signoff/fanrail_core.toml) | at most 2.5 | 1.31 | ss_cold | extracted core |
+| offset_trimmed_mid (trim.vos_mid_mv) | at most 1.0 mV | 0.30 mV | tt sample 3 | extracted core |
+| offset_trimmed_top (trim.vos_top_mv) | at most 1.0 mV | 0.27 mV | tt sample 2 | extracted core |
+| trim_boundary (boundary.vos_lo_mv) | at most 0.15 mV | 0.027 mV | tt | extracted core |
+| park_resolve (resolve.wrong_decisions) | 0 | 0 | tt | extracted core |
+| gain_margin (cmsweep.gain_margin_min_db) | at least 6 dB | 6.67 dB | ss_cold | extracted core |
 
-The gain margin is the weak point of the loop. Above the nulling zero the loop gain flattens, and the output stage and its load form a lightly damped pole pair near 130 to 200 MHz, so 10 mV steps ring by up to about 15 % at ss_cold even though the phase margin there is 56 degrees. The noise figure is the sum of every device with positive noise power (tools/noise_split.py); the kit gives a fully-on nfet_g5v0d10v5 negative noise power, and the bench prints that power and each Miller switch's share beside the figure.
+Other figures of the same run are recorded without a limit. The test-mode open-loop gain at mid-supply (gain.olgain_lo_db, gain.olgain_hi_db) is lowest at ff_hot, 78.6 and 71.4 dB, against the plan's 86 dB. 10 mV steps at twelve common modes overshoot by up to 11.0 % (ff_cold, VCM 1.8 V; 6.3 % at ss_cold, settle.small_overshoot_pct). The model's SAR sampling error over one million samples is 0.14 LSB rms at tt and 9.3 LSB rms at ss_cold, where a falling full-scale step is slew-limited to 10 V/us and leaves up to 334 LSB after 250 ns of acquisition (model bench, section 10). The noise figure is the sum of every device with positive noise power (tools/noise_split.py); the kit gives a fully-on nfet_g5v0d10v5 negative noise power, and the bench prints that power and each Miller switch's share beside the figure.
 
-The follower's UGF and phase margin over the common-mode sweep are plotted below (`make plot` after a sign-off run).
+The follower's UGF and phase margin over the common-mode sweep are plotted below (`make datasheet` after a sign-off run; the datasheet holds the other curves).
 
 ![UGF and phase margin against input common mode](doc/cmsweep.png)
 
-What is not met or not built yet is listed, with its reason, in `signoff/pending`.
+What is not met is listed, with its reason, in `signoff/pending`, and the stretch rows (noise, drift) are printed unmet.
 
 ## 3 Set-up
 
