@@ -20,15 +20,15 @@ XMP1    FBR   INP   CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=520 L=0.5 nf=
 XMP2    FBL   INN   CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=520 L=0.5 nf=8  ad=150.8 as=150.8 pd=1040.58 ps=1040.58 $ as XMP1
 
 * sense pair
-XMPS1   SENSEP INP  CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=72  L=0.5 nf=1  ad=20.88 as=20.88 pd=144.58 ps=144.58   $ 1/7.2 of XMP1, its lower VSD brings the current to 1/8.7
-XMPS2   SENSEP INN  CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=72  L=0.5 nf=1  ad=20.88 as=20.88 pd=144.58 ps=144.58   $ as XMPS1
+XMPS1   SENSEP INP  CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=69  L=0.5 nf=1  ad=20.01 as=20.01 pd=138.58 ps=138.58   $ 1/7.5 of XMP1, narrowed with the wider XMQA to hold the P step at 0.30 mV or less at tt
+XMPS2   SENSEP INN  CSP   CSP   sky130_fd_pr__pfet_g5v0d10v5     W=69  L=0.5 nf=1  ad=20.01 as=20.01 pd=138.58 ps=138.58   $ as XMPS1
 
 * ISP mirrors
 * The sense drains must stay well below CSP, which is only a VSG above VCM,
 * while the DAC diode sits up to 1.1 V. A wide NMOS diode in weak inversion
 * takes the current low and two mirrors hand it to ISP.
-XMQA    SENSEP SENSEP VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5     W=60  L=1   nf=2  ad=17.4  as=17.4  pd=120.58  ps=120.58  $ 0.37 uA/um, VGS near 0.8 V keeps the sense pair saturated
-XMQB    SNMID SENSEP VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5    W=60  L=1   nf=2  ad=17.4  as=17.4  pd=120.58  ps=120.58  $ 1:1 with XMQA
+XMQA    SENSEP SENSEP VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5     W=240 L=1   nf=8  ad=69.6  as=69.6  pd=480.58  ps=480.58  $ 0.08 uA/um: VGS near 0.72 V at fs, 105 C keeps the sense pair out of triode at VCM 0.1 V
+XMQB    SNMID SENSEP VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5    W=240 L=1   nf=8  ad=69.6  as=69.6  pd=480.58  ps=480.58  $ 1:1 with XMQA
 XMQC    PMIRG NCAS  SNMID VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=12  L=1   nf=1  ad=3.48  as=3.48  pd=24.58   ps=24.58   $ cascode, small current
 XMRA    PMIRX PMIRG VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58   ps=24.58   $ PBIAS density, low-voltage cascode diode
 XMRAC   PMIRG PCAS  PMIRX VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=1   nf=1  ad=3.48  as=3.48  pd=24.58   ps=24.58   $ matches the output VSD

@@ -29,10 +29,10 @@ section 6 says otherwise.
 
 * Input and output from 0.1 V to VDDA - 0.1 V, VDDA 3.0 to 3.6 V
 * Unity-gain frequency of 24 MHz or more into 5 pF and 10 kOhm
-* Phase margin of 57 degrees or more, gain margin of 6.6 dB or more
+* Phase margin of 57.6 degrees or more, gain margin of 6.6 dB or more
 * Offset after trim below 0.5 mV at both trim points (20 mismatch samples)
 * Self-trim in 140 us with a 10 MHz clock, two 6-bit codes for fusing
-* Quiescent current near 1 mA at 3.3 V
+* Quiescent current of 0.91 mA at 3.3 V and 27 C
 
 3 Block diagram
 ===============
@@ -134,13 +134,74 @@ with high passives at the slow corners and low passives at the fast ones.
 6 Electrical characteristics
 ============================
 
-@@TABLE@@
+Every figure below comes from the sign-off run of this revision in CI (``signoff run signoff/fanrail.toml`` and ``signoff run signoff/fanrail_core.toml`` on a clean clone, README section 6). Min and max are the extremes
+over the five locked corners, and typ is the figure at tt, unless the
+conditions say otherwise. The source column says whether the figure comes
+from the extracted core (fanrail_core extracted from its layout with
+capacitance only, the other blocks as schematics with junction areas and
+estimated wire loads), from the logic or from the model, and names the
+bench that made it.
+
+==============================  =======================================  =====  =====  =====  =======  =======================
+Parameter                       Conditions                               Min    Typ    Max    Unit     Source and bench
+==============================  =======================================  =====  =====  =====  =======  =======================
+Open-loop DC gain               follower operating point at mid-supply   73.2   84.0   92.1   dB       extracted core, gain
+Unity-gain frequency            lowest over VCM 0.1 V to VDDA - 0.1 V    24.3   34.3   46.6   MHz      extracted core, cmsweep
+Phase margin                    lowest over the same sweep               57.6   65.0   70.6   deg      extracted core, cmsweep
+Gain margin                     lowest over the same sweep               6.67   8.38   8.73   dB       extracted core, cmsweep
+UGF spread                      highest over lowest UGF of the sweep     1.23   1.23   1.34            extracted core, cmsweep
+Settling time to 1 mV           1.0 V to 2.3 V step, 1 ns edge           65.6   75.6   101.4  ns       extracted core, settle
+Quiescent current               whole IP, OUT at mid-supply                     0.91          mA       extracted core, iq
+Start-up time                   supplies and IREF ramped in 1 us         0.98   0.98   1.02   us       extracted core, startup
+Input noise density             100 kHz, from .noise                     17.2   22.1   25.3   nV/rtHz  extracted core, noise
+Follower error after trim       0.1, 0.3, mid, VDDA - 0.3, VDDA - 0.1 V  0.057  0.104  0.563  mV       extracted core, whole
+Offset drift after a 27 C trim  4.14 mV trimmed, -40 C to 105 C                 17.9          uV/C     model at tt
+==============================  =======================================  =====  =====  =====  =======  =======================
+
+The offset figures below come from the trim bench's 20 fixed-seed mismatch
+samples at tt (in-loop trim with the logic in d_cosim, then the follower
+loop closed) and from the boundary bench with nominal devices.
+
+====================================  ====================================  ===========  =====  ====  ========================
+Parameter                             Conditions                            Worst of 20  Sigma  Unit  Source and bench
+====================================  ====================================  ===========  =====  ====  ========================
+Offset after trim                     VCM 0.3 V (P pair)                    0.20                mV    extracted core, trim
+Offset after trim                     VCM VDDA - 0.3 V (N pair)             0.25                mV    extracted core, trim
+Offset after trim                     mid-supply, both pairs                0.30                mV    extracted core, trim
+Offset after trim                     VDDA - 0.1 V                          0.27                mV    extracted core, trim
+Offset before trim                    VCM 0.3 V, codes at mid-scale                      0.91   mV    extracted core, trim
+Offset before trim                    VCM VDDA - 0.3 V, codes at mid-scale               1.34   mV    extracted core, trim
+Offset after trim, null at code 40.9  VCM 0.3 V, nominal devices            0.027               mV    extracted core, boundary
+====================================  ====================================  ===========  =====  ====  ========================
+
+The model's figures below come from the model bench of the same run, which
+fits its parameters to block runs at each corner. The SAR record is a
+12-bit, 1 MS/s SAR ADC whose 2 pF sampling capacitor is connected to OUT
+through 500 Ohm for 250 ns, over one million random full-scale inputs.
+
+==========================================  =====  =====  =====  ====  ==========================
+Parameter                                   Min    Typ    Max    Unit  Source and bench
+==========================================  =====  =====  =====  ====  ==========================
+Model UGF error against the transistors     3.7    6.0    7.0    %     model, extracted core
+Trim step at the P trim point                      0.295         mV    model at tt
+Trim step at the N trim point                      0.234         mV    model at tt
+SAR sampling error, rms                     0.12   0.14   9.35   LSB   model
+SAR sampling error, worst of the record     0.62   2.69   334    LSB   model
+Falling slew rate into the SAR network      10.2   13.6   17.9   V/us  extracted core, model bench
+Rising slew rate into the SAR network       21.5   27.8   37.4   V/us  extracted core, model bench
+==========================================  =====  =====  =====  ====  ==========================
+
+Note that a falling full-scale step is slew-limited near 10 V/us at
+ss_cold, so an input that falls by most of the range between two samples
+is not settled within 250 ns there. The SAR model follows the transistors'
+full-scale steps within 30 % or 1 LSB at ss_cold, ss_hot and ff_hot, but
+not the slow last 0.3 V of a falling step at tt and ff_cold (section 11).
 
 7 Typical characteristics
 =========================
 
 The curves below are drawn by ``make datasheet`` from the run folders of
-@@RUN@@. Each curve is from the extracted core with the other blocks as
+the same run as section 6. Each curve is from the extracted core with the other blocks as
 schematics, except the drift and SAR curves, which come from the model.
 
 The unity-gain frequency and phase margin of the follower over the input
@@ -243,7 +304,21 @@ its self-checking testbench and a reset test in Icarus, and the stock
 OpenROAD flow places and routes it on sky130hd at 10 MHz, timed at the slow
 and fast corners together with a 5 % derate.
 
-@@LOGIC@@
+The figures below come from the logic and flow benches of the same run.
+
+==========================================  ===========  ====  ===========================
+Figure                                      Value        Unit  Source
+==========================================  ===========  ====  ===========================
+Testbench cases                             578                logic bench, Icarus
+Mismatches against the reference model      0                  logic bench, Icarus
+Outputs unknown after reset                 0                  reset test, Icarus
+Setup slack, worst of slow and fast         58.62        ns    routed logic, OpenROAD
+Hold slack, worst of slow and fast          0.097        ns    routed logic, OpenROAD
+Violations after detailed routing           0                  routed logic, OpenROAD
+==========================================  ===========  ====  ===========================
+
+The hold figure is the removal check of the asynchronous reset at the fast
+corner (ff_n40C_1v95), and setup includes recovery.
 
 10 Layout of the core
 =====================
@@ -254,7 +329,20 @@ the netlist. Each input pair is drawn as a common centroid in one row with
 dummies at both ends, and each pair sits in its own well (the NMOS pair in a
 deep n-well at its common source).
 
-@@LAYOUT@@
+The figures below come from ``signoff run signoff/fanrail_core.toml`` of
+the same CI run.
+
+=========================================  ===================================
+Figure                                     Value
+=========================================  ===================================
+Area                                       56,031 um2
+DRC, KLayout deck and Magic full rules     no violation
+LVS, Magic and netgen                      match
+Total gm spread of the extracted core      1.17 (tt) to 1.32 (ss_cold)
+=========================================  ===================================
+
+Antenna and density rules were not run, and wire resistance is not
+extracted.
 
 .. image:: core_layout.png
 
@@ -264,4 +352,19 @@ deep n-well at its common source).
 The items below are not met or not built, each with its reason. They are
 listed in signoff/pending.
 
-@@OPEN@@
+==========================  ===============================================================
+Item                        State and reason
+==========================  ===============================================================
+Noise (stretch)             25.3 nV/rtHz at ff_hot against 20 nV/rtHz; printed, gates nothing
+Drift (stretch)             17.9 uV/C from the model against 5 uV/C: each DAC's correction
+                            grows with absolute temperature, as its pair's gm/I falls
+dr13_fade                   0.3 V null moves 0.13 mV (sf, 105 C) and 0.35 mV (fs, 105 C)
+                            with the N code, against 0.05 mV; three attempts, out of reach
+                            in the specified search order
+sar_falling_step            the SAR model misses the slow last 0.3 V of a falling step at
+                            tt and ff_cold; three attempts
+==========================  ===============================================================
+
+The crossings of process, supply, temperature and passives outside the
+locked corners are run outside CI (``make crossings``), and their tables
+are in the design review.

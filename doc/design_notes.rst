@@ -292,6 +292,15 @@ they say extracted.
      - Kept. The summing stage still refers 0.76 mV sigma to the P pair and
        0.70 mV to the N pair (sensitivity of the follower offset to each
        device's threshold at tt, schematic), against a goal of 0.4 mV.
+   * - At fs, 105 C the P correction at VCM 0.1 V was 0.63 of its range at
+       0.3 V (DR-28), so the trimmed offset at 0.1 V kept 37 % of the P
+       pair's offset.
+     - The P sense pair's source (CSP) sits at 0.82 V there and the sense
+       diode XMQA held its drain at 0.78 V, so the sense pair was in
+       triode.
+     - XMQA and XMQB four times wider (SENSEP 0.72 V) and the sense pair
+       from W = 72 to 69 to hold the step: 0.93 of the range at fs, 105 C,
+       0.98 at tt, and the P range at tt within 1 % of before.
    * - DAC step of 0.32 mV at the P trim point at tt after the tails grew.
      - The sense current grew faster than the pair's gm.
      - DAC input diode from 83 to 91 units: 0.29 mV.
@@ -357,7 +366,7 @@ they say extracted.
        limit saved only 2 %.
      - A sine clock through the same 1 kOhm into the bridge, rising
        through VCCD/2 at the same instants: about 2.5 times faster, with
-       every offset within 0.02 uV to 0.1 uV and the same codes at tt, in
+       every offset within 0.1 uV and the same codes at tt, in
        two mismatch samples and in the boundary bench.
 
 2.4 Model

@@ -431,18 +431,23 @@ was not built, because of DR-24.
        the DC model an offset of 5.4 mV (3.9 sigma of the untrimmed
        spread) leaves 2 mV, the function row's limit.
      - medium
-     - Open. A sense sink that leaves the sense pair out of triode at
-       0.1 V would need a change of the core and its layout.
-     - In-loop trim runs in the review; listed in signoff/pending as
-       dr28_fs_bottom_range.
+     - The sense pair's diode XMQA and its copy XMQB widened four times
+       (W = 240), which lowers SENSEP by about 65 mV, and the sense pair
+       narrowed from W = 72 to 69 to hold the P step at tt. The P range at
+       0.1 V is now 0.93 of its range at 0.3 V at fs, 105 C (3.0 and
+       3.6 V) and 0.98 at tt, so a 5.4 mV P offset leaves about 0.4 mV at
+       0.1 V.
+     - Follower operating points at codes 0 and 63 at 0.1 V and 0.3 V (tt,
+       ss_cold, fs_hot, fs_hot_3v6, schematic core); the trim rows and the
+       function rows of every sign-off.
    * - DR-29
      - sf, 105 C, VDDA - 0.1 V: the N DAC's range is 0.81 of its range at
        VDDA - 0.3 V, so an N offset of 8 mV left 1.48 mV at the top.
      - low
-     - Open. Scaled to 3 sigma of the untrimmed spread (4.1 mV), the
-       residual there is about 0.8 mV.
-     - In-loop trim runs in the review; listed in signoff/pending as
-       dr29_sf_top_range.
+     - Accepted. The top error stays under the function row's 2 mV for an
+       N offset of 8 mV, 5.8 sigma of the untrimmed spread; scaled to
+       3 sigma (4.1 mV) it is about 0.8 mV.
+     - In-loop trim runs in the review.
 
 2 Crossing runs
 ===============
@@ -836,5 +841,5 @@ whole) were not run at any crossing. The block testbenches ran on the
 schematic, and the cmsweep and resolve decks held the extracted core, all
 with nominal devices and no mismatch samples. The two logic-rail crossings
 of section 2.6 were not repeated. Of the cases of section 2.9, DR-13 stays
-open, and so do DR-28 and DR-29 of section 1.3, which were found in in-loop
-trim runs at the crossings.
+open. DR-28 and DR-29 of section 1.3, which were found in in-loop trim runs
+at the crossings, were mended and accepted.

@@ -88,7 +88,7 @@ make check      # runs the tests, draws the core, then `signoff run` on each con
 
 ## 4 Trim procedure
 
-In production the part is reset, `start` is pulsed and the logic runs its search in test mode: the chip's test bus shorts INP and INN to one source and opens the follower loop, TEST opens the Miller branches and switches on the comparator translator and the DACs' half-step cells. The P pair is trimmed at 0.3 V and the N pair at VDDA - 0.3 V, MSB first, one decision every 10 us (100 cycles of 10 MHz) with PARK high for the first 1 us. After 14 decisions (140 us) `done` rises, TEST, PARK and `cm_hi` fall and `trim_p`, `trim_n` hold the found codes until reset, so the trimmed follower can be measured before the codes are fused. After a reset with no search the logic drives the fused codes.
+In production the part is reset, `start` is pulsed and the logic runs its search in test mode: the chip's test bus shorts INP and INN to one source and opens the follower loop, TEST opens the Miller branches and switches on the comparator translator and the DACs' half-step cells. The P pair is trimmed at 0.3 V and the N pair at VDDA - 0.3 V, MSB first, one decision every 10 us (100 cycles of 10 MHz) with PARK high for the first 1 us. After 14 decisions (140 us) `done` rises, TEST, PARK and `cm_hi` fall and `trim_p`, `trim_n` hold the found codes until reset, so the trimmed follower can be measured before the codes are fused. After a reset with no search the logic drives the fused codes. The datasheet (section 8) gives the test-bus settings, the decision table, the fuse map and the check after fusing.
 
 ## 5 Layout of the repository
 
@@ -137,14 +137,14 @@ The rows are listed below from the VDDA side down. A and B are the two halves of
 
 ![Layout of fanrail_core](doc/core_layout.png)
 
-The figures below come from `signoff run signoff/fanrail_core.toml` of this revision, on the extracted core, with the bias block, output stage and trim DACs as schematics.
+The figures below come from `signoff run signoff/fanrail_core.toml` in the CI run of section 6, on the extracted core, with the bias block, output stage and trim DACs as schematics.
 
 | Figure | Value |
 |---|---|
-| Area | 172.2 x 324.0 um (55,773 um2) |
+| Area | 56,031 um2 |
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS, Magic and netgen | match |
-| core_gm_spread (at most 2.5) | 1.169 tt, 1.314 ss_cold, 1.220 ss_hot, 1.272 ff_cold, 1.193 ff_hot |
+| core_gm_spread (at most 2.5) | 1.171 tt, 1.325 ss_cold, 1.221 ss_hot, 1.275 ff_cold, 1.191 ff_hot |
 | Planted layout fault (body vias left out) | caught by LVS |
 
 Antenna and density rules were not run, and wire resistance is not extracted. The sense devices are drawn with fingers of half the netlist's width, so that each can be split across the common centroid. The matching is in one dimension only, within each row, and the wiring is not symmetric.
@@ -171,6 +171,45 @@ The follower offset's sensitivity to each device's threshold at tt puts the summ
 
 ## 9 Crossing runs and planted faults
 
-`make crossings` (outside CI) runs every block testbench at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's loop gain at the sf and fs crossings. The tables are in section 2 of the design review. The open cases are listed in `signoff/pending` (dr13_fade, park_resolve_crossings, crossing_core_headroom). The follower's UGF at sf, 105 C, VCM 2.9 V, first 12.6 MHz there, is 20.8 MHz with the make-up sources of this revision (extracted core, deck of the ss_hot run with the sf header).
+`make crossings` (outside CI) runs every block testbench at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's loop gain at the sf and fs crossings. The tables are in section 2 of the design review. Every cmsweep crossing meets ugf_min, phase_margin and ugf_spread; the lowest UGF is 21.2 MHz at sf, 105 C, 3.6 V, VCM 3.5 V, and the lowest phase margin 56.6 degrees at sf, -40 C (extracted core, decks of the locked corner of the same supply with the crossing's models). The whole amplifier's resolve bench made no wrong decision at the locked corners or at any crossing. The fade of the N correction at the P trim point (dr13_fade) is open and listed in `signoff/pending`. A design review found two trim-range cases at the hot sf and fs crossings: the P range at 0.1 V at fs, 105 C was mended (DR-28), and the N range near the top at sf, 105 C was accepted because it stays within the function row (DR-29).
 
-Three faults are planted, each a patch applied by signoff to a copy of the project. `tests/faults/fault_circuit.patch` enters the class-AB stack's NMOS replica as W=7.8 in place of W=78, and the quiescent row catches it (2.47 mA at tt, `signoff sim` of the iq bench on a patched copy, schematic core; the CI run of this revision reports the fault caught). `tests/faults/fault_layout.patch` leaves out the body vias where the body is the source, and LVS catches it. `tests/faults/fault_circuit_model.patch` enters the top level's GP wire load as 20p in place of 20f, which the model's block runs do not include, and the model_ugf row catches it (40.0 % at tt and 47.5 % at ss_hot, `signoff sim` of the model bench on a patched copy, extracted core).
+Four faults are planted, each a patch applied by signoff to a copy of the project, and every one was caught in the CI run of section 6:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| fault_circuit | the class-AB stack's NMOS replica entered as W=5.2 in place of W=52 | quiescent, 2.26 mA at tt |
+| fault_circuit_model | the top level's GP wire load entered as 20p in place of 20f, which the model's block runs do not include | model_ugf, 25 to 48 % over the five corners |
+| fault_layout | the body vias left out where the body is the source (signoff/fanrail_core.toml) | LVS |
+| fault_logic | the N search's bit index in rtl/fanrail_trim.sv counted up from the LSB in place of down from the MSB | logic_bench, 1089 failures |
+
+## 10 Error and noise model
+
+`model/fanrail_model.py` is the follower's small-signal model: the core's gm against common mode with its split between GP and GN and the poles of the source and the folding nodes, the output stage as a three-node circuit with both Miller branches (Cc, Rz and the switches), the class-AB pair, the output devices and the load. It also holds the offset before and after trim, with each DAC's correction following its own pair's sense current, and the input noise density from `.noise`. The sign-off bench `model` runs its own block simulations at the corner through the sign-off header and netlist (core gm and output conductance at nine common modes, the output stage's gain and poles, trim-point operating points, `.noise`), fits the model, and compares its UGF with a three-point double-injection run of the transistors at 0.1 V, mid-supply and VDD - 0.1 V. At tt it also trims a part that carries 4.14 mV (3 sigma of the 200-seed spread) at 27 C and takes the offsets at -40 C and 105 C with those codes (drift). `model/sar.py` runs a 12-bit, 1 MS/s SAR ADC (2 pF through 500 Ohm, 250 ns acquisition) over one million random full-scale samples from a fixed seed, driven through the follower, with settling from the previous sample, the sampled noise, the trimmed offset and its shift with common mode.
+
+## 11 Trim logic: bench, reset test and flow
+
+The logic bench (`benches/logic/`, command bench `logic`) runs fanrail_trim in Icarus against a behavioural amplifier and comparator with a signed offset for each pair, and compares every output with a reference model of the search in the middle of every clock cycle. Its cases are 400 fixed-seed offsets, a null 0.01 step below and above every code boundary of both pairs, the range ends and beyond, reset and start during a search, and the fused codes after a reset with no search (design review, section 1.2). The reset test drives reset with every input unknown, then random, and counts outputs that are X or Z after reset.
+
+`flow/run_flow.sh` (command bench `flow`, or `make flow`) runs the stock OpenROAD flow under `$FLOW_HOME` on the logic for sky130hd at 10 MHz. Synthesis maps to the typical Liberty and every later step times and repairs at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners together, with a 5 % derate on early and late paths. Slack is read from a per-corner report written after the final parasitics are loaded, and the routing violations from the detailed router's last pass. Hold includes the removal check of the asynchronous reset, and setup includes recovery. The flow writes only under `build/flow`.
+
+The figures of the model bench in the CI run of section 6 are below, at tt and as the worst over the five corners.
+
+| Figure | tt | Worst | Where |
+|---|---|---|---|
+| model_ugf (largest UGF error of the three points) | 6.0 % | 7.0 % | ss_hot |
+| drift (stretch, 4.14 mV trimmed at 27 C) | 17.9 uV/C, not met | | tt only |
+| SAR sampling error, rms | 0.14 LSB | 9.35 LSB | ss_cold |
+| SAR sampling error, worst of one million samples | 2.7 LSB | 334 LSB | ss_cold |
+
+The drift misses its stretch limit because each DAC's correction follows its pair's sense current over the pair's gm, which grows with absolute temperature in weak inversion: a 4 mV correction alone moves by about 13 uV/C. The SAR error at ss_cold comes from falling full-scale steps, which the follower slews at about 10 V/us there. The model's large-signal settling follows the transistors' full-scale steps within 30 % or 1 LSB at ss_cold, ss_hot and ff_hot, but not the slow last 0.3 V of a falling step at tt and ff_cold (sar_falling_step in `signoff/pending`, three attempts in the design notes).
+
+The logic and flow figures of the same run are below.
+
+| Figure | Value |
+|---|---|
+| Logic bench cases, failures | 578 cases, 0 failures |
+| Outputs unknown after reset | 0 |
+| Setup slack, slow and fast corners | 58.62 ns (slow) |
+| Hold slack, slow and fast corners | 0.097 ns (fast, removal of rst_n) |
+| Violations after detailed routing | 0 |
+
