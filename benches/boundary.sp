@@ -10,8 +10,9 @@ Fanrail in-loop trim with the P null just below a code boundary
 
 * planted input offset in series with INN
 * At tt with nominal devices the P null sits at code 31.15 and a code moves the
-* 0.3 V offset by 0.297 mV, so -2.90 mV puts the null at code 40.9, where a
-* search that only keeps or drops each bit would end on 40, 0.9 of a step away.
+* 0.3 V offset by about 0.30 mV, so -2.90 mV puts the null near code 40.8,
+* where a search that only keeps or drops each bit would end on 40, 0.8 of a
+* step away.
 .param vos_plant=-2.90m
 Vplant inn_dut inn dc {vos_plant}
 Xdut vdda 0 vccd inp inn_dut out iref test park tp0 tp1 tp2 tp3 tp4 tp5

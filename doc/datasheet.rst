@@ -29,7 +29,7 @@ section 6 says otherwise.
 
 * Input and output from 0.1 V to VDDA - 0.1 V, VDDA 3.0 to 3.6 V
 * Unity-gain frequency of 24 MHz or more into 5 pF and 10 kOhm
-* Phase margin of 57.6 degrees or more, gain margin of 6.6 dB or more
+* Phase margin of 57.8 degrees or more, gain margin of 6.6 dB or more
 * Offset after trim below 0.5 mV at both trim points (20 mismatch samples)
 * Self-trim in 140 us with a 10 MHz clock, two 6-bit codes for fusing
 * Quiescent current of 0.91 mA at 3.3 V and 27 C
@@ -146,16 +146,16 @@ bench that made it.
 Parameter                       Conditions                               Min    Typ    Max    Unit     Source and bench
 ==============================  =======================================  =====  =====  =====  =======  =======================
 Open-loop DC gain               follower operating point at mid-supply   73.2   84.0   92.1   dB       extracted core, gain
-Unity-gain frequency            lowest over VCM 0.1 V to VDDA - 0.1 V    24.3   34.3   46.6   MHz      extracted core, cmsweep
-Phase margin                    lowest over the same sweep               57.6   65.0   70.6   deg      extracted core, cmsweep
-Gain margin                     lowest over the same sweep               6.67   8.38   8.73   dB       extracted core, cmsweep
-UGF spread                      highest over lowest UGF of the sweep     1.23   1.23   1.34            extracted core, cmsweep
-Settling time to 1 mV           1.0 V to 2.3 V step, 1 ns edge           65.6   75.6   101.4  ns       extracted core, settle
+Unity-gain frequency            lowest over VCM 0.1 V to VDDA - 0.1 V    24.3   34.2   46.5   MHz      extracted core, cmsweep
+Phase margin                    lowest over the same sweep               57.8   65.0   70.6   deg      extracted core, cmsweep
+Gain margin                     lowest over the same sweep               6.68   8.39   8.75   dB       extracted core, cmsweep
+UGF spread                      highest over lowest UGF of the sweep     1.23   1.23   1.35            extracted core, cmsweep
+Settling time to 1 mV           1.0 V to 2.3 V step, 1 ns edge           65.8   75.7   101.6  ns       extracted core, settle
 Quiescent current               whole IP, OUT at mid-supply                     0.91          mA       extracted core, iq
-Start-up time                   supplies and IREF ramped in 1 us         0.98   0.98   1.02   us       extracted core, startup
+Start-up time                   supplies and IREF ramped in 1 us         1.01   1.01   1.02   us       extracted core, startup
 Input noise density             100 kHz, from .noise                     17.2   22.1   25.3   nV/rtHz  extracted core, noise
 Follower error after trim       0.1, 0.3, mid, VDDA - 0.3, VDDA - 0.1 V  0.057  0.104  0.563  mV       extracted core, whole
-Offset drift after a 27 C trim  4.14 mV trimmed, -40 C to 105 C                 17.9          uV/C     model at tt
+Offset drift after a 27 C trim  4.14 mV trimmed, -40 C to 105 C                 18.7          uV/C     model at tt
 ==============================  =======================================  =====  =====  =====  =======  =======================
 
 The offset figures below come from the trim bench's 20 fixed-seed mismatch
@@ -165,13 +165,13 @@ loop closed) and from the boundary bench with nominal devices.
 ====================================  ====================================  ===========  =====  ====  ========================
 Parameter                             Conditions                            Worst of 20  Sigma  Unit  Source and bench
 ====================================  ====================================  ===========  =====  ====  ========================
-Offset after trim                     VCM 0.3 V (P pair)                    0.20                mV    extracted core, trim
-Offset after trim                     VCM VDDA - 0.3 V (N pair)             0.25                mV    extracted core, trim
-Offset after trim                     mid-supply, both pairs                0.30                mV    extracted core, trim
-Offset after trim                     VDDA - 0.1 V                          0.27                mV    extracted core, trim
-Offset before trim                    VCM 0.3 V, codes at mid-scale                      0.91   mV    extracted core, trim
-Offset before trim                    VCM VDDA - 0.3 V, codes at mid-scale               1.34   mV    extracted core, trim
-Offset after trim, null at code 40.9  VCM 0.3 V, nominal devices            0.027               mV    extracted core, boundary
+Offset after trim                     VCM 0.3 V (P pair)                    0.17                mV    extracted core, trim
+Offset after trim                     VCM VDDA - 0.3 V (N pair)             0.21                mV    extracted core, trim
+Offset after trim                     mid-supply, both pairs                0.29                mV    extracted core, trim
+Offset after trim                     VDDA - 0.1 V                          0.22                mV    extracted core, trim
+Offset before trim                    VCM 0.3 V, codes at mid-scale                      1.42   mV    extracted core, trim
+Offset before trim                    VCM VDDA - 0.3 V, codes at mid-scale               1.02   mV    extracted core, trim
+Offset after trim, null at code 40.8  VCM 0.3 V, nominal devices            0.050               mV    extracted core, boundary
 ====================================  ====================================  ===========  =====  ====  ========================
 
 The model's figures below come from the model bench of the same run, which
@@ -179,17 +179,17 @@ fits its parameters to block runs at each corner. The SAR record is a
 12-bit, 1 MS/s SAR ADC whose 2 pF sampling capacitor is connected to OUT
 through 500 Ohm for 250 ns, over one million random full-scale inputs.
 
-==========================================  =====  =====  =====  ====  ==========================
-Parameter                                   Min    Typ    Max    Unit  Source and bench
-==========================================  =====  =====  =====  ====  ==========================
-Model UGF error against the transistors     3.7    6.0    7.0    %     model, extracted core
-Trim step at the P trim point                      0.295         mV    model at tt
-Trim step at the N trim point                      0.234         mV    model at tt
-SAR sampling error, rms                     0.12   0.14   9.35   LSB   model
-SAR sampling error, worst of the record     0.62   2.69   334    LSB   model
-Falling slew rate into the SAR network      10.2   13.6   17.9   V/us  extracted core, model bench
-Rising slew rate into the SAR network       21.5   27.8   37.4   V/us  extracted core, model bench
-==========================================  =====  =====  =====  ====  ==========================
+=======================================  ====  =====  ====  ====  ===========================
+Parameter                                Min   Typ    Max   Unit  Source and bench
+=======================================  ====  =====  ====  ====  ===========================
+Model UGF error against the transistors  3.8   6.1    7.0   %     model, extracted core
+Trim step at the P trim point                  0.298        mV    model at tt
+Trim step at the N trim point                  0.234        mV    model at tt
+SAR sampling error, rms                  0.11  0.13   8.44  LSB   model
+SAR sampling error, worst of the record  0.64  2.58   315   LSB   model
+Falling slew rate into the SAR network   10.2  13.6   17.9  V/us  extracted core, model bench
+Rising slew rate into the SAR network    21.4  27.7   37.3  V/us  extracted core, model bench
+=======================================  ====  =====  ====  ====  ===========================
 
 Note that a falling full-scale step is slew-limited near 10 V/us at
 ss_cold, so an input that falls by most of the range between two samples
@@ -349,14 +349,15 @@ extracted.
 11 Open items
 =============
 
-The items below are not met or not built, each with its reason. They are
+The items below are not met, each with its reason. The two stretch rows
+are printed by every sign-off and gate nothing, and the other two are
 listed in signoff/pending.
 
 ==========================  ===============================================================
 Item                        State and reason
 ==========================  ===============================================================
 Noise (stretch)             25.3 nV/rtHz at ff_hot against 20 nV/rtHz; printed, gates nothing
-Drift (stretch)             17.9 uV/C from the model against 5 uV/C: each DAC's correction
+Drift (stretch)             18.7 uV/C from the model against 5 uV/C: each DAC's correction
                             grows with absolute temperature, as its pair's gm/I falls
 dr13_fade                   0.3 V null moves 0.13 mV (sf, 105 C) and 0.35 mV (fs, 105 C)
                             with the N code, against 0.05 mV; three attempts, out of reach

@@ -59,10 +59,10 @@ specification, without simulation, and were then checked on the circuit.
        step at most 0.30 mV.
      - trim rows over 20 samples run in every sign-off. The boundary bench
        (row trim_boundary, at most 0.15 mV, half a step) plants -2.90 mV in
-       series with INN, which puts the P null at code 40.9 at tt; the search
-       ends on 41 with 0.027 mV left (extracted core, ``signoff sim`` at
-       tt), where a sign-only search would leave about
-       0.27 mV. At logic
+       series with INN, which puts the P null near code 40.8 at tt; the
+       search ends on 41 with 0.050 mV left (extracted core, CI run of
+       README section 6), where a sign-only search would leave about
+       0.25 mV. At logic
        level the logic bench (row logic_bench) places a null 0.01 step
        below and above each of the 63 code boundaries on both pairs and
        expects the nearest code (section 1.2).

@@ -37,16 +37,16 @@ The table below gives each row of the specification with its worst figure over t
 |---|---|---|---|---|---|
 | dc_gain | gain.dc_gain_db | at least 70 dB | 73.2 dB | ff_hot | extracted core |
 | ugf_min | cmsweep.ugf_min_mhz | at least 20 MHz | 24.3 MHz | ss_hot | extracted core |
-| phase_margin | cmsweep.pm_min_deg | at least 55 deg | 57.6 deg | ff_cold | extracted core |
-| ugf_spread | cmsweep.ugf_ratio | at most 2.5 | 1.34 | ff_hot | extracted core |
-| settling | settle.t_1mv_ns | at most 150 ns | 101.4 ns | ss_cold | extracted core |
-| offset_trimmed_lo | trim.vos_lo_mv | at most 0.5 mV | 0.20 mV | tt sample 20 | extracted core |
-| offset_trimmed_hi | trim.vos_hi_mv | at most 0.5 mV | 0.25 mV | tt sample 2 | extracted core |
-| offset_untrimmed_lo | trim.vos_untrimmed_lo_mv (sigma) | recorded | 0.91 mV | tt, sigma of 20 samples | extracted core |
-| offset_untrimmed_hi | trim.vos_untrimmed_hi_mv (sigma) | recorded | 1.34 mV | tt, sigma of 20 samples | extracted core |
+| phase_margin | cmsweep.pm_min_deg | at least 55 deg | 57.8 deg | ff_cold | extracted core |
+| ugf_spread | cmsweep.ugf_ratio | at most 2.5 | 1.35 | ff_hot | extracted core |
+| settling | settle.t_1mv_ns | at most 150 ns | 101.6 ns | ss_cold | extracted core |
+| offset_trimmed_lo | trim.vos_lo_mv | at most 0.5 mV | 0.17 mV | tt sample 13 | extracted core |
+| offset_trimmed_hi | trim.vos_hi_mv | at most 0.5 mV | 0.21 mV | tt sample 5 | extracted core |
+| offset_untrimmed_lo | trim.vos_untrimmed_lo_mv (sigma) | recorded | 1.42 mV | tt, sigma of 20 samples | extracted core |
+| offset_untrimmed_hi | trim.vos_untrimmed_hi_mv (sigma) | recorded | 1.02 mV | tt, sigma of 20 samples | extracted core |
 | quiescent | iq.iq_ma | at most 1.7 mA | 0.91 mA | tt | extracted core |
 | noise (stretch) | noise.en_100k_nv | at most 20 nV/rtHz | 25.3 nV/rtHz, not met (17.2 to 25.3 over the corners, 22.1 at tt) | ff_hot | extracted core |
-| drift (stretch) | model.drift_uv_per_c | at most 5 uV/C | 17.9 uV/C, not met | tt | model, block runs on the extracted core |
+| drift (stretch) | model.drift_uv_per_c | at most 5 uV/C | 18.7 uV/C, not met | tt | model, block runs on the extracted core |
 | function_tt | whole.err_max_mv | at most 1.0 mV | 0.104 mV | tt | extracted core |
 | function | whole.err_max_mv | at most 2.0 mV | 0.56 mV | ff_hot | extracted core |
 | startup | startup.t_start_us | at most 10 us | 1.02 us | ss_hot | extracted core |
@@ -61,13 +61,13 @@ The project's own rows, from the same run, are below. They cover cases found in 
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| offset_trimmed_mid (trim.vos_mid_mv) | at most 1.0 mV | 0.30 mV | tt sample 3 | extracted core |
-| offset_trimmed_top (trim.vos_top_mv) | at most 1.0 mV | 0.27 mV | tt sample 2 | extracted core |
-| trim_boundary (boundary.vos_lo_mv) | at most 0.15 mV | 0.027 mV | tt | extracted core |
+| offset_trimmed_mid (trim.vos_mid_mv) | at most 1.0 mV | 0.29 mV | tt sample 5 | extracted core |
+| offset_trimmed_top (trim.vos_top_mv) | at most 1.0 mV | 0.22 mV | tt sample 3 | extracted core |
+| trim_boundary (boundary.vos_lo_mv) | at most 0.15 mV | 0.050 mV | tt | extracted core |
 | park_resolve (resolve.wrong_decisions) | 0 | 0 | tt | extracted core |
-| gain_margin (cmsweep.gain_margin_min_db) | at least 6 dB | 6.67 dB | ss_cold | extracted core |
+| gain_margin (cmsweep.gain_margin_min_db) | at least 6 dB | 6.68 dB | ss_cold | extracted core |
 
-Other figures of the same run are recorded without a limit. The test-mode open-loop gain at mid-supply (gain.olgain_lo_db, gain.olgain_hi_db) is lowest at ff_hot, 78.6 and 71.4 dB, against the plan's 86 dB. 10 mV steps at twelve common modes overshoot by up to 11.0 % (ff_cold, VCM 1.8 V; 6.3 % at ss_cold, settle.small_overshoot_pct). The model's SAR sampling error over one million samples is 0.14 LSB rms at tt and 9.3 LSB rms at ss_cold, where a falling full-scale step is slew-limited to 10 V/us and leaves up to 334 LSB after 250 ns of acquisition (model bench, section 10). The noise figure is the sum of every device with positive noise power (tools/noise_split.py); the kit gives a fully-on nfet_g5v0d10v5 negative noise power, and the bench prints that power and each Miller switch's share beside the figure.
+Other figures of the same run are recorded without a limit. The test-mode open-loop gain at mid-supply (gain.olgain_lo_db, gain.olgain_hi_db) is lowest at ff_hot, 78.7 and 71.4 dB, against the plan's 86 dB. 10 mV steps at twelve common modes overshoot by up to 10.8 % (ff_cold, VCM 1.8 V; 6.3 % at ss_cold, settle.small_overshoot_pct). The model's SAR sampling error over one million samples is 0.13 LSB rms at tt and 8.4 LSB rms at ss_cold, where a falling full-scale step is slew-limited to 10 V/us and leaves up to 315 LSB after 250 ns of acquisition (model bench, section 10). The noise figure is the sum of every device with positive noise power (tools/noise_split.py); the kit gives a fully-on nfet_g5v0d10v5 negative noise power, and the bench prints that power and each Miller switch's share beside the figure.
 
 The follower's UGF and phase margin over the common-mode sweep are plotted below (`make datasheet` after a sign-off run; the datasheet holds the other curves).
 
@@ -107,15 +107,17 @@ In production the part is reset, `start` is pulsed and the logic runs its search
 
 ## 6 Continuous integration
 
-`.ci/run` installs what it uses (apt packages where missing, Python packages into `.venv`), checks that ngspice, Icarus Verilog, Magic, `signoff` and the SKY130 kit are present, prints `signoff/pending` and calls `make check`, which runs the tests, draws the core and runs `signoff run` on both configurations. It passes with an empty HOME and prints its own CPU time (user and system, with its children) and wall time at the end. A run on a clean clone of this revision, on an otherwise idle 8-core machine, ended `SIGNOFF OPEN fanrail` and `SIGNOFF PASS fanrail_core` and took 1143 s of wall time and 7492 s (125 core-minutes) of CPU, within the 30-minute aim and the 150 core-minutes, so a 2-core machine needs about an hour. An earlier run of the same circuit with other simulations on the machine took 1330 s and 146 core-minutes, because eight runs at once slow each other down.
+`.ci/run` installs the system packages that it uses where they are missing, checks that ngspice, Icarus Verilog, Magic, Yosys, OpenROAD, KLayout, `signoff`, the SKY130 kit and the OpenROAD flow scripts are present, prints `signoff/pending` and calls `make check`, which creates `.venv` from `requirements.txt`, runs the tests, draws the core and runs `signoff run` on both configurations. It passes with an empty HOME and prints its own CPU time (user and system, with its children) and wall time at the end.
 
-The three slowest benches of the earlier run are below, as the time of one run with eight runs at once.
+A run on a clean clone of the circuit of this revision (the commit before the documentation of its figures), on an otherwise idle 8-core machine, ended `SIGNOFF PASS fanrail` and `SIGNOFF PASS fanrail_core`, with every planted fault caught, and took 941 s of wall time and 5716 s (95 core-minutes) of CPU, within the 60 minutes and 150 core-minutes of the specification and near its 30-minute aim, so a 2-core machine needs about 50 minutes. The three slowest benches of that run are below, as the time of one run with eight runs at once.
 
 | Bench | Runs | Time a run | Core-minutes |
 |---|---|---|---|
-| trim (in-loop trim search, 171 us) | 20 samples at tt | 296 s | 98.7 |
-| whole (the same deck) | 5 corners | 300 s | 25.0 |
-| cmsweep (65 to 69 points, two followers) | 5 corners | 141 s | 11.8 |
+| trim (in-loop trim search, 171 us) | 20 samples at tt | 127 s | 42 |
+| cmsweep (57 to 69 points, two followers) | 5 corners | 206 s | 17 |
+| whole (the trim deck at every corner) | 5 corners | 113 s | 9 |
+
+The trim deck's clock is a sine source through 1 kOhm into the logic's bridge; a pulse clock's breakpoints held the time step near 5 ns and the same CI took 167 core-minutes (design notes, section 2.3).
 
 ## 7 Core layout
 
@@ -151,23 +153,23 @@ Antenna and density rules were not run, and wire resistance is not extracted. Th
 
 ## 8 Offset, trim range and mismatch
 
-`make mismatch` (outside CI) runs 200 fixed-seed mismatch samples of the untrimmed follower at tt, codes at mid-scale, each from a 12 us transient, and the DAC's range at three corners with nominal devices. The run below is on the schematic of this revision (the core's netlist without wire loads), 2 minutes 18 seconds on four workers.
+`make mismatch` (outside CI) runs 200 fixed-seed mismatch samples of the untrimmed follower at tt, codes at mid-scale, each from a 12 us transient, and the DAC's range at three corners with nominal devices. The run below is on the schematic of this revision (the core's netlist without wire loads), 3 minutes 22 seconds on four workers.
 
 | Input | Mean | Sigma | Worst | Inside the DAC's reach |
 |---|---|---|---|---|
-| 0.3 V (P pair) | -0.21 mV | 1.36 mV | -3.78 mV | 100 % |
-| 1.65 V (both corrections) | 0.20 mV | 1.39 mV | 4.46 mV | 100 % |
-| 3.0 V (N pair) | 0.19 mV | 1.38 mV | 4.35 mV | 100 % |
+| 0.3 V (P pair) | -0.21 mV | 1.36 mV | -3.77 mV | 100 % |
+| 1.65 V (both corrections) | 0.18 mV | 1.41 mV | 4.51 mV | 100 % |
+| 3.0 V (N pair) | 0.15 mV | 1.40 mV | 4.38 mV | 100 % |
 
-The DAC's range, code 0 to code 63, is referred to the input below, with half of it over the tt sigma at that trim point. The step at the P trim point at tt is 0.29 mV.
+The DAC's range, code 0 to code 63, is referred to the input below, with half of it over the tt sigma at that trim point. The step at the P trim point at tt is 0.30 mV.
 
 | Corner | P range at 0.3 V | N range at VDD - 0.3 V | P in sigma | N in sigma |
 |---|---|---|---|---|
-| tt | 18.57 mV | 15.10 mV | 6.82 | 5.48 |
-| ss_cold | 13.71 mV | 11.42 mV | 5.03 | 4.14 |
-| ff_hot | 25.37 mV | 19.19 mV | 9.32 | 6.96 |
+| tt | 18.72 mV | 15.02 mV | 6.87 | 5.37 |
+| ss_cold | 13.64 mV | 11.37 mV | 5.01 | 4.07 |
+| ff_hot | 25.96 mV | 19.08 mV | 9.54 | 6.82 |
 
-The follower offset's sensitivity to each device's threshold at tt puts the summing stage (folding sources, bottom mirror, make-up sources, cascodes) at 0.76 mV sigma referred to the P pair and 0.70 mV referred to the N pair, over the 0.4 mV goal. The bottom mirror dominates, and a larger one costs phase margin (design notes, section 2.2). Where both pairs conduct, each DAC's correction falls with its own pair's share of the gm, so the summing stage is no longer corrected twice at mid-supply (offset_trimmed_mid in section 2).
+The follower offset's sensitivity to each device's threshold at tt, run on the schematic of an earlier revision (make-up sources at five sense units), puts the summing stage (folding sources, bottom mirror, make-up sources, cascodes) at 0.76 mV sigma referred to the P pair and 0.70 mV referred to the N pair, over the 0.4 mV goal; it was not run again. The bottom mirror dominates, and a larger one costs phase margin (design notes, section 2.2). Where both pairs conduct, each DAC's correction falls with its own pair's share of the gm, so the summing stage is no longer corrected twice at mid-supply (offset_trimmed_mid in section 2).
 
 ## 9 Crossing runs and planted faults
 
@@ -196,10 +198,10 @@ The figures of the model bench in the CI run of section 6 are below, at tt and a
 
 | Figure | tt | Worst | Where |
 |---|---|---|---|
-| model_ugf (largest UGF error of the three points) | 6.0 % | 7.0 % | ss_hot |
-| drift (stretch, 4.14 mV trimmed at 27 C) | 17.9 uV/C, not met | | tt only |
-| SAR sampling error, rms | 0.14 LSB | 9.35 LSB | ss_cold |
-| SAR sampling error, worst of one million samples | 2.7 LSB | 334 LSB | ss_cold |
+| model_ugf (largest UGF error of the three points) | 6.1 % | 7.0 % | ss_hot |
+| drift (stretch, 4.14 mV trimmed at 27 C) | 18.7 uV/C, not met | | tt only |
+| SAR sampling error, rms | 0.13 LSB | 8.44 LSB | ss_cold |
+| SAR sampling error, worst of one million samples | 2.6 LSB | 315 LSB | ss_cold |
 
 The drift misses its stretch limit because each DAC's correction follows its pair's sense current over the pair's gm, which grows with absolute temperature in weak inversion: a 4 mV correction alone moves by about 13 uV/C. The SAR error at ss_cold comes from falling full-scale steps, which the follower slews at about 10 V/us there. The model's large-signal settling follows the transistors' full-scale steps within 30 % or 1 LSB at ss_cold, ss_hot and ff_hot, but not the slow last 0.3 V of a falling step at tt and ff_cold (sar_falling_step in `signoff/pending`, three attempts in the design notes).
 
