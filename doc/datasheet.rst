@@ -219,9 +219,10 @@ corners, is below (settle bench, 1 ns edge through 1 kOhm).
 
 .. image:: datasheet_settle.png
 
-The input noise density of the follower at mid-supply, from ``.noise``, is
-below. The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise
-power, so the Miller switches' share reads slightly low.
+The noise density at the output of the follower at mid-supply, from
+``.noise``, is below. The follower has unity gain, so below its UGF this is
+the input noise. The kit gives a fully-on nfet_g5v0d10v5 a negative thermal
+noise power, so the Miller switches' share reads slightly low.
 
 .. image:: datasheet_noise.png
 

@@ -179,7 +179,7 @@ def plot_noise(plt, run, output):
         axis.loglog([row[0] for row in rows], [1e9 * row[1] for row in rows], label=corner)
     axis.axvline(100e3, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.set_ylabel("output noise of the follower (nV/rtHz)")
     finish(figure, axis, output)
 
 
