@@ -226,8 +226,9 @@ noise power, so the Miller switches' share reads slightly low.
 
 .. image:: datasheet_noise.png
 
-The follower offset at both trim points before and after the in-loop trim,
-over the 20 mismatch samples at tt, is below (trim bench).
+The follower offset at both trim points before the in-loop trim (signed)
+and after it (magnitude), over the 20 mismatch samples at tt, is below
+(trim bench).
 
 .. image:: datasheet_offset.png
 
