@@ -30,8 +30,8 @@ specification, without simulation, and were then checked on the circuit.
        at its kit value.
      - cmsweep at ss_cold (ugf_min, ugf_spread) runs in every sign-off. The
        core bench of signoff/fanrail_core.toml prints the lowest total input
-       gm over the sweep on the extracted core (CI run of this revision:
-       1448 uS at ss_cold, 989 uS at ss_hot, so no dead zone). The headroom
+       gm over the sweep on the extracted core (CI run of README section 6:
+       1449 uS at ss_cold, 989 uS at ss_hot, so no dead zone). The headroom
        sum of the first-cut core testbench was 2.66 V at ss_cold against
        2.90 V. The crossing runs are in section 2: no dead zone at any
        crossing (lowest total gm 0.81 mS, core block bench, schematic).
@@ -83,9 +83,9 @@ specification, without simulation, and were then checked on the circuit.
      - Threshold at mid-supply, open-loop gain of at least 86 dB in test
        mode at both trim points.
      - gain bench prints olgain_lo_db and olgain_hi_db (test mode, OUT held
-       at mid-supply) in every sign-off. CI run of this revision, extracted
-       core: 92.5 and 82.6 dB at tt, 75.3 and 71.4 dB at ff_hot, below the
-       86 dB of the plan (DR-17).
+       at mid-supply) in every sign-off. CI run of README section 6,
+       extracted core: 93.8 and 82.2 dB at tt, 78.7 and 71.4 dB at ff_hot,
+       below the 86 dB of the plan (DR-17).
    * - DR-7
      - VDDA 3.6 V with VCCD 1.62 V, ss, -40 C: the up-translator may never
        flip.
@@ -140,10 +140,10 @@ specification, without simulation, and were then checked on the circuit.
        falls as the N pair turns on (total gm within 1.17 to 1.31 of its
        lowest value over the sweep, core bench on the extracted core).
      - cmsweep at every corner on the extracted core (rows ugf_min,
-       phase_margin, ugf_spread): lowest phase margin 56.0 degrees at
-       ss_cold in the CI run of this revision. settle prints the overshoot
-       of 10 mV steps at twelve common modes (up to 16 % at ss_cold; the
-       gain_margin row, 4.58 dB against 6 dB, is listed as unmet).
+       phase_margin, ugf_spread): lowest phase margin 57.8 degrees at
+       ff_cold in the CI run of README section 6. settle prints the
+       overshoot of 10 mV steps at twelve common modes (up to 10.8 % at
+       ff_cold), and the gain_margin row holds 6 dB (6.68 dB at ss_cold).
    * - DR-12
      - Trim range about plus and minus 8.7 mV at the P point against an
        untrimmed sigma of 2.8 to 3.2 mV: about 3 sigma.
@@ -173,8 +173,8 @@ specification, without simulation, and were then checked on the circuit.
      - medium
      - Tails 1.8 times larger with Cc 1.45 times larger, and the fold
        cascodes at L = 0.5.
-     - cmsweep at every corner on the extracted core: 25.9 MHz at ss_hot in
-       the CI run of this revision.
+     - cmsweep at every corner on the extracted core: 24.3 MHz at ss_hot in
+       the CI run of README section 6.
    * - DR-15
      - The Miller switches are fully-on g5v0d10v5 NMOS, which the kit gives
        negative noise power, so the noise figure can read low.
@@ -196,7 +196,8 @@ specification, without simulation, and were then checked on the circuit.
      - Not raised. The gain bench prints olgain_lo_db and olgain_hi_db; the
        term it adds at a trim point is 1.35 V over that gain, 0.24 mV at
        75 dB and 0.36 mV at 71.4 dB (ff_hot, N trim point). The
-       trimmed-offset rows run at tt, where the gains are 92.5 and 82.6 dB.
+       trimmed-offset rows run at tt, where the gains are 93.8 and 82.2 dB
+       (CI run of README section 6).
      - gain bench at every corner.
 
 1.1 Reviews of the core's change
@@ -511,8 +512,9 @@ side is a voltage limit because the overlap steal turns the P tail off from
 about 1.3 V of common mode at tt, well before the tail runs out of
 headroom, so a current-based P crossing does not exist (the P pair's source
 sits at 2.2 V with VCM at 3.2 V). The table below comes from
-`tools/crossings.py --benches core` on the schematic of this revision with
-nominal devices.
+`tools/crossings.py --benches core` on the schematic with nominal devices,
+before the P sense diode was widened (DR-28); ``make crossings`` was not
+run again after that change.
 
 ===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ======
 Crossing     gm min (mS)  gm max (mS)  Ratio  ISP 0.1 V (uA)  ISN top (uA)  Branch min (uA)  N on (V)  P sat (V)  Misses
@@ -778,8 +780,9 @@ fs_hot       25.0           1.30        33.0           1.32   64.0          1.70
 fs_hot_3v6   25.8           1.25        34.5           1.34   65.1          1.80        none
 ===========  =============  ==========  =============  =====  ============  ==========  ======
 
-The table comes from ``make crossings`` of this revision on the extracted
-core, with the make-up sources at 5.5 sense units and Rz near 550 Ohm. The
+The table comes from ``make crossings`` on the extracted core, with the
+make-up sources at 5.5 sense units and Rz near 550 Ohm, before the P sense
+diode was widened (DR-28), which changes only the sense path. The
 supply parameters that the sign-off deck repeats after its control block
 now take the crossing's values too; before that fix a deck kept the supply
 of the locked corner that it came from, which matched for every crossing of
