@@ -357,6 +357,24 @@ they say extracted.
      - Levels of 5 us before the search and 4 us after it (171 us in all).
        At tt every printed offset moved by less than 1 uV against the
        longer deck and the codes were the same (31 and 33).
+   * - The core testbench's headroom check found no P-side crossing at tt
+       and at every crossing but the sf ones, so ``make crossings`` read it
+       as unreadable.
+     - The overlap steal turns the P tail off from about 1.3 V of common
+       mode, long before the tail runs out of headroom, so a current-based
+       P limit never occurs.
+     - The P side is now the common mode at which the P pair, at its full
+       tail current, would leave 0.3 V across its tail (vcm_p_sat). Every
+       crossing reads; the sides come closest at ss_cold (1.57 and
+       1.58 V).
+   * - A cmsweep deck swapped to sf, 105 C, 3.6 V ran at 3.0 V and gave the
+       same figures as the 3.0 V crossing.
+     - The sign-off deck repeats its supply parameters after the control
+       block, and the last ``.param`` wins, so only the header's vdd was
+       swapped.
+     - ``tools/crossings.py`` swaps those lines too, with a test; the
+       crossing tables were taken from decks of a locked corner of the same
+       supply, so they were not affected.
    * - CI took 167 core-minutes once the model, the flow and the boundary
        bench were added, over the 150 core-minutes of the specification;
        the trim deck still took about 300 s a run.

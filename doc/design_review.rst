@@ -165,9 +165,12 @@ specification, without simulation, and were then checked on the circuit.
        that corner the N pair itself still conducts at VCM = 0.3 V (0.38 uA
        in XMN1 on the previous revision), so ISN keeps about 1 percent of
        its full value and the correction fades with the pair's own current.
-       The 0.05 mV target is not met there.
-     - ``make fade`` (tt and sf, 105 C); listed in signoff/pending as
-       dr13_fade.
+       The 0.05 mV target is not met there, nor at fs, 105 C (0.35 mV,
+       DR-27). Three attempts are in the design notes (section 2.2); a
+       change of the search order (section 1.3) was not built, because
+       the specification fixes it.
+     - ``make fade`` (tt and sf, 105 C) and ``make crossings``; listed in
+       signoff/pending as dr13_fade, out of reach in the specified order.
    * - DR-14
      - ugf_min was 20.7 MHz at ss_hot before extraction.
      - medium

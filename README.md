@@ -146,7 +146,7 @@ The figures below come from `signoff run signoff/fanrail_core.toml` in the CI ru
 | Area | 56,031 um2 |
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS, Magic and netgen | match |
-| core_gm_spread (at most 2.5) | 1.171 tt, 1.325 ss_cold, 1.221 ss_hot, 1.275 ff_cold, 1.191 ff_hot |
+| core_gm_spread (at most 2.5) | 1.171 tt, 1.323 ss_cold, 1.221 ss_hot, 1.274 ff_cold, 1.191 ff_hot |
 | Planted layout fault (body vias left out) | caught by LVS |
 
 Antenna and density rules were not run, and wire resistance is not extracted. The sense devices are drawn with fingers of half the netlist's width, so that each can be split across the common centroid. The matching is in one dimension only, within each row, and the wiring is not symmetric.
@@ -173,7 +173,7 @@ The follower offset's sensitivity to each device's threshold at tt, run on the s
 
 ## 9 Crossing runs and planted faults
 
-`make crossings` (outside CI) runs every block testbench at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's loop gain at the sf and fs crossings. The tables are in section 2 of the design review. Every cmsweep crossing meets ugf_min, phase_margin and ugf_spread; the lowest UGF is 21.2 MHz at sf, 105 C, 3.6 V, VCM 3.5 V, and the lowest phase margin 56.6 degrees at sf, -40 C (extracted core, decks of the locked corner of the same supply with the crossing's models). The whole amplifier's resolve bench made no wrong decision at the locked corners or at any crossing. The fade of the N correction at the P trim point (dr13_fade) is open and listed in `signoff/pending`. A design review found two trim-range cases at the hot sf and fs crossings: the P range at 0.1 V at fs, 105 C was mended (DR-28), and the N range near the top at sf, 105 C was accepted because it stays within the function row (DR-29).
+`make crossings` (outside CI) runs every block testbench at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's loop gain at the sf and fs crossings. The tables are in section 2 of the design review. Every cmsweep crossing meets ugf_min, phase_margin and ugf_spread; the lowest UGF is 21.2 MHz at sf, 105 C, 3.6 V, VCM 3.5 V, and the lowest phase margin 56.6 degrees at sf, -40 C (extracted core, decks of the locked corner of the same supply with the crossing's models, run before the P sense diode was widened, which changes only the sense path). The whole amplifier's resolve bench made no wrong decision at the locked corners or at any crossing. The fade of the N correction at the P trim point (dr13_fade) is open and listed in `signoff/pending`. A design review found two trim-range cases at the hot sf and fs crossings: the P range at 0.1 V at fs, 105 C was mended (DR-28), and the N range near the top at sf, 105 C was accepted because it stays within the function row (DR-29).
 
 Four faults are planted, each a patch applied by signoff to a copy of the project, and every one was caught in the CI run of section 6:
 
