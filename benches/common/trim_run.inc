@@ -8,7 +8,8 @@ Vstart start_src 0 pwl(0 0 10.5u 0 10.502u {vccd} 11u {vccd} 11.002u 0)
 * follower input: untrimmed checks, then the trimmed levels
 Vfollow follow_src 0 pwl(0 0.3 5u 0.3 5.05u {vdd-0.3} 10u {vdd-0.3} 10.05u 0.3
 + 155u 0.3 155.05u {vdd/2} 159u {vdd/2} 159.05u {vdd-0.3} 163u {vdd-0.3} 163.05u {vdd-0.1}
-+ 167u {vdd-0.1} 167.05u 0.1)
++ 167u {vdd-0.1} 167.05u 0.1
++ 171.5u 0.1 171.55u 0.06 172u 0.06 187u {vdd-0.06} 202u 0.06)
 Rfollow follow_src follow 1k
 
 * trim common mode of the test bus, selected by cm_hi
@@ -32,13 +33,14 @@ xp a off b well sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.6 ps
 .ends bus_switch
 
 .csparam vccd_half={vccd/2}
+.csparam vdd_level={vdd}
 
 .control
 set num_threads=1
 save v(out) v(follow) v(done) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5)
 + v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(test) v(cmp)
 * step limit of 50 ns: the levels are read as averages over 2 us windows
-tran 10n 171u 0 50n
+tran 10n 202u 0 50n
 
 let err = v(out) - v(follow)
 
@@ -95,6 +97,53 @@ if vos_bot_mv > err_max_mv
 end
 let done_us = 1e6*done_at
 
+* error over the whole input range, trimmed
+* The input ramps from 0.06 V to VDD-0.06 V in 15 us and back. The mean of
+* the error on the way up and on the way down at the same input cancels the
+* loop's lag, which is near 1 mV at this rate.
+let ramp_start = 172u
+let ramp_time = 15u
+let ramp_low = 0.06
+let ramp_rate = (vdd_level - 2*ramp_low)/ramp_time
+let level = 0.1
+let xover_min = 1
+let xover_max = -1
+let xover_min_at = 0
+let xover_max_at = 0
+let xover_lag = 0
+let xover_points = 0
+while level le vdd_level - 0.1 + 1e-6
+  let t_up = ramp_start + (level - ramp_low)/ramp_rate
+  let t_down = ramp_start + ramp_time + (vdd_level - ramp_low - level)/ramp_rate
+  let e_up = 10
+  let e_down = 10
+  meas tran e_up find err at=$&t_up
+  meas tran e_down find err at=$&t_down
+  if abs(e_up) gt 1
+    echo "error: no ramp error at $&level V"
+    let xover_points = -1000
+  end
+  let e_static = (e_up + e_down)/2
+  let e_lag = abs(e_up - e_down)/2
+  let e_static_mv = 1000*e_static
+  echo "crossover vcm=$&level err_mv=$&e_static_mv"
+  if e_static lt xover_min
+    let xover_min = e_static
+    let xover_min_at = level
+  end
+  if e_static gt xover_max
+    let xover_max = e_static
+    let xover_max_at = level
+  end
+  if e_lag gt xover_lag
+    let xover_lag = e_lag
+  end
+  let xover_points = xover_points + 1
+  let level = level + 0.05
+end
+let crossover_span_mv = 1000*(xover_max - xover_min)
+let crossover_lag_mv = 1000*xover_lag
+
 echo "vos_untrimmed_lo_mv = $&vos_untrimmed_lo_mv"
 echo "vos_untrimmed_hi_mv = $&vos_untrimmed_hi_mv"
 echo "vos_lo_mv = $&vos_lo_mv"
@@ -110,4 +159,9 @@ echo "err_max_mv = $&err_max_mv"
 echo "code_p = $&code_p"
 echo "code_n = $&code_n"
 echo "done_us = $&done_us"
+echo "crossover_span_mv = $&crossover_span_mv"
+echo "crossover_min_at = $&xover_min_at"
+echo "crossover_max_at = $&xover_max_at"
+echo "crossover_lag_mv = $&crossover_lag_mv"
+echo "crossover_points = $&xover_points"
 .endc
