@@ -59,7 +59,7 @@ headers: $(VENV)
 
 # datasheet curves from the last sign-off run
 SIGNOFF_RUN ?= build/signoff
-CURVES      := settle noise offset model
+CURVES      := settle noise offset model step crossover
 
 datasheet: $(VENV)
 	$(PYTHON) tools/plot_cmsweep.py doc/cmsweep.png \

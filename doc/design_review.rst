@@ -453,6 +453,104 @@ was not built, because of DR-24.
        3 sigma (4.1 mV) it is about 0.8 mV.
      - In-loop trim runs in the review.
 
+1.4 Review of the built specification
+-------------------------------------
+
+The revision that met every row of the specification was reviewed by
+reading its netlists, benches, model and layout and by simulating the cases
+below on its schematic. The plan's sections on the large-signal drive of the
+SAR ADC, a programmable-gain mode and more drawn blocks were then reviewed
+by a reviewer who had no part in them. DR-31, DR-33, DR-34 and DR-36 belong
+to the programmable-gain mode, which is not built yet, so their runs do not
+exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - DR-30
+     - ss_cold, follower from 1 kOhm into 5 pF and 10 kOhm: a 2.9 V to
+       0.1 V step settles to 1 mV in 340 ns and is 318 mV off at 250 ns.
+       The rate falls from 21.7 V/us near the top to 5.0 V/us between 0.6
+       and 0.4 V, because only the top folding sources' 50 uA a side charge
+       both Miller capacitors. No row holds a falling step.
+     - high
+     - Slewing current of 150 uA each way that grows with the input
+       difference (section 1.5); rows for both slew rates, full-scale steps
+       into the SAR network both ways, a falling 1.3 V step, and the model's
+       SAR record.
+     - step bench (rows slew_rise, slew_fall, fullscale_rise,
+       fullscale_fall, settling_fall) and the model bench (sar_rms,
+       sar_worst) at every corner. STATE_DR30
+   * - DR-31
+     - User pin in non-inverting gain 2 with kit resistors, 10 mV step at
+       mid-supply: Rf = Rg = 50 kOhm overshoots 55 % at tt and 74 % at
+       ff_cold, because INN carries 0.55 pF.
+     - high
+     - Datasheet figures for the input capacitance and the largest
+       feedback resistance without a lead capacitor; the PGA's divider.
+     - A gain-2 bench with kit resistors; not built yet (programmable-gain
+       mode).
+   * - DR-32
+     - From an input held 0.3 V beyond a rail, stepped to mid-supply,
+       the follower needs 262 ns (bottom) and 238 ns (top) to 1 mV at
+       ss_cold, with OUT still for 60 to 100 ns while GP or GN comes back
+       from the rail across about 3.6 pF of output gate on 50 uA.
+     - medium
+     - Clamps that keep GP and GN within their working range (section
+       1.5).
+     - recovery bench (row recovery) at every corner. STATE_DR32
+   * - DR-33
+     - A PGA series switch at REF would need 2 Ohm at ss_hot; 100 um of
+       transmission gate gives 31 to 186 Ohm, a gain-16 error of 0.72 to
+       4.4 %.
+     - high
+     - The string opens at OUT with a transmission gate at VDDA levels.
+     - Gain-error rows of the programmable-gain mode; not built yet.
+   * - DR-34
+     - PGA string of 16 units of 1000 um2: phase margin 20.7, 31 and 54.9
+       degrees at gains 2, 4 and 8, from the string's own 1.7 to 2.0 pF.
+     - high
+     - A switched capacitive divider at the taps of gains 2, 4 and 8; a
+       string of about 72 kOhm or more.
+     - Phase-margin rows of the programmable-gain mode; not built yet.
+   * - DR-35
+     - The slewing current planned at 115 uA was sized on 4.6 pF; at the
+       cap-high slow corners the two MIM capacitors are 5.23 pF, so it
+       gives 22.0 V/us.
+     - medium
+     - 131 uA or more each way, about 150 uA with margin, held at ss_cold
+       and ss_hot.
+     - slew_rise and slew_fall rows at every corner. STATE_DR35
+   * - DR-36
+     - GAIN left set during the trim search fuses codes at the ends of
+       the range.
+     - medium
+     - TEST forces the string off inside the IP.
+     - A trim case with GAIN set; not built yet.
+   * - DR-37
+     - A folding source driven from the sense pairs cannot tell the input
+       difference, because each pair's two sense devices share one drain
+       and report the tail current only.
+     - medium
+     - The boost senses the pairs' own drains (section 1.5).
+     - slew_rise and slew_fall rows. STATE_DR37
+   * - DR-38
+     - Follower error against input common mode, nominal devices: a span
+       of 1.17 mV at ff_hot with mid-scale codes, and 0.55 mV with the codes
+       that null each pair (P 31, N 33), from a bump where the pairs cross
+       over and a slope across the N-only range. No row samples it.
+     - medium
+     - The folding currents balanced across the crossover (section 1.5).
+     - The trim and whole benches ramp the input over the whole range after
+       the in-loop trim (row crossover_span at every corner, and its span
+       over the trim bench's 20 samples recorded). STATE_DR38
+
 2 Crossing runs
 ===============
 

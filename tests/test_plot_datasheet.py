@@ -67,3 +67,26 @@ def test_model_curves_need_both_curves(tmp_path):
     path.write_text("not json")
     with pytest.raises(plot_datasheet.RunError):
         plot_datasheet.model_curves(path)
+
+
+def test_crossover_points_read_and_garbled_line_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("crossover vcm=0.1 err_mv=0.0215\ncrossover vcm=0.15 err_mv=-1.2e-2\n"
+                   "crossover_span_mv = 0.18\n")
+    assert plot_datasheet.crossover_points(log) == [(0.1, 0.0215), (0.15, -0.012)]
+    log.write_text("crossover vcm=0.1 err=0.02\n")
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.crossover_points(log)
+    log.write_text("crossover_span_mv = 0.18\n")
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.crossover_points(log)
+
+
+def test_step_window_from_the_edge():
+    rows = [[t * 1e-9, 0.0, t * 1e-9, 0.2 + t * 1e-3, t * 1e-9, 0.0] for t in range(990, 1500, 10)]
+    time, sample = plot_datasheet.step_window(rows, 1.0e-6)
+    assert time[0] == pytest.approx(0.0)
+    assert 390.0 <= time[-1] <= 400.0
+    assert sample[0] == pytest.approx(1.2)
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.step_window(rows, 5e-6)

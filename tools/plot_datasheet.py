@@ -12,6 +12,10 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 GM_POINT = re.compile(r"^point vcm=(\S+) gm_us=(\S+)\s*$")
+CROSSOVER_POINT = re.compile(r"^crossover vcm=(\S+) err_mv=(\S+)\s*$")
+STEP_RISE = 1.0e-6             # input edges of benches/step.sp
+STEP_FALL = 3.4e-6
+STEP_WINDOW = 400e-9
 
 
 class RunError(RuntimeError):
@@ -80,23 +84,41 @@ def trim_samples(run):
     return samples
 
 
-def gm_points(path):
-    """(vcm, gm in uS) of every point line of a core bench log."""
+def pairs(path, prefix, pattern):
+    """(x, y) of every line that starts with `prefix`; a garbled one fails."""
     lines = read_lines(path)
     rows = []
     for number, line in enumerate(lines, 1):
-        if not line.startswith("point "):
+        if not line.startswith(prefix):
             continue
-        match = GM_POINT.match(line)
+        match = pattern.match(line)
         if not match:
-            raise RunError(f"{path}:{number}: unparsed point line")
+            raise RunError(f"{path}:{number}: unparsed {prefix.strip()} line")
         try:
             rows.append((float(match.group(1)), float(match.group(2))))
         except ValueError as error:
             raise RunError(f"{path}:{number}: bad number") from error
     if not rows:
-        raise RunError(f"{path}: no point lines")
+        raise RunError(f"{path}: no {prefix.strip()} lines")
     return rows
+
+
+def gm_points(path):
+    """(vcm, gm in uS) of every point line of a core bench log."""
+    return pairs(path, "point ", GM_POINT)
+
+
+def crossover_points(path):
+    """(vcm, error in mV) of the trimmed follower's ramp in a trim deck log."""
+    return pairs(path, "crossover ", CROSSOVER_POINT)
+
+
+def step_window(rows, start):
+    """Time from `start` in ns and the sampled voltage, over the step window."""
+    window = [row for row in rows if start <= row[0] <= start + STEP_WINDOW]
+    if not window:
+        raise RunError(f"no samples after {start * 1e9:.0f} ns")
+    return [1e9 * (row[0] - start) for row in window], [row[3] for row in window]
 
 
 def model_curves(path):
@@ -203,8 +225,36 @@ def plot_offset(plt, run, output):
     figure.savefig(output, dpi=90)
 
 
+def plot_step(plt, run, output):
+    figure, (rise, fall) = plt.subplots(1, 2, figsize=(6, 3.2), sharex=True)
+    for corner in CORNERS:
+        rows = read_columns(Path(run, "step", corner, "step_wave.txt"), 6)
+        for axis, start in ((rise, STEP_RISE), (fall, STEP_FALL)):
+            time, sample = step_window(rows, start)
+            axis.plot(time, sample, label=corner, linewidth=1)
+    for axis, title in ((rise, "0.2 V to VDDA - 0.2 V"), (fall, "VDDA - 0.2 V to 0.2 V")):
+        axis.axvline(250, color="grey", linestyle="--", linewidth=0.8)
+        axis.set_title(title, fontsize=8)
+        axis.set_xlabel("time after the step (ns)")
+        axis.grid(alpha=0.3)
+    rise.set_ylabel("sampled voltage (V)")
+    rise.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def plot_crossover(plt, run, output):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        rows = crossover_points(Path(run, "whole", corner, "run.log"))
+        axis.plot([row[0] for row in rows], [row[1] for row in rows], label=corner)
+    axis.set_xlabel("input (V)")
+    axis.set_ylabel("follower error after trim (mV)")
+    finish(figure, axis, output)
+
+
 PLOTS = {"settle": plot_settle, "noise": plot_noise, "offset": plot_offset, "gm": plot_gm,
-         "model": plot_model}
+         "model": plot_model, "step": plot_step, "crossover": plot_crossover}
 
 
 def main(argv=None):
