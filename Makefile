@@ -5,7 +5,8 @@ PYTHON  := .venv/bin/python
 VENV    := .venv/requirements.stamp
 CONFIG  := signoff/fanrail.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := whole boundary gain cmsweep settle iq noise startup resolve model logic flow
+BENCHES := whole boundary cmsweep model step recovery gain settle iq noise startup resolve logic flow
+JOBS    ?= $(shell nproc)
 
 .PHONY: all venv rtl logic layout layout-png tables headers datasheet typical mismatch fade crossings test check clean
 
@@ -101,11 +102,10 @@ flow:
 tables: $(VENV)
 	$(PYTHON) tools/gmid_tables.py -o build/gmid
 
-# the whole circuit and every bench at tt, nominal devices
+# the whole circuit and every bench at tt, nominal devices, side by side
 typical: rtl layout $(VENV)
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/typical
+	@cat build/typical/spec/table.md
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q tests
