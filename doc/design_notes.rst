@@ -435,3 +435,51 @@ they say extracted.
      - A save list was in force.
      - ``delete all`` before the noise run, and the save list set again
        after it.
+
+3 Failures met in the large-signal work
+=======================================
+
+Each entry names the run that showed it. Figures are on the schematic unless
+they say extracted. The step bench feeds the follower through 1 kOhm with
+1 ns edges into the specification's load and the SAR network (2 pF of
+cap_mim_m3_1 through a transmission gate of about 500 Ohm).
+
+3.1 Slewing current
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Falling slew of 9.2 V/us at ss_cold and 13.0 to 17.9 V/us at the
+       other corners, and 210 mV left 250 ns after a full-scale fall at
+       ss_cold (step bench, extracted core of the landed revision).
+     - In a fall only the right top source and the make-up charge both
+       Miller capacitors: 50 uA where the P pair alone conducts.
+     - Slew boosts, below.
+   * - Boost mirror of 12 units into FOLDR and FOLDL: 16.0 V/us falling at
+       ss_cold, 56 of 120 uA delivered.
+     - 150 uA more through the top cascode lifts FOLDR to VDDA - 0.28 V,
+       and the boost's output device falls into triode.
+     - The boosts drive GP, and NREP for a rise, which sit 0.7 V or more
+       below VDDA.
+   * - NBIAS limit above the FBR-gated switch: about 5 of 10 uA per unit
+       at ss_hot.
+     - The switch in triode takes 0.09 V of the limit's VGS.
+     - Limit at the rail, switch above it.
+   * - Cross switch of W = 4 above its limit: 35 of 120 uA at ss_hot.
+     - A 3 kOhm switch.
+     - Limit at the rail, switch W = 8 below it.
+   * - Boosts from FBR and from a collapsed FOLDL only: 18.8 V/us falling
+       at ss_hot, 20.3 V/us at ss_cold.
+     - Through most of a fall from the top the steal holds the P tail off,
+       so FBR never rises, and FOLDL dips only 0.1 to 0.4 V because XMPL and
+       XMKL nearly match the N tail.
+     - A sensor of the bottom mirror's input current (the left branch
+       starved by XMN2) switches the same boost.
+   * - Starved-mirror boost with 12 units: 23.7 V/us falling at ss_cold.
+     - Too little current for the P-only part of the fall.
+     - 16 units (160 uA).
