@@ -483,3 +483,44 @@ cap_mim_m3_1 through a transmission gate of about 500 Ohm).
    * - Starved-mirror boost with 12 units: 23.7 V/us falling at ss_cold.
      - Too little current for the P-only part of the fall.
      - 16 units (160 uA).
+
+3.2 Error across the crossover
+------------------------------
+
+The figures below are the span of the follower's DC error over 0.1 V to
+VDDA - 0.1 V in 10 mV steps at ff_hot, nominal devices, with the codes that
+null the error at each trim point (a scratch sweep with tighter solver
+tolerances, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Span of 0.555 mV at ff_hot, with a slope of 0.25 mV across the
+       N-only range.
+     - The make-up sources carried 137 uA with 0.45 V across them, against
+       a saturation voltage of 0.465 V. In triode their drain conductance
+       (60 to 67 uS) turned the 8 to 14 mV between FOLDR and FOLDL, which
+       moves with the load current through GP, into a current imbalance of
+       -0.85 to -0.42 uA across the N-only range. The same make-up returned
+       more than the N pair took, so the branch grew from 43 to 72 uA and
+       squeezed the cascodes (XMNCR at 0.22 V against 0.196 V).
+     - Make-up sources at 4.5 sense units: span 0.322 mV at ff_hot, dc gain
+       77.7 dB there in place of 72.0 dB. The quiescent current at tt rose
+       from 0.889 to 1.032 mA, because the class-AB standing current grows
+       as the branch current falls.
+   * - Replica XMRS1 at W = 60, L = 0.5, so that NREP equals GP at
+       mid-supply: 0.93 mV.
+     - The static FOLDL to FOLDR split had partly cancelled the slope of
+       the make-up in triode.
+     - Dropped.
+   * - Replica XMRS1 at W = 8, 12, 36 or 48 (L = 1) or 24 (L = 2): 0.418 to
+       0.570 mV.
+     - The dip and the bump at the crossover only trade against each other.
+     - Dropped.
+   * - Every SGATE device at L = 1: 0.772 mV.
+     - A bump of +0.50 mV at 1.21 V, and the N step grows to 0.36 mV.
+     - Dropped.
