@@ -524,3 +524,42 @@ tolerances, schematic).
    * - Every SGATE device at L = 1: 0.772 mV.
      - A bump of +0.50 mV at 1.21 V, and the N step grows to 0.36 mV.
      - Dropped.
+
+3.3 Overload recovery
+---------------------
+
+The figures below are from the recovery bench and scratch benches of the
+same circuit, on the schematic of the output stage without the slew boost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Recovery from 0.3 V beyond a rail of 171 ns from below and 246 ns
+       from above at ss_cold, with OUT standing still at first.
+     - The floating pair ties GP and GN together while OUT sits at a rail,
+       so both gates run to that rail and must come back across several pF
+       of output gate on the folded cascode's 50 uA.
+     - Gate clamps and the slew boost, below.
+   * - Clamps as one-transistor followers biased from PBIAS and NBIAS unit
+       diodes: 5 nA at rest at ss_cold, 84 and 50 uA at ff_hot.
+     - A unit diode does not track the output devices' gate levels, and a
+       one-transistor clamp needs about 0.45 V between 2 nA at rest and
+       200 uA engaged at 105 C.
+     - Comparator clamps against the class-AB replica levels GNR and GPR,
+       each driving a clamp device whose gate rests at a rail.
+   * - Ideal clamps at ss_cold (GP at most 2.5 V, GN at least 0.40 V):
+       154 and 206 ns; at 2.2 V and 0.65 V: 151 and 188 ns.
+     - Once the dead time is gone, the slewing at 18 to 20 V/us and 40 to
+       50 ns of settling remain, set by the folded cascode's 50 uA.
+     - The slew boost carries the rest.
+   * - Ideal clamps 0.2 V from the class-AB levels: 124 and 156 ns at tt,
+       but OUT 0.7 to 1.0 mV from the rails.
+     - The clamp then holds the driving gate too.
+     - Clamp levels 0.34 V or more outside the gates' working range.
+   * - Compensation capacitors of 0.3 pF on the clamp devices' gates.
+     - No change in any figure.
+     - Left out.
