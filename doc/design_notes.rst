@@ -483,6 +483,43 @@ cap_mim_m3_1 through a transmission gate of about 500 Ohm).
    * - Starved-mirror boost with 12 units: 23.7 V/us falling at ss_cold.
      - Too little current for the P-only part of the fall.
      - 16 units (160 uA).
+   * - Gain margin of 4.62 dB at ss_cold, VCM 1.6 V, with the first boosts
+       (cmsweep, schematic), against 5.98 dB without them.
+     - Capacitance on the mirror path: per 50 fF, NREP costs 1.03 dB,
+       NMIR 0.32 dB and FOLDL 0.18 dB, and FOLDR gives 0.10 dB back. The P
+       side's leakage twin put 16 drains on NREP and the starved-mirror
+       sensor a gate on NMIR.
+     - Twin removed (a bleed of about 0.1 uA on its diode holds the P side
+       off at rest), the sensor at W = 4, L = 1, the bottom mirror at
+       W = 16 with L kept at 1.5, and a 0.43 pF gate on FOLDR that delays
+       the direct path to match the mirror path: 6.69 dB.
+   * - Bottom mirror at W = 16, L = 1: 6.82 dB, but 23.58 nV/rtHz at
+       100 kHz against 21.91.
+     - The mirror's flicker noise goes as 1/L^2.
+     - L = 1.5 kept.
+   * - Rising boost into NMIR or FBL in place of NREP: no operating point
+       of the gain bench at ss_cold.
+     - Not established.
+     - Kept on NREP.
+   * - A bleed of W = 1.2, L = 2 on the P side's diode: falling slew of
+       25.2 V/us at ss_cold.
+     - About 1 uA of bleed swallows the starved sensor's partial current.
+     - L = 20 (about 0.1 uA).
+   * - Cascode on the sensor, top cascodes at W = 30, 100 fF from NMIR to
+       FBR: +0.03, +0.16 and -1.7 dB of gain margin.
+     - The sensor costs its gate; the others too little or worse.
+     - Dropped.
+   * - With the boosts, the resolve bench's null search (test mode, OUT held
+       by a servo) found a second operating point at tt, with the P side
+       boost carrying about 115 uA into GP and the input 248 mV off.
+     - A DC solution that the boost makes possible; which one the solver
+       finds depends on unrelated details.
+     - The boosts are held off in test mode (section 3.4).
+   * - On the extracted core the step rows missed at ss_hot (rise
+       22.6 V/us, full-scale fall 1.13 mV, falling 1.3 V step 208 ns) and
+       ss_cold (fall 24.4 V/us), with every row met on the schematic.
+     - Wiring of the boost rows on GP, NREP and FOLDR.
+     - Section 3.4.
 
 3.2 Error across the crossover
 ------------------------------
