@@ -600,3 +600,34 @@ same circuit, on the schematic of the output stage without the slew boost.
    * - Compensation capacitors of 0.3 pF on the clamp devices' gates.
      - No change in any figure.
      - Left out.
+
+3.5 Input noise
+---------------
+
+The stretch row asks for 20 nV/rtHz at 100 kHz. The N pair's flicker noise
+is most of the figure at mid-supply (16 fingers of about 5.1 nV/rtHz each at
+tt, noise bench). Three sizes of the N pair and its sense pair were run on
+the schematic of the second pass of the slew boost, which read
+21.8 nV/rtHz at tt, 24.9 at ff_hot and 59.5 degrees of phase margin at
+ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Figures (noise bench at tt and ff_hot, cmsweep at ff_cold)
+     - Outcome
+   * - N pair W = 360 (12 fingers), sense pair W = 45, L = 0.5
+     - 18.3 and 21.0 nV/rtHz, 56.8 degrees
+     - Not kept: ff_hot still over 20, and the drains on FOLDL and FOLDR
+       lower the fold pole.
+   * - N pair and sense pair at L = 1
+     - 15.1 and 17.3 nV/rtHz, 56.7 degrees
+     - Not kept: the extracted core has read 3 to 7 degrees below the
+       schematic at ff_cold, which would leave the phase-margin row
+       unmet.
+   * - N pair and sense pair at L = 0.75
+     - 17.0 and 19.4 nV/rtHz, 57.5 degrees
+     - Not kept, for the same reason; the best compromise, to be taken up
+       with a compensation that holds more phase margin at ff_cold.
