@@ -70,8 +70,8 @@ XMSC    ISN   PCAS  SMID  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=1   nf=
 * Each side gets back from the sense mirror what the N pair draws, so the
 * output branch stays near 45 uA whether the N pair is on or off. Without it
 * the branch doubles at low VCM and starves the class-AB output.
-XMKL    FOLDL SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=66  L=2   nf=4  ad=19.14 as=19.14 pd=132.58  ps=132.58  $ 5.5 x XMSA, a little over half the N tail, so the branch holds at sf, 105 C by the top rail
-XMKR    FOLDR SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=66  L=2   nf=4  ad=19.14 as=19.14 pd=132.58  ps=132.58  $ as XMKL
+XMKL    FOLDL SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=54  L=2   nf=4  ad=15.66 as=15.66 pd=108.58  ps=108.58  $ 4.5 x XMSA, 5.5 put it in triode at ff_hot and its FOLDL/FOLDR split moved the trimmed offset 0.25 mV across the N-only range
+XMKR    FOLDR SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=54  L=2   nf=4  ad=15.66 as=15.66 pd=108.58  ps=108.58  $ as XMKL
 
 * overlap steal
 * A copy of the N sense current is fed into the P tail's diode, so the P
