@@ -109,31 +109,27 @@ XMNCL   NMIR  NCAS  FBL   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=1   nf=
 XMNCR   GN    NCAS  FBR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=1   nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ as XMNCL
 
 * bottom mirror
-XMNL    FBL   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=24  L=1.5 nf=4  ad=6.96  as=6.96  pd=48.58   ps=48.58   $ 45 to 125 uA over VCM, L=1.5 trades the mirror pole against its offset
-XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=24  L=1.5 nf=4  ad=6.96  as=6.96  pd=48.58   ps=48.58   $ as XMNL
+XMNL    FBL   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=16  L=1   nf=4  ad=4.64  as=4.64  pd=32.58   ps=32.58   $ 45 to 125 uA over VCM, L=1 for the mirror pole: at L=1.5 the gain margin at ss_cold, VCM 1.6 V was 6.0 dB
+XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=16  L=1   nf=4  ad=4.64  as=4.64  pd=32.58   ps=32.58   $ as XMNL
 
 *------------------------------------------------------------------
 * Slew boost
 *------------------------------------------------------------------
 * Each boost is off at rest and adds a limited current to GP (OUT falls)
-* or to NREP, which the bottom mirror copies onto GN (OUT rises). The
-* unused twin of every boost drives the other node, so that the rest
-* leakage of both sides cancels.
+* or to NMIR, which the bottom mirror copies onto GN (OUT rises). Nothing
+* is hung on NREP, because 50 fF there costs 1 dB of gain margin.
 
 * P pair drives, FBR high
 XMBLR   BLR   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ NBIAS unit, 10 uA limit below the switch
 XMBSR   BDR   FBR   BLR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ off at the rest FBR of 0.40 V at ff_hot, on once XMNCR cuts off
 XMBDR   BDR   BDR   VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ short L keeps the BDR pole near 4 ns
 XMBOR   GP    BDR   VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=16 mult=16  $ 160 uA into GP, past XMPCR, whose VSD would not hold it
-XMBLL   BLL   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ as XMBLR
-XMBSL   BDL   FBL   BLL   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ leakage twin of XMBSR, FBL stays low in every step
-XMBDL   BDL   BDL   VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ as XMBDR
-XMBOL   NREP  BDL   VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=16 mult=16  $ as XMBOR
+XMBKR   BDR   PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=1.2 L=20  nf=1  ad=0.348 as=0.348 pd=2.98    ps=2.98    $ bleed of about 0.1 uA, soaks up the 16 nA that XMBSR leaks at ff_hot so that XMBOR stays off
 
 * N pair drives, mirror input starved
 * XMN2 takes the left branch's current in a falling step where the steal
 * holds the P tail off, so FBR never rises there.
-XMDC    DN    NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=6   L=1.5 nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ a quarter of XMNL
+XMDC    DN    NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ a quarter of XMNL
 XMDR    DN    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ half a PBIAS unit, trips below 20 uA of mirror current (45 uA at rest)
 XMDS    BDR   DN    BLR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ shares the limit of XMBSR
 
@@ -143,6 +139,6 @@ XMXBS   BB    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=
 XMXLR   XR    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=12 mult=12  $ 120 uA limit
 XMXSR   GP    FOLDL XR    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ off at VSG 0.49 V at rest, small gate on FOLDL
 XMXLL   XL    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=12 mult=12  $ as XMXLR
-XMXSL   NREP  FOLDR XL    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ FOLDR falls to near 0.45 V in a rising step from the bottom
+XMXSL   NMIR  FOLDR XL    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ FOLDR falls to near 0.45 V in a rising step from the bottom
 
 .ends fanrail_core
