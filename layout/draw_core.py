@@ -50,6 +50,10 @@ def floorplan(devices):
         ("top cascodes and p mirrors",
          ["XMPCL", "XMPCR", "XMPCR", "XMPCL", "XMRS1", "XMRS2", "XMREP",
           "XMRA", "XMRB", "XMRAC", "XMRBC", "XMSA", "XMSB", "XMOA", "XMOD", "XMSC", "XMNTF"]),
+        ("slew boost limits",
+         ["XMXLR"] * 6 + ["XMXSR", "XMXB", "XMXSL"] + ["XMXLL"] * 12 + ["XMXLR"] * 6),
+        ("slew boost outputs",
+         ["XMDR", "XMBKR"] + around("XMBOR", "XMBDR", devices)),
         ("p tail", around("XMPT", "XMPTD", devices)),
         ("p pair", PAIR_P),
         ("n pair, level shift and sense follower",
@@ -58,7 +62,8 @@ def floorplan(devices):
         ("bottom cascodes, mirrors and nbias units",
          ["XMNCL", "XMNCR", "XMNCR", "XMNCL", "XMNL", "XMNR", "XMNR", "XMNL",
           "XMQA", "XMQB", "XMQB", "XMQA",
-          "XMPTF", "XMSK", "XMRSK", "XMQC", "XMOB", "XMSKS"]),
+          "XMPTF", "XMSK", "XMRSK", "XMQC", "XMOB", "XMSKS",
+          "XMBLR", "XMBSR", "XMDS", "XMDC", "XMXBS"]),
     ]
 
 # ----------------------------------------------------------------------------
