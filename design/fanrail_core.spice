@@ -109,15 +109,23 @@ XMNCL   NMIR  NCAS  FBL   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=1   nf=
 XMNCR   GN    NCAS  FBR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=1   nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ as XMNCL
 
 * bottom mirror
-XMNL    FBL   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=16  L=1   nf=4  ad=4.64  as=4.64  pd=32.58   ps=32.58   $ 45 to 125 uA over VCM, L=1 for the mirror pole: at L=1.5 the gain margin at ss_cold, VCM 1.6 V was 6.0 dB
-XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=16  L=1   nf=4  ad=4.64  as=4.64  pd=32.58   ps=32.58   $ as XMNL
+XMNL    FBL   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=16  L=1.5 nf=4  ad=4.64  as=4.64  pd=32.58   ps=32.58   $ 45 to 125 uA over VCM, L=1.5 holds the flicker noise, W=16 lightens NMIR for the mirror pole
+XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=16  L=1.5 nf=4  ad=4.64  as=4.64  pd=32.58   ps=32.58   $ as XMNL
+
+* mirror delay balance
+* The left branch reaches GN through NREP and NMIR, the right one reaches
+* GP directly. A gate capacitance on FOLDR delays the direct path to match,
+* which lifts the gain margin where both pairs conduct.
+XMFC    VSSA  FOLDR VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=10  L=15  nf=1  ad=2.9   as=2.9   pd=20.58   ps=20.58   $ about 0.35 pF in inversion, 0.7 dB of gain margin at ss_cold, VCM 1.6 V
 
 *------------------------------------------------------------------
 * Slew boost
 *------------------------------------------------------------------
 * Each boost is off at rest and adds a limited current to GP (OUT falls)
-* or to NMIR, which the bottom mirror copies onto GN (OUT rises). Nothing
-* is hung on NREP, because 50 fF there costs 1 dB of gain margin.
+* or to NREP, which the bottom mirror copies onto GN (OUT rises). Keep
+* NREP light, because 50 fF there costs 1 dB of gain margin. Fed into NMIR
+* or FBL instead, the rising boost leaves the open-loop operating point
+* without a solution at ss_cold.
 
 * P pair drives, FBR high
 XMBLR   BLR   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ NBIAS unit, 10 uA limit below the switch
@@ -129,7 +137,7 @@ XMBKR   BDR   PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=1.2 L=20  nf=
 * N pair drives, mirror input starved
 * XMN2 takes the left branch's current in a falling step where the steal
 * holds the P tail off, so FBR never rises there.
-XMDC    DN    NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ a quarter of XMNL
+XMDC    DN    NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ L=1 puts the trip well below the rest current, at L=1.5 the width term of W=4 brings it near the rest current at ss_cold
 XMDR    DN    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ half a PBIAS unit, trips below 20 uA of mirror current (45 uA at rest)
 XMDS    BDR   DN    BLR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ shares the limit of XMBSR
 
@@ -139,6 +147,6 @@ XMXBS   BB    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=
 XMXLR   XR    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=12 mult=12  $ 120 uA limit
 XMXSR   GP    FOLDL XR    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ off at VSG 0.49 V at rest, small gate on FOLDL
 XMXLL   XL    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=12 mult=12  $ as XMXLR
-XMXSL   NMIR  FOLDR XL    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ FOLDR falls to near 0.45 V in a rising step from the bottom
+XMXSL   NREP  FOLDR XL    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ FOLDR falls to near 0.45 V in a rising step from the bottom
 
 .ends fanrail_core

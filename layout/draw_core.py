@@ -53,7 +53,7 @@ def floorplan(devices):
         ("slew boost limits",
          ["XMXLR"] * 6 + ["XMXSR", "XMXB", "XMXSL"] + ["XMXLL"] * 12 + ["XMXLR"] * 6),
         ("slew boost outputs",
-         ["XMDR", "XMBKR"] + around("XMBOR", "XMBDR", devices)),
+         ["XMDR", "XMBKR"] + around("XMBOR", "XMBDR", devices) + ["XMFC"]),
         ("p tail", around("XMPT", "XMPTD", devices)),
         ("p pair", PAIR_P),
         ("n pair, level shift and sense follower",
