@@ -116,7 +116,7 @@ XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=16  L=1.5 nf=
 * The left branch reaches GN through NREP and NMIR, the right one reaches
 * GP directly. A gate capacitance on FOLDR delays the direct path to match,
 * which lifts the gain margin where both pairs conduct.
-XMFC    VSSA  FOLDR VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=10  L=15  nf=1  ad=2.9   as=2.9   pd=20.58   ps=20.58   $ about 0.35 pF in inversion, 0.7 dB of gain margin at ss_cold, VCM 1.6 V
+XMFC    VSSA  FOLDR VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=10  L=15  nf=1  ad=2.9   as=2.9   pd=20.58   ps=20.58   $ 0.43 pF in inversion, 0.7 dB of gain margin at ss_cold, VCM 1.6 V
 
 *------------------------------------------------------------------
 * Slew boost
@@ -137,8 +137,8 @@ XMBKR   BDR   PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=1.2 L=20  nf=
 * N pair drives, mirror input starved
 * XMN2 takes the left branch's current in a falling step where the steal
 * holds the P tail off, so FBR never rises there.
-XMDC    DN    NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ L=1 puts the trip well below the rest current, at L=1.5 the width term of W=4 brings it near the rest current at ss_cold
-XMDR    DN    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ half a PBIAS unit, trips below 20 uA of mirror current (45 uA at rest)
+XMDC    DN    NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ L=1 trips near 13 uA of mirror current at ss_cold (36 uA or more at rest), L=1.5 near 20 uA left DN in its high-gain range
+XMDR    DN    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ half a PBIAS unit, 5.5 uA
 XMDS    BDR   DN    BLR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ shares the limit of XMBSR
 
 * N pair drives, cross-coupled on the collapsed drain
