@@ -13,7 +13,7 @@ Fanrail core input-stage transconductance over the input common-mode range
 * Core and its neighbours
 *------------------------------------------------------------------
 Xbias VDDA 0 IREF NBIAS PBIAS NCAS PCAS fanrail_bias
-Xcore VDDA 0 INP INN GP GN FOLDL FOLDR ISP ISN NBIAS PBIAS NCAS PCAS fanrail_core
+Xcore VDDA 0 INP INN GP GN FOLDL FOLDR ISP ISN NBIAS PBIAS NCAS PCAS TESTHB fanrail_core
 Xout  VDDA 0 GPH GNH OUT TESTH TESTHB PARKH PARKHB NBIAS PBIAS fanrail_out
 Xdacp VDDA 0 VCCD ISP TESTH TP0 TP1 TP2 TP3 TP4 TP5 FOLDR FOLDL fanrail_trimdac
 Xdacn VDDA 0 VCCD ISN TESTH TN0 TN1 TN2 TN3 TN4 TN5 FOLDR FOLDL fanrail_trimdac

@@ -12,7 +12,7 @@
 xbias VDDA VSSA IREF NBIAS PBIAS NCAS PCAS fanrail_bias
 
 * input pairs and summing stage
-xcore VDDA VSSA INP INN GP GN FOLDL FOLDR ISP ISN NBIAS PBIAS NCAS PCAS fanrail_core
+xcore VDDA VSSA INP INN GP GN FOLDL FOLDR ISP ISN NBIAS PBIAS NCAS PCAS TESTHB fanrail_core
 
 * output stage
 xout VDDA VSSA GP GN OUT TESTH TESTHB PARKH PARKHB NBIAS PBIAS fanrail_out

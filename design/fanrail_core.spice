@@ -4,7 +4,7 @@
 
 * OUT rises when more current is sunk from FOLDR (and falls for FOLDL).
 
-.subckt fanrail_core VDDA VSSA INP INN GP GN FOLDL FOLDR ISP ISN NBIAS PBIAS NCAS PCAS
+.subckt fanrail_core VDDA VSSA INP INN GP GN FOLDL FOLDR ISP ISN NBIAS PBIAS NCAS PCAS TESTHB
 
 *------------------------------------------------------------------
 * PMOS input pair
@@ -126,9 +126,12 @@ XMFC    VSSA  FOLDR VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=10  L=15  nf=
 * NREP light, because 50 fF there costs 1 dB of gain margin. Fed into NMIR
 * or FBL instead, the rising boost leaves the open-loop operating point
 * without a solution at ss_cold.
+* TESTHB low (test mode) opens every limit. With the boosts live, the null
+* search of the trim has a second operating point with the P side boost on.
 
 * P pair drives, FBR high
-XMBLR   BLR   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ NBIAS unit, 10 uA limit below the switch
+XMBLR   BLM   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ NBIAS unit, 10 uA limit below the switch
+XMBTR   BLR   TESTHB BLM  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ test-mode switch on the limit's drain, where its few mV leave the limit's VGS alone
 XMBSR   BDR   FBR   BLR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ off at the rest FBR of 0.40 V at ff_hot, on once XMNCR cuts off
 XMBDR   BDR   BDR   VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ short L keeps the BDR pole near 4 ns
 XMBOR   GP    BDR   VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=16 mult=16  $ 160 uA into GP, past XMPCR, whose VSD would not hold it
@@ -143,7 +146,9 @@ XMDS    BDR   DN    BLR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=
 
 * N pair drives, cross-coupled on the collapsed drain
 XMXB    BB    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ own limit diode, so that the switching sources do not kick PBIAS
-XMXBS   BB    NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ NBIAS unit, 10 uA
+XMXBS   BBS   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ NBIAS unit, 10 uA
+XMXBT   BB    TESTHB BBS  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ test-mode switch, opens the diode's current
+XMXBP   BB    TESTHB VDDA VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ test mode, holds BB at VDDA so that both limits are off
 XMXLR   XR    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=12 mult=12  $ 120 uA limit
 XMXSR   GP    FOLDL XR    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ off at VSG 0.49 V at rest, small gate on FOLDL
 XMXLL   XL    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=12 mult=12  $ as XMXLR

@@ -51,7 +51,7 @@ def floorplan(devices):
          ["XMPCL", "XMPCR", "XMPCR", "XMPCL", "XMRS1", "XMRS2", "XMREP",
           "XMRA", "XMRB", "XMRAC", "XMRBC", "XMSA", "XMSB", "XMOA", "XMOD", "XMSC", "XMNTF"]),
         ("slew boost limits",
-         ["XMXLR"] * 6 + ["XMXSR", "XMXB", "XMXSL"] + ["XMXLL"] * 12 + ["XMXLR"] * 6),
+         ["XMXLR"] * 6 + ["XMXSR", "XMXBP", "XMXB", "XMXSL"] + ["XMXLL"] * 12 + ["XMXLR"] * 6),
         ("slew boost outputs",
          ["XMDR", "XMBKR"] + around("XMBOR", "XMBDR", devices) + ["XMFC"]),
         ("p tail", around("XMPT", "XMPTD", devices)),
@@ -63,7 +63,7 @@ def floorplan(devices):
          ["XMNCL", "XMNCR", "XMNCR", "XMNCL", "XMNL", "XMNR", "XMNR", "XMNL",
           "XMQA", "XMQB", "XMQB", "XMQA",
           "XMPTF", "XMSK", "XMRSK", "XMQC", "XMOB", "XMSKS",
-          "XMBLR", "XMBSR", "XMDS", "XMDC", "XMXBS"]),
+          "XMBLR", "XMBTR", "XMBSR", "XMDS", "XMDC", "XMXBT", "XMXBS"]),
     ]
 
 # ----------------------------------------------------------------------------
