@@ -51,9 +51,9 @@ def floorplan(devices):
          ["XMPCL", "XMPCR", "XMPCR", "XMPCL", "XMRS1", "XMRS2", "XMREP",
           "XMRA", "XMRB", "XMRAC", "XMRBC", "XMSA", "XMSB", "XMOA", "XMOD", "XMSC", "XMNTF"]),
         ("slew boost limits",
-         ["XMXLR"] * 6 + ["XMXSR", "XMXBP", "XMXB", "XMXSL"] + ["XMXLL"] * 12 + ["XMXLR"] * 6),
+         ["XMXLR"] * 6 + ["XMXSR", "XMXBP", "XMXB", "XMXBT", "XMXBS", "XMXSL"] + ["XMXLL"] * 12 + ["XMXLR"] * 6),
         ("slew boost outputs",
-         ["XMDR", "XMBKR"] + around("XMBOR", "XMBDR", devices) + ["XMFC"]),
+         ["XMDS", "XMBSR", "XMBTR", "XMBLR", "XMDR", "XMBKR"] + around("XMBOR", "XMBDR", devices) + ["XMFC"]),
         ("p tail", around("XMPT", "XMPTD", devices)),
         ("p pair", PAIR_P),
         ("n pair, level shift and sense follower",
@@ -63,7 +63,7 @@ def floorplan(devices):
          ["XMNCL", "XMNCR", "XMNCR", "XMNCL", "XMNL", "XMNR", "XMNR", "XMNL",
           "XMQA", "XMQB", "XMQB", "XMQA",
           "XMPTF", "XMSK", "XMRSK", "XMQC", "XMOB", "XMSKS",
-          "XMBLR", "XMBTR", "XMBSR", "XMDS", "XMDC", "XMXBT", "XMXBS"]),
+          "XMDC"]),
     ]
 
 # ----------------------------------------------------------------------------
