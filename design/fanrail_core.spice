@@ -112,20 +112,12 @@ XMNCR   GN    NCAS  FBR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=1   nf=
 XMNL    FBL   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=16  L=1.5 nf=4  ad=4.64  as=4.64  pd=32.58   ps=32.58   $ 45 to 125 uA over VCM, L=1.5 holds the flicker noise, W=16 lightens NMIR for the mirror pole
 XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=16  L=1.5 nf=4  ad=4.64  as=4.64  pd=32.58   ps=32.58   $ as XMNL
 
-* mirror delay balance
-* The left branch reaches GN through NREP and NMIR, the right one reaches
-* GP directly. A gate capacitance on FOLDR delays the direct path to match,
-* which lifts the gain margin where both pairs conduct.
-XMFC    VSSA  FOLDR VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=10  L=15  nf=1  ad=2.9   as=2.9   pd=20.58   ps=20.58   $ 0.43 pF in inversion, 0.7 dB of gain margin at ss_cold, VCM 1.6 V
-
 *------------------------------------------------------------------
 * Slew boost
 *------------------------------------------------------------------
 * Each boost is off at rest and adds a limited current to GP (OUT falls)
-* or to NREP, which the bottom mirror copies onto GN (OUT rises). Keep
-* NREP light, because 50 fF there costs 1 dB of gain margin. Fed into NMIR
-* or FBL instead, the rising boost leaves the open-loop operating point
-* without a solution at ss_cold.
+* or sinks one from GN (OUT rises). The rising boost is kept off the mirror
+* path (NREP, NMIR), because 50 fF on NREP costs 1 dB of gain margin.
 * TESTHB low (test mode) opens every limit. With the boosts live, the null
 * search of the trim has a second operating point with the P side boost on.
 
@@ -152,6 +144,8 @@ XMXBP   BB    TESTHB VDDA VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=
 XMXLR   XR    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=12 mult=12  $ 120 uA limit
 XMXSR   GP    FOLDL XR    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ off at VSG 0.49 V at rest, small gate on FOLDL
 XMXLL   XL    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=12 mult=12  $ as XMXLR
-XMXSL   NREP  FOLDR XL    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ FOLDR falls to near 0.45 V in a rising step from the bottom
+XMXSL   XD    FOLDR XL    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ FOLDR falls to near 0.45 V in a rising step from the bottom
+XMXD    XD    XD    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=6 mult=6  $ takes the cross boost off the mirror path, 0.3 V overdrive at 120 uA
+XMXO    GN    XD    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=6 mult=6  $ 1:1 with XMXD, sinks the boost straight from GN, which sits 0.6 V or more above VSSA
 
 .ends fanrail_core

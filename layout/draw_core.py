@@ -53,7 +53,7 @@ def floorplan(devices):
         ("slew boost limits",
          ["XMXLR"] * 6 + ["XMXSR", "XMXBP", "XMXB", "XMXBT", "XMXBS", "XMXSL"] + ["XMXLL"] * 12 + ["XMXLR"] * 6),
         ("slew boost outputs",
-         ["XMDS", "XMBSR", "XMBTR", "XMBLR", "XMDR", "XMBKR"] + around("XMBOR", "XMBDR", devices) + ["XMFC"]),
+         ["XMDS", "XMBSR", "XMBTR", "XMBLR", "XMDR", "XMBKR"] + around("XMBOR", "XMBDR", devices)),
         ("p tail", around("XMPT", "XMPTD", devices)),
         ("p pair", PAIR_P),
         ("n pair, level shift and sense follower",
@@ -63,7 +63,7 @@ def floorplan(devices):
          ["XMNCL", "XMNCR", "XMNCR", "XMNCL", "XMNL", "XMNR", "XMNR", "XMNL",
           "XMQA", "XMQB", "XMQB", "XMQA",
           "XMPTF", "XMSK", "XMRSK", "XMQC", "XMOB", "XMSKS",
-          "XMDC"]),
+          "XMDC"] + ["XMXO"] * 6 + ["XMXD"] * 6),
     ]
 
 # ----------------------------------------------------------------------------
