@@ -4,7 +4,7 @@
 
 * OUT rises when more current is sunk from FOLDR (and falls for FOLDL).
 
-.subckt fanrail_core VDDA VSSA INP INN GP GN FOLDL FOLDR ISP ISN NBIAS PBIAS NCAS PCAS
+.subckt fanrail_core VDDA VSSA INP INN GP GN FOLDL FOLDR ISP ISN NBIAS PBIAS NCAS PCAS TESTHB
 
 *------------------------------------------------------------------
 * PMOS input pair
@@ -70,8 +70,8 @@ XMSC    ISN   PCAS  SMID  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=1   nf=
 * Each side gets back from the sense mirror what the N pair draws, so the
 * output branch stays near 45 uA whether the N pair is on or off. Without it
 * the branch doubles at low VCM and starves the class-AB output.
-XMKL    FOLDL SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=66  L=2   nf=4  ad=19.14 as=19.14 pd=132.58  ps=132.58  $ 5.5 x XMSA, a little over half the N tail, so the branch holds at sf, 105 C by the top rail
-XMKR    FOLDR SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=66  L=2   nf=4  ad=19.14 as=19.14 pd=132.58  ps=132.58  $ as XMKL
+XMKL    FOLDL SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=54  L=2   nf=4  ad=15.66 as=15.66 pd=108.58  ps=108.58  $ 4.5 x XMSA, 5.5 put it in triode at ff_hot and its FOLDL/FOLDR split moved the trimmed offset 0.25 mV across the N-only range
+XMKR    FOLDR SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=54  L=2   nf=4  ad=15.66 as=15.66 pd=108.58  ps=108.58  $ as XMKL
 
 * overlap steal
 * A copy of the N sense current is fed into the P tail's diode, so the P
@@ -109,7 +109,43 @@ XMNCL   NMIR  NCAS  FBL   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=1   nf=
 XMNCR   GN    NCAS  FBR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=40  L=1   nf=2  ad=11.6  as=11.6  pd=80.58   ps=80.58   $ as XMNCL
 
 * bottom mirror
-XMNL    FBL   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=24  L=1.5 nf=4  ad=6.96  as=6.96  pd=48.58   ps=48.58   $ 45 to 125 uA over VCM, L=1.5 trades the mirror pole against its offset
-XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=24  L=1.5 nf=4  ad=6.96  as=6.96  pd=48.58   ps=48.58   $ as XMNL
+XMNL    FBL   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=16  L=1.5 nf=4  ad=4.64  as=4.64  pd=32.58   ps=32.58   $ 45 to 125 uA over VCM, L=1.5 holds the flicker noise, W=16 lightens NMIR for the mirror pole
+XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=16  L=1.5 nf=4  ad=4.64  as=4.64  pd=32.58   ps=32.58   $ as XMNL
+
+*------------------------------------------------------------------
+* Slew boost
+*------------------------------------------------------------------
+* Each boost is off at rest and adds a limited current to GP (OUT falls)
+* or sinks one from GN (OUT rises). The rising boost is kept off the mirror
+* path (NREP, NMIR), because 50 fF on NREP costs 1 dB of gain margin.
+* TESTHB low (test mode) opens every limit. With the boosts live, the null
+* search of the trim has a second operating point with the P side boost on.
+
+* P pair drives, FBR high
+XMBLR   BLM   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ NBIAS unit, 10 uA limit below the switch
+XMBTR   BLR   TESTHB BLM  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ test-mode switch on the limit's drain, where its few mV leave the limit's VGS alone
+XMBSR   BDR   FBR   BLR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ off at the rest FBR of 0.40 V at ff_hot, on once XMNCR cuts off
+XMBDR   BDR   BDR   VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ short L keeps the BDR pole near 4 ns
+XMBOR   GP    BDR   VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=16 mult=16  $ 160 uA into GP, past XMPCR, whose VSD would not hold it
+XMBKR   BDR   PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=1.2 L=20  nf=1  ad=0.348 as=0.348 pd=2.98    ps=2.98    $ bleed of about 0.1 uA, soaks up the 16 nA that XMBSR leaks at ff_hot so that XMBOR stays off
+
+* N pair drives, mirror input starved
+* XMN2 takes the left branch's current in a falling step where the steal
+* holds the P tail off, so FBR never rises there.
+XMDC    DN    NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ L=1 trips near 13 uA of mirror current at ss_cold (36 uA or more at rest), L=1.5 near 20 uA left DN in its high-gain range
+XMDR    DN    PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=6   L=2   nf=1  ad=1.74  as=1.74  pd=12.58   ps=12.58   $ half a PBIAS unit, 5.5 uA
+XMDS    BDR   DN    BLR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ shares the limit of XMBSR
+
+* N pair drives, cross-coupled on the collapsed drain
+XMXB    BB    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ own limit diode, so that the switching sources do not kick PBIAS
+XMXBS   BBS   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ NBIAS unit, 10 uA
+XMXBT   BB    TESTHB BBS  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ test-mode switch, opens the diode's current
+XMXBP   BB    TESTHB VDDA VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ test mode, holds BB at VDDA so that both limits are off
+XMXLR   XR    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=12 mult=12  $ 120 uA limit
+XMXSR   GP    FOLDL XR    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ off at VSG 0.49 V at rest, small gate on FOLDL
+XMXLL   XL    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=12 mult=12  $ as XMXLR
+XMXSL   XD    FOLDR XL    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ FOLDR falls to near 0.45 V in a rising step from the bottom
+XMXD    XD    XD    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=6 mult=6  $ takes the cross boost off the mirror path, 0.3 V overdrive at 120 uA
+XMXO    GN    XD    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=6 mult=6  $ 1:1 with XMXD, sinks the boost straight from GN, which sits 0.6 V or more above VSSA
 
 .ends fanrail_core
