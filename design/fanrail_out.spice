@@ -65,27 +65,29 @@ XPKN   GN    PARKH  GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 a
 *------------------------------------------------------------------
 * Gate clamps
 *------------------------------------------------------------------
-* The floating pair ties GP and GN together at either rail, so each clamp
-* holds both gates: the GN clamp while OUT is held at VDDA, the GP clamp
-* while it is held at VSSA. Each compares its gate with GNR or GPR through a
-* degenerated pair, so the clamp device's gate sits at a rail at rest and
-* nothing leaks into GP or GN over the output range.
+* Each clamp holds the driving gate while OUT is held at a rail: GN under
+* GNR + 0.45 V at VSSA, GP over GPR - 0.45 V at VDDA. The idle gate is left
+* to the floating pair, which carries the core's whole current there and so
+* stays within 0.2 V of its own level. Each compares its gate with GNR or GPR
+* through a pair degenerated on the reference side, so the clamp device's
+* gate sits at a rail at rest and nothing leaks into GP or GN over the
+* output range.
 
 * GN clamp
 XMCLNT  CLNTAIL PBIAS   VDDA    VDDA    sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2  $ two PBIAS units, 20 uA tail
-XRCLN   CLNTAIL CLNDEG  VSSA    sky130_fd_pr__res_high_po W=1 L=137  $ 45 kOhm: the pair balances with GN 0.4 to 0.5 V under GNR
-XMCLNA  CLNGATE GN      CLNDEG  CLNDEG  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ own n-well, takes the tail once GN falls below the trip
-XMCLNB  VSSA    GNR     CLNTAIL CLNTAIL sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ own n-well, reference side
+XMCLNA  VSSA    GN      CLNTAIL CLNTAIL sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ own n-well, cuts off once GN rises past the trip
+XRCLN   CLNTAIL CLNDEG  VSSA    sky130_fd_pr__res_high_po W=1 L=137  $ 45 kOhm: trip 10 uA x 45 kOhm over GNR
+XMCLNB  CLNGATE GNR     CLNDEG  CLNDEG  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ own n-well, reference side
 XMCLNS  CLNGATE NBIAS   VSSA    VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NBIAS unit, half the tail sets the trip
-XMCLN   VDDA    CLNGATE GN      VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ follower into GN, up to 200 uA with its gate under 2 V
+XMCLN   GN      CLNGATE VSSA    VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ sink from GN, 210 uA with its gate near 1 V
 
 * GP clamp
 XMCLPT  CLPTAIL NBIAS   VSSA    VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2  $ two NBIAS units, 20 uA tail
-XRCLP   CLPDEG  CLPTAIL VSSA    sky130_fd_pr__res_high_po W=1 L=110  $ 36 kOhm: the pair balances with GP 0.4 to 0.65 V over GPR
-XMCLPA  CLPGATE GP      CLPDEG  CLPDEG  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ own deep n-well, takes the tail once GP rises above the trip
-XMCLPB  VDDA    GPR     CLPTAIL CLPTAIL sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ own deep n-well, reference side
+XMCLPA  VDDA    GP      CLPTAIL CLPTAIL sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ own deep n-well, cuts off once GP falls past the trip
+XRCLP   CLPDEG  CLPTAIL VSSA    sky130_fd_pr__res_high_po W=1 L=137  $ 45 kOhm: trip 10 uA x 45 kOhm under GPR
+XMCLPB  CLPGATE GPR     CLPDEG  CLPDEG  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ own deep n-well, reference side
 XMCLPS  CLPGATE PBIAS   VDDA    VDDA    sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ PBIAS unit, half the tail sets the trip
-XMCLP   VSSA    CLPGATE GP      VDDA    sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ sink from GP, up to 200 uA with its gate 1.4 V under GP
+XMCLP   GP      CLPGATE VDDA    VDDA    sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ source into GP, 250 uA with its gate 1.5 V under VDDA
 
 *------------------------------------------------------------------
 * Wire loads
