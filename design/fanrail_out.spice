@@ -70,8 +70,8 @@ XPKN   GN    PARKH  GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 a
 * to the floating pair, which carries the core's whole current there and so
 * stays within 0.2 V of its own level. Each compares its gate with GNR or GPR
 * through a pair degenerated on the reference side, so the clamp device's
-* gate sits at a rail at rest and nothing leaks into GP or GN over the
-* output range.
+* gate sits within 0.11 V of a rail at rest and its leakage into GP or GN
+* stays under 1 nA over the output range.
 
 * GN clamp
 XMCLNT  CLNTAIL PBIAS   VDDA    VDDA    sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2  $ two PBIAS units, 20 uA tail
@@ -87,7 +87,7 @@ XMCLPA  VDDA    GP      CLPTAIL CLPTAIL sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=
 XRCLP   CLPDEG  CLPTAIL VSSA    sky130_fd_pr__res_high_po W=1 L=137  $ 45 kOhm: trip 10 uA x 45 kOhm under GPR
 XMCLPB  CLPGATE GPR     CLPDEG  CLPDEG  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ own deep n-well, reference side
 XMCLPS  CLPGATE PBIAS   VDDA    VDDA    sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ PBIAS unit, half the tail sets the trip
-XMCLP   GP      CLPGATE VDDA    VDDA    sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ source into GP, 250 uA with its gate 1.5 V under VDDA
+XMCLP   GP      CLPGATE VDDA    VDDA    sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ source into GP, 250 uA with its gate 1.4 V under VDDA
 
 *------------------------------------------------------------------
 * Wire loads
