@@ -63,6 +63,33 @@ XPKP   GP    PARKHB GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad=2.9 a
 XPKN   GN    PARKH  GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ GN within 5 mV in 0.35 us; GN stays 1.3 V or more below VDDA
 
 *------------------------------------------------------------------
+* Gate clamps
+*------------------------------------------------------------------
+* Each clamp holds the driving gate while OUT is held at a rail: GN under
+* GNR + 0.45 V at VSSA, GP over GPR - 0.45 V at VDDA. The idle gate is left
+* to the floating pair, which carries the core's whole current there and so
+* stays within 0.2 V of its own level. Each compares its gate with GNR or GPR
+* through a pair degenerated on the reference side, so the clamp device's
+* gate sits within 0.11 V of a rail at rest and its leakage into GP or GN
+* stays under 1 nA over the output range.
+
+* GN clamp
+XMCLNT  CLNTAIL PBIAS   VDDA    VDDA    sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2  $ two PBIAS units, 20 uA tail
+XMCLNA  VSSA    GN      CLNTAIL CLNTAIL sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ own n-well, cuts off once GN rises past the trip
+XRCLN   CLNTAIL CLNDEG  VSSA    sky130_fd_pr__res_high_po W=1 L=137  $ 45 kOhm: trip 10 uA x 45 kOhm over GNR
+XMCLNB  CLNGATE GNR     CLNDEG  CLNDEG  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ own n-well, reference side
+XMCLNS  CLNGATE NBIAS   VSSA    VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NBIAS unit, half the tail sets the trip
+XMCLN   GN      CLNGATE VSSA    VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sink from GN, 210 uA with its gate near 1.5 V, L=1 keeps its leakage at rest under 1 nA at ff_hot
+
+* GP clamp
+XMCLPT  CLPTAIL NBIAS   VSSA    VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2  $ two NBIAS units, 20 uA tail
+XMCLPA  VDDA    GP      CLPTAIL CLPTAIL sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ own deep n-well, cuts off once GP falls past the trip
+XRCLP   CLPDEG  CLPTAIL VSSA    sky130_fd_pr__res_high_po W=1 L=137  $ 45 kOhm: trip 10 uA x 45 kOhm under GPR
+XMCLPB  CLPGATE GPR     CLPDEG  CLPDEG  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ own deep n-well, reference side
+XMCLPS  CLPGATE PBIAS   VDDA    VDDA    sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ PBIAS unit, half the tail sets the trip
+XMCLP   GP      CLPGATE VDDA    VDDA    sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ source into GP, 250 uA with its gate 1.4 V under VDDA
+
+*------------------------------------------------------------------
 * Wire loads
 *------------------------------------------------------------------
 CWGPR  GPR   VSSA   5f   $ est. wire
@@ -73,5 +100,9 @@ CWCCP  CCP   VSSA   20f  $ est. wire
 CWCCN  CCN   VSSA   20f  $ est. wire
 CWRZP  RZP   VSSA   5f   $ est. wire
 CWRZN  RZN   VSSA   5f   $ est. wire
+CWCLNT CLNTAIL VSSA 5f  $ est. wire
+CWCLNG CLNGATE VSSA 5f  $ est. wire
+CWCLPT CLPTAIL VSSA 5f  $ est. wire
+CWCLPG CLPGATE VSSA 5f  $ est. wire
 
 .ends fanrail_out
