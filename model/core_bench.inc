@@ -17,7 +17,7 @@ Rsrc    cmos   inp    1k  noisy=0
 Vdn     inn    cm     dc 0 ac 0
 
 Xcore   vdda   0      inp    inn    gp     gn     foldl  foldr  isp    isn
-+       nbias  pbias  ncas   pcas   fanrail_core
++       nbias  pbias  ncas   pcas   vdda   fanrail_core
 Vgp     gp     0      dc {vdd-0.9} ac 0
 Vgn     gn     0      dc 0.8       ac 0
 

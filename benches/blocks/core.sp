@@ -30,7 +30,7 @@ XCKP    CKP    PBIAS  VDDA   VDDA   sky130_fd_pr__pfet_g5v0d10v5  W=12  L=2  nf=
 
 RSRC    VIN    INP    1k  noisy=0
 XCORE   VDDA   0      INP    INN    GP     GN     FOLDL  FOLDR  ISP    ISN
-+       NBIAS  PBIAS  NCAS   PCAS   fanrail_core
++       NBIAS  PBIAS  NCAS   PCAS   VDDA   fanrail_core
 
 * loop break for AC, closed at DC
 LBRK    OUT    INN    1T
@@ -74,7 +74,7 @@ RL      OUT    VHALF  10k
 VDPA    INPA   VIN    0.5m
 VDNA    INNA   VIN    -0.5m
 XCA     VDDA   0      INPA   INNA   GPA    GNA    FLA    FRA    ISPA   ISNA
-+       NBIAS  PBIAS  NCAS   PCAS   fanrail_core
++       NBIAS  PBIAS  NCAS   PCAS   VDDA   fanrail_core
 VGPA    GPA    0      {vdd-0.95}
 VGNA    GNA    0      0.9
 XDPA    ISPA   ISPA   0      0      sky130_fd_pr__nfet_g5v0d10v5  W=4  L=2  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -83,7 +83,7 @@ XDNA    ISNA   ISNA   0      0      sky130_fd_pr__nfet_g5v0d10v5  W=4  L=2  nf=1
 VDPB    INPB   VIN    -0.5m
 VDNB    INNB   VIN    0.5m
 XCB     VDDA   0      INPB   INNB   GPB    GNB    FLB    FRB    ISPB   ISNB
-+       NBIAS  PBIAS  NCAS   PCAS   fanrail_core
++       NBIAS  PBIAS  NCAS   PCAS   VDDA   fanrail_core
 VGPB    GPB    0      {vdd-0.95}
 VGNB    GNB    0      0.9
 XDPB    ISPB   ISPB   0      0      sky130_fd_pr__nfet_g5v0d10v5  W=4  L=2  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
