@@ -122,12 +122,12 @@ XMNR    FBR   NMIR  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=16  L=1.5 nf=
 * search of the trim has a second operating point with the P side boost on.
 
 * P pair drives, FBR high
-XMBLR   BLM   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ NBIAS unit, 10 uA limit below the switch
+XMBLR   BLM   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=7   L=2   nf=1  ad=2.03  as=2.03  pd=14.58   ps=14.58   $ 1.75 NBIAS units, 17.5 uA limit below the switch, 2 uA of it to the bleed
 XMBTR   BLR   TESTHB BLM  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ test-mode switch on the limit's drain, where its few mV leave the limit's VGS alone
 XMBSR   BDR   FBR   BLR   VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=1   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ off at the rest FBR of 0.40 V at ff_hot, on once XMNCR cuts off
 XMBDR   BDR   BDR   VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ short L keeps the BDR pole near 4 ns
-XMBOR   GP    BDR   VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=16 mult=16  $ 160 uA into GP, past XMPCR, whose VSD would not hold it
-XMBKR   BDR   PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=1.2 L=20  nf=1  ad=0.348 as=0.348 pd=2.98    ps=2.98    $ bleed of about 0.1 uA, soaks up the 16 nA that XMBSR leaks at ff_hot so that XMBOR stays off
+XMBOR   GP    BDR   VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=16 mult=16  $ about 250 uA into GP, past XMPCR, whose VSD would not hold it
+XMBKR   BDR   PBIAS VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=2.4 L=2   nf=1  ad=0.696 as=0.696 pd=5.38    ps=5.38   $ 2 uA bleed, turns XMBOR off within about 20 ns of the release and soaks up XMBSR's leakage at ff_hot
 
 * N pair drives, mirror input starved
 * XMN2 takes the left branch's current in a falling step where the steal
@@ -141,11 +141,12 @@ XMXB    BB    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=
 XMXBS   BBS   NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ NBIAS unit, 10 uA
 XMXBT   BB    TESTHB BBS  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ test-mode switch, opens the diode's current
 XMXBP   BB    TESTHB VDDA VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58    $ test mode, holds BB at VDDA so that both limits are off
-XMXLR   XR    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=12 mult=12  $ 120 uA limit
+XMXLR   XR    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=14 mult=14  $ 140 uA limit
 XMXSR   GP    FOLDL XR    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ off at VSG 0.49 V at rest, small gate on FOLDL
-XMXLL   XL    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=12 mult=12  $ as XMXLR
+XMXLL   XL    BB    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=14 mult=14  $ as XMXLR
 XMXSL   XD    FOLDR XL    VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58   ps=16.58   $ FOLDR falls to near 0.45 V in a rising step from the bottom
-XMXD    XD    XD    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=6 mult=6  $ takes the cross boost off the mirror path, 0.3 V overdrive at 120 uA
+XMXD    XD    XD    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=6 mult=6  $ takes the cross boost off the mirror path, 0.3 V overdrive at 140 uA
 XMXO    GN    XD    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=6 mult=6  $ 1:1 with XMXD, sinks the boost straight from GN, which sits 0.6 V or more above VSSA
+XMXI    XR    XD    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=0.5 nf=1  ad=1.16  as=1.16  pd=8.58    ps=8.58  m=6 mult=6  $ interlock, the rising boost drains the falling cross boost's limit so that the two never fight
 
 .ends fanrail_core

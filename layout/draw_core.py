@@ -51,7 +51,7 @@ def floorplan(devices):
          ["XMPCL", "XMPCR", "XMPCR", "XMPCL", "XMRS1", "XMRS2", "XMREP",
           "XMRA", "XMRB", "XMRAC", "XMRBC", "XMSA", "XMSB", "XMOA", "XMOD", "XMSC", "XMNTF"]),
         ("slew boost limits",
-         ["XMXLR"] * 6 + ["XMXSR", "XMXBP", "XMXB", "XMXBT", "XMXBS", "XMXSL"] + ["XMXLL"] * 12 + ["XMXLR"] * 6),
+         ["XMXLR"] * 7 + ["XMXSR", "XMXBP", "XMXB", "XMXBT", "XMXBS", "XMXSL"] + ["XMXLL"] * 14 + ["XMXLR"] * 7),
         ("slew boost outputs",
          ["XMDS", "XMBSR", "XMBTR", "XMBLR", "XMDR", "XMBKR"] + around("XMBOR", "XMBDR", devices)),
         ("p tail", around("XMPT", "XMPTD", devices)),
@@ -63,7 +63,7 @@ def floorplan(devices):
          ["XMNCL", "XMNCR", "XMNCR", "XMNCL", "XMNL", "XMNR", "XMNR", "XMNL",
           "XMQA", "XMQB", "XMQB", "XMQA",
           "XMPTF", "XMSK", "XMRSK", "XMQC", "XMOB", "XMSKS",
-          "XMDC"] + ["XMXO"] * 6 + ["XMXD"] * 6),
+          "XMDC"] + ["XMXO"] * 6 + ["XMXD"] * 6 + ["XMXI"] * 6),
     ]
 
 # ----------------------------------------------------------------------------
