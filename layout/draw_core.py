@@ -49,7 +49,7 @@ def floorplan(devices):
           "XMKL", "XMKR", "XMKR", "XMKL"]),
         ("top cascodes and p mirrors",
          ["XMPCL", "XMPCR", "XMPCR", "XMPCL", "XMRS1", "XMRS2", "XMREP",
-          "XMRA", "XMRB", "XMRAC", "XMRBC", "XMSA", "XMSB", "XMOA", "XMOD", "XMSC", "XMNTF"]),
+          "XMRA", "XMRB", "XMRAC", "XMRBC", "XMSD", "XMSA", "XMSB", "XMOA", "XMOD", "XMSC", "XMNTF"]),
         ("slew boost limits",
          ["XMXLR"] * 7 + ["XMXSR", "XMXBP", "XMXB", "XMXBT", "XMXBS", "XMXSL"] + ["XMXLL"] * 14 + ["XMXLR"] * 7),
         ("slew boost outputs",
