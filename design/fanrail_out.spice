@@ -72,6 +72,9 @@ XPKN   GN    PARKH  GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 a
 * through a pair degenerated on the reference side, so the clamp device's
 * gate sits within 0.11 V of a rail at rest and its leakage into GP or GN
 * stays under 1 nA over the output range.
+* In test mode the Miller branches are open and the GN clamp loop has two
+* high-impedance nodes, GN and CLNGATE. XCCLN feeds the tail, which follows
+* GN, into CLNGATE to damp that loop without loading GN in normal mode.
 
 * GN clamp
 XMCLNT  CLNTAIL PBIAS   VDDA    VDDA    sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2  $ two PBIAS units, 20 uA tail
@@ -80,6 +83,7 @@ XRCLN   CLNTAIL CLNDEG  VSSA    sky130_fd_pr__res_high_po W=1 L=137  $ 45 kOhm: 
 XMCLNB  CLNGATE GNR     CLNDEG  CLNDEG  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ own n-well, reference side
 XMCLNS  CLNGATE NBIAS   VSSA    VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NBIAS unit, half the tail sets the trip
 XMCLN   GN      CLNGATE VSSA    VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sink from GN, 210 uA with its gate near 1.5 V, L=1 keeps its leakage at rest under 1 nA at ff_hot
+XCCLN   CLNTAIL CLNGATE sky130_fd_pr__cap_mim_m3_1 W=14 L=14  $ 0.4 pF: damping 0.3 or more in test mode at every corner
 
 * GP clamp
 XMCLPT  CLPTAIL NBIAS   VSSA    VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2  $ two NBIAS units, 20 uA tail
