@@ -83,7 +83,7 @@ XRCLN   CLNTAIL CLNDEG  VSSA    sky130_fd_pr__res_high_po W=1 L=137  $ 45 kOhm: 
 XMCLNB  CLNGATE GNR     CLNDEG  CLNDEG  sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ own n-well, reference side
 XMCLNS  CLNGATE NBIAS   VSSA    VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NBIAS unit, half the tail sets the trip
 XMCLN   GN      CLNGATE VSSA    VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sink from GN, 210 uA with its gate near 1.5 V, L=1 keeps its leakage at rest under 1 nA at ff_hot
-XCCLN   CLNTAIL CLNGATE sky130_fd_pr__cap_mim_m3_1 W=14 L=14  $ 0.4 pF: damping 0.3 or more in test mode at every corner
+XCCLN   CLNGATE CLNTAIL sky130_fd_pr__cap_mim_m3_1 W=14 L=14  $ 0.4 pF: damping 0.3 or more in test mode at every corner; bottom plate (c1) on the low-impedance tail
 
 * GP clamp
 XMCLPT  CLPTAIL NBIAS   VSSA    VSSA    sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2  $ two NBIAS units, 20 uA tail
