@@ -425,7 +425,9 @@ they say extracted.
      - Same cause: the slow-down depends on the state of SGATE and FBR, not
        on the level of OUT alone.
      - Did not move tt or ff_cold. Dropped. A model with SGATE and FBR as
-       states would be needed.
+       states would be needed. The slow-down went with the slew boosts
+       (section 3), after which attempt 2 agrees within 1 LSB at every
+       corner (model bench, extracted core, the revision of section 3.4).
    * - Every operating point of the core with the DACs needs gmin stepping,
        on the extracted and the schematic core alike.
      - Not established.
@@ -514,7 +516,7 @@ cap_mim_m3_1 through a transmission gate of about 500 Ohm).
        boost carrying about 115 uA into GP and the input 248 mV off.
      - A DC solution that the boost makes possible; which one the solver
        finds depends on unrelated details.
-     - The boosts are held off in test mode (section 3.4).
+     - TESTHB, low in test mode, turns every boost limit off.
    * - On the extracted core the step rows missed at ss_hot (rise
        22.6 V/us, full-scale fall 1.13 mV, falling 1.3 V step 208 ns) and
        ss_cold (fall 24.4 V/us), with every row met on the schematic.
@@ -561,6 +563,14 @@ tolerances, schematic).
    * - Every SGATE device at L = 1: 0.772 mV.
      - A bump of +0.50 mV at 1.21 V, and the N step grows to 0.36 mV.
      - Dropped.
+   * - After the in-loop trim of the whole bench on the extracted core of
+       section 3.4: 0.547 mV at ff_hot and 0.478 mV at ss_hot, 0.08 to
+       0.13 mV at tt and the cold corners.
+     - At 105 C the trim steps are 0.43 to 0.45 mV (P) and 0.30 mV (N), so
+       the search leaves the P pair +0.24 to +0.29 mV and the N pair about
+       -0.2 mV off. The crossover itself adds a dip of about 0.07 mV at
+       ff_hot.
+     - None with the 6-bit DACs. The row stays open.
 
 3.3 Overload recovery
 ---------------------
@@ -600,6 +610,91 @@ same circuit, on the schematic of the output stage without the slew boost.
    * - Compensation capacitors of 0.3 pF on the clamp devices' gates.
      - No change in any figure.
      - Left out.
+
+3.4 Slew boost on the extracted core
+------------------------------------
+
+The figures below are from the step, recovery and cmsweep benches on the
+extracted core, with the driving-gate clamps of section 3.3 in the output
+stage, unless they say schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Third pass (test-mode switches on every limit, the 0.43 pF gate on
+       FOLDR, the rising boost into NREP): phase margin 52.5 degrees at
+       ff_cold against the specification's 55, gain margin 6.24 dB at
+       ss_cold.
+     - The rising boost's drains and their wiring load NREP, on the mirror
+       path, and the gate on FOLDR costs phase where the fold pole sits.
+     - The rising boost sinks from GN through its own NMOS mirror (XMXD,
+       XMXO), and the gate on FOLDR is removed: 57.3 degrees at ff_cold,
+       6.55 dB at ss_cold.
+   * - Fourth pass: 0.49 mV left 250 ns after a full-scale fall at ss_hot,
+       and the falling 1.3 V step settled in 150.6 ns there.
+     - After the release the P side diode recharges on its own falling
+       current (DR-40), and the 0.1 uA bleed adds too little.
+     - A bleed of 1 uA (W = 1.2, L = 2): 0.046 mV, but a falling slew of
+       20.9 V/us at ss_cold. A bleed of 2 uA with a 12 uA limit: 0.030 mV
+       and 21.5 V/us. With a 15 uA limit and the cross limits at 140 uA:
+       24.5 V/us. With a 17.5 uA limit (about 250 uA into GP): 26.6 V/us
+       at ss_cold and 28.3 at ss_hot, 0.04 mV left. Kept.
+   * - Rising slew of 22.9 to 23.2 V/us at ss_hot whatever the rising limit,
+       with a stall of 30 ns at 6.7 V/us near OUT = 1.4 to 1.6 V.
+     - As the N pair takes over, FOLDL collapses and the falling cross
+       boost feeds GP while the rising one sinks from GN (DR-41).
+     - An interlock XMXI on the rising boost's diode drains the falling
+       cross boost's limit: 27.5 V/us at ss_hot.
+   * - Recovery from 0.3 V below VSSA of 159.5 to 161.9 ns at ss_cold,
+       against 150 ns (105 to 137 ns elsewhere).
+     - OUT rings for about 110 ns and then stays 1.0 to 2.6 mV high until
+       about 160 ns, and so does INP. While the N pair is off SGATE floats
+       up by about 0.49 V on the 3 uA floor of XMSK. When the pair returns,
+       SENSEN falls about 1.8 V, the sense follower turns off, SGATE
+       undershoots by about 200 mV and the steal device briefly takes
+       39 uA against XMPTF's 31 uA. PTAIL is pumped up by about 230 mV and
+       has only about 3.3 uA to come back at mid-supply, so the P tail
+       stays off for about 60 ns, and CSP's return through the P pair's
+       gate capacitance moves INP through the source's 1 kOhm. Holding
+       PTAIL at its final value in a copy of the deck removed the tail
+       (113.8 ns); holding ISN and ISP (156.6 ns) or XD (179.6 ns) did
+       not. A 2.5 uA sink on XD gave 164 ns, a 4:1 P side mirror with a
+       65 uA limit 163 ns, a 6 uA SGATE floor alone 175.6 ns (a larger
+       PTAIL spike) and PTAIL devices at L = 0.5 157.8 ns.
+     - A PMOS diode XMSD holds SENSEN within a VSG of VDDA and the SGATE
+       floor is raised to 4.5 uA. With XMSD at W = 4, L = 1: 141.6 ns at
+       ss_cold; at W = 8, L = 0.5 (0.1 uA at rest at ff_hot): 132.1 ns at
+       ss_cold and 136.6 ns at ss_hot, the worst corner. Kept: on the
+       final core without XMSD the recovery bench gives 176.6 ns at
+       ss_cold (design review, DR-54).
+   * - Overshoot of medium steps with the boosts: up to +722 mV for
+       0.2 V to 1.5 V and -504 mV for 2.3 V to 1.0 V at ff_hot, 35 to 50 %
+       for 0.5 V steps (section 1.7 of the design review).
+     - Each boost is a switched current that releases late. Its trigger
+       (FBR, DN, FOLDL or FOLDR) lets go only about 0.1 V short of the
+       target, and BDR and XD then take 10 to 25 ns more.
+     - Three attempts on a copy of the extracted netlist at ff_hot: XMBOR
+       at 8 units cut the falling overshoot to about half, the cross limits
+       at 7 units cut the rising one to about a quarter, but together the
+       slew fell to 22.9 V/us at ss_hot and 21.4 V/us at ss_cold; the cross
+       limits at 10 units gave 24.9 V/us rising at ss_hot; faster bleeds on
+       BDR (6 uA) and XD (5 uA) with XMXI at 8 units made the rising
+       overshoot worse. Not fixed: a trigger on the input error itself,
+       which lets go 0.2 to 0.3 V short of the target, is needed.
+   * - GN ringing at 19 MHz in test mode, 414 mV peak to peak at ss_cold
+       and a damping ratio of about 0.02, while the clamp holds GN with OUT
+       at VSSA.
+     - With the Miller branches open, GN and CLNGATE are both
+       high-impedance nodes, and the clamp loop acts as two integrators in
+       a ring.
+     - 0.5 pF from GN to CLNGATE: damping 0.35 to 0.57, but it loads GN in
+       normal mode (recovery 1.3 ns slower). 0.4 pF from CLNTAIL to
+       CLNGATE (XCCLN): damping 0.33 (ff_hot) to 0.58, recovery 0.2 ns
+       slower at ss_cold. Kept.
 
 3.5 Input noise
 ---------------

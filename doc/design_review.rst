@@ -486,7 +486,11 @@ exist yet.
        SAR record.
      - step bench (rows slew_rise, slew_fall, fullscale_rise,
        fullscale_fall, settling_fall) and the model bench (sar_rms,
-       sar_worst) at every corner. STATE_DR30
+       sar_worst) at every corner. Met at every corner: slowest rates 32.4 V/us
+       rising (ss_hot) and 27.3 V/us falling (ss_cold), at most 0.108 mV left
+       at 250 ns, the 1.3 V fall settled in 100.7 ns at worst, and the SAR
+       record at most 0.195 LSB rms and 0.735 LSB worst (signoff run of the
+       revision in README section 6, extracted core; SAR rows from the model).
    * - DR-31
      - User pin in non-inverting gain 2 with kit resistors, 10 mV step at
        mid-supply: Rf = Rg = 50 kOhm overshoots 55 % at tt and 74 % at
@@ -504,7 +508,9 @@ exist yet.
      - medium
      - Clamps that keep GP and GN within their working range (section
        1.5).
-     - recovery bench (row recovery) at every corner. STATE_DR32
+     - recovery bench (row recovery) at every corner. Met at every corner:
+       136.5 ns at worst (ss_hot, from below) (signoff run of the revision in
+       README section 6, extracted core).
    * - DR-33
      - A PGA series switch at REF would need 2 Ohm at ss_hot; 100 um of
        transmission gate gives 31 to 186 Ohm, a gain-16 error of 0.72 to
@@ -526,7 +532,9 @@ exist yet.
      - medium
      - 131 uA or more each way, about 150 uA with margin, held at ss_cold
        and ss_hot.
-     - slew_rise and slew_fall rows at every corner. STATE_DR35
+     - slew_rise and slew_fall rows at every corner. Met: 27.3 V/us falling at
+       ss_cold and 31.3 V/us at ss_hot (signoff run of the revision in README
+       section 6, extracted core).
    * - DR-36
      - GAIN left set during the trim search fuses codes at the ends of
        the range.
@@ -539,7 +547,8 @@ exist yet.
        and report the tail current only.
      - medium
      - The boost senses the pairs' own drains (section 1.5).
-     - slew_rise and slew_fall rows. STATE_DR37
+     - slew_rise and slew_fall rows. Met: the boosts switch on FBR, the starved
+       bottom mirror and the collapsed folding nodes.
    * - DR-38
      - Follower error against input common mode, nominal devices: a span
        of 1.17 mV at ff_hot with mid-scale codes, and 0.55 mV with the codes
@@ -549,7 +558,306 @@ exist yet.
      - The folding currents balanced across the crossover (section 1.5).
      - The trim and whole benches ramp the input over the whole range after
        the in-loop trim (row crossover_span at every corner, and its span
-       over the trim bench's 20 samples recorded). STATE_DR38
+       over the trim bench's 20 samples recorded). Open: 0.547 mV at ff_hot and
+       0.478 mV at ss_hot, 0.08 to 0.13 mV at tt and the cold corners, mostly
+       the trim DAC rounding at 105 C (design notes, section 3.2); 0.13 to 0.98
+       mV over the 20 samples at tt (signoff run of the revision in README
+       section 6, extracted core).
+
+1.5 Review of the slew boost
+----------------------------
+
+The slew boost of the summing stage (section 1.4, DR-30, DR-35 and DR-37)
+was reviewed before it was built in by a reviewer who got only the
+specification and the change (its description, hand analysis and netlist).
+The reviewer simulated it on the schematic at the five corners and at
+crossings made by editing the corner includes. The boost as first proposed
+adds 120 to 160 uA into GP for a fall, switched by FBR rising and by a
+sensor of the bottom mirror's input current, and into NREP for a rise,
+switched by a collapsed FOLDR, with a leakage twin on each side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - DR-39
+     - Gain margin at ss_cold of 4.77 dB at VCM 1.6 V (5.42 dB at sf,
+       -40 C, 3.0 V; 5.83 dB at ss, -40 C, 3.6 V) against 6 dB. The
+       sensor's gate on NMIR costs about 0.6 dB and the twin's drains on
+       NREP about 0.7 dB.
+     - high
+     - Twin removed, the sensor at W = 4, L = 1, the bottom mirror at W = 16,
+       and the rising boost moved off NREP onto its own NMOS mirror that sinks
+       from GN (design notes, sections 3.1 and 3.4).
+     - cmsweep at every corner (row gain_margin). Met: 6.55 dB at ss_cold
+       (signoff run of the revision in README section 6, extracted core).
+   * - DR-40
+     - Falling full-scale step at ss_hot: 0.41 mV left 250 ns after the
+       step. Once the P side boost releases, its diode recharges with a
+       current that falls towards zero, so the 16 output units keep
+       feeding GP (1.5 uA at 150 ns, 0.5 uA at 250 ns).
+     - high
+     - A 2 uA bleed on BDR, with the limit raised to 17.5 uA so that XMBOR
+       still carries about 250 uA.
+     - step bench at every corner (row fullscale_fall). Met: at most 0.108 mV
+       (ff_hot), 0.053 mV at ss_hot (signoff run of the revision in README
+       section 6, extracted core).
+   * - DR-41
+     - Rising step from the bottom at ss_cold: near OUT = 1.6 V FOLDL falls
+       to 0.74 V as XMN2 turns on, so the falling boost's cross switch
+       sinks about 105 uA into GP while the rising one puts 111 uA into
+       NREP, and the rise stalls for about 20 ns (slope 4.1 V/us). The
+       rise at ss_hot is 25.6 V/us against 25.
+     - medium
+     - The interlock XMXI drains the falling cross boost's limit while the
+       rising boost runs.
+     - step bench (rows slew_rise, fullscale_rise; slew_rise_min_v_per_us
+       recorded). Met: 32.4 V/us at ss_hot, the slowest tenth of the rise 24.9
+       V/us there (signoff run of the revision in README section 6, extracted
+       core). The interlock does not stop every fight (DR-48).
+   * - DR-42
+     - Falling handover at ss_cold: the starved-mirror sensor releases at
+       OUT near 1.3 V before FBR rises, so OUT stands for about 18 ns.
+     - low
+     - The P side limit raised from 10 to 17.5 uA.
+     - step bench (slew_fall_min_v_per_us recorded). The slowest tenth of a
+       full-scale fall is 8.2 V/us at ss_cold (DR-52); the 10 to 90 % rate
+       holds (signoff run of the revision in README section 6, extracted core).
+   * - DR-43
+     - Rest leakage of the boosts does not cancel: the follower offset
+       moves by 23 to 43 uV at ff_hot and up to 108 uV at sf, 105 C,
+       3.6 V, and with common mode, which a trim at 27 C leaves as about
+       1 uV/C of drift.
+     - low
+     - Accepted. The bleed on BDR holds XMBOR off at rest; the remaining
+       leakage is in DR-53.
+     - crossover_span at every corner. Open as crossover_span (DR-38).
+
+Checked and found sound in that review: UGF and phase margin at every
+corner (lowest 24.7 MHz and 59.6 degrees), the rising full-scale error (at
+most 0.19 mV), the 1.3 V steps both ways (at most 121.6 ns), start-up at
+ss_hot and ss_cold (no boost holds the output at a rail), the test mode at
+DC with OUT at each rail (no boost fires), the parked decisions at tt,
+ss_cold and ff_hot, overload recovery (no latch) and no chatter of the
+sensor.
+
+1.6 Review of the gate clamps
+-----------------------------
+
+The first gate clamps of the output stage (DR-32) held the idle gate, GP
+while OUT is held low and GN while it is held high, each through a
+resistor-degenerated comparator against the class-AB replica levels. A
+reviewer who got only the specification and the change ran them on the
+schematic with the slew boost in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - DR-44
+     - Recovery still over 150 ns: 158.8 ns at ss_cold from below, 156.3 ns
+       at ss_hot from above, 167.7 ns at ss, 105 C, 3.6 V. The floating
+       pair ties the gates, so a clamp on the idle gate leaves the driving
+       gate to travel 1.5 to 1.9 V back.
+     - high
+     - The clamps hold the driving gate instead, GN at most about
+       GNR + 0.45 V while OUT is held at VSSA and GP at least about
+       GPR - 0.45 V while it is held at VDDA; the floating pair then keeps
+       the idle gate within 0.07 to 0.22 V of its level.
+     - recovery bench at every corner (row recovery). Met with the SENSEN clamp
+       of DR-47: 136.5 ns at worst (signoff run of the revision in README
+       section 6, extracted core).
+   * - DR-45
+     - The GP clamp's comparator sits in deep triode while it holds GP
+       against the boost's 160 uA (loop gain -8 to -24 dB), so it acts as
+       a fixed sink.
+     - medium
+     - Removed with the idle-gate clamps (DR-44).
+     - recovery bench. No idle-gate clamp is in the circuit.
+   * - DR-46
+     - The change's figures were from the output stage without the boost:
+       quiescent current at tt 1.089 mA with the clamps, 1.048 mA without.
+     - low
+     - Figures taken again on the combined circuit.
+     - iq bench (rows quiescent, quiescent_budget). 1.125 mA at tt with the
+       boosts, the clamps and the SENSEN clamp (signoff run of the revision in
+       README section 6, extracted core).
+
+Checked and found sound in that review: the trip levels against the gates'
+working range over the output range at twelve corners and crossings, the
+leakage at rest at 105 C (at most 20 pA), the test mode (0 wrong decisions
+at ff_hot and ss_cold, the nulls unmoved), the clamp loop's own stability
+while it holds GN (65 degrees or more), start-up, steps, settling, DC gain
+and the loop gain (the clamps cost 0.03 to 0.04 dB of gain margin).
+
+1.7 Review of the final boost and clamps
+----------------------------------------
+
+The slew boost as built (the rising boost sinking from GN through its own
+mirror, the limits at 17.5 uA and 140 uA, the 2 uA bleed on BDR and the
+interlock XMXI) together with the driving-gate clamps was reviewed by a
+reviewer who got only the specification and the change. Every figure is
+from the extracted core with the other blocks as schematics, from the
+project's benches or from the reviewer's own decks, which step the follower
+through 1 kOhm with 1 ns edges into the SAR network.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - DR-47
+     - Recovery from 0.3 V below VSSA: 161.9 ns at ss_cold against 150 ns,
+       with OUT 1 to 2 mV high from 120 to 160 ns.
+     - high
+     - The tail was the P tail held off by the steal after the overload
+       (design notes, section 3.4). A PMOS diode XMSD holds SENSEN within
+       a VSG of VDDA and the SGATE floor is raised to 4.5 uA.
+     - recovery bench at every corner (row recovery). Met at every corner:
+       132.3 ns at ss_cold, 136.5 ns at ss_hot (signoff run of the revision in
+       README section 6, extracted core). Reviewed in section 1.8.
+   * - DR-48
+     - Rising steps from low levels overshoot by 25 to 56 %: +722 mV for
+       0.2 V to 1.5 V and +452 mV for 0.5 V to 1.5 V at ff_hot, +347 mV
+       and then -380 mV for 0.2 V to 1.5 V at ss_hot. FOLDR collapses to
+       CSN, XMN1 enters triode and the tail moves to XMN2, FOLDL collapses
+       too, and the falling cross boost feeds GP while the rising one sinks
+       from GN; the 1:1 interlock leaves XR at 2.6 V.
+     - high
+     - Not fixed. Smaller limits bring the slew under 25 V/us at the slow
+       corners and faster bleeds made the rising overshoot worse (design
+       notes, section 3.4). A trigger on the input error that lets go 0.2
+       to 0.3 V short of the target is the planned fix.
+     - The reviewer's step sequences (not a project bench). Open, listed in
+       signoff/pending as dr48_boost_overshoot.
+   * - DR-49
+     - The P side boost fires on any fall that cuts off XMNCR: -504 mV for
+       2.3 V to 1.0 V at ff_hot, -468 mV at ff_cold, -144 mV for 1.5 V to
+       1.2 V at ss_cold. After the release the 2 uA bleed takes 40 to 60 ns
+       to bring BDR back to VDDA.
+     - medium
+     - As DR-48.
+     - As DR-48. Every such step still settles within 150 ns and samples
+       within 0.2 mV at 250 ns.
+   * - DR-50
+     - Test mode, a residual of 3 mV at 0.3 V with OUT held at VSSA: GN
+       rings at 19 MHz, 414 mV peak to peak at ss_cold, damping ratio about
+       0.02, while the GN clamp holds it.
+     - medium
+     - 0.4 pF (XCCLN) from the clamp's tail to its gate: damping 0.33
+       (ff_hot) to 0.58.
+     - resolve bench (row park_resolve), and the reviewer's test-mode deck
+       run again on the changed circuit. Damping 0.33 to 0.58 in the test-mode
+       deck at six corners; 0 wrong decisions (signoff run of the revision in
+       README section 6, extracted core). Reviewed in section 1.8.
+   * - DR-51
+     - XD has no reset: it stays at 0.52 to 0.66 V for microseconds after a
+       rising boost, and OUT drifts by -0.19 mV from 200 to 580 ns after a
+       0.2 V to 1.0 V step at ff_hot (0.04 mV at ss_cold).
+     - low
+     - Not fixed: a 2.5 uA to 5 uA sink on XD made the recovery and the
+       rising overshoot worse (design notes, section 3.4).
+     - Open, part of dr48_boost_overshoot.
+   * - DR-52
+     - The slowest tenth of a full-scale step: 8.2 V/us falling at ss_cold
+       (0.72 V to 0.98 V), 13.9 V/us rising at ss_hot, where the pairs hand
+       over.
+     - low
+     - Accepted. The 10 to 90 % rates hold at every corner, and the SAR
+       model agrees with the transistors within 1 LSB at the sample.
+     - step bench (slew_rise_min_v_per_us, slew_fall_min_v_per_us
+       recorded), model bench.
+   * - DR-53
+     - The boosts' leakage at rest adds +0.05 to +0.07 mV of offset at
+       ff_hot, which the trim, run with the boosts off, does not see.
+     - low
+     - Accepted, stated here.
+     - whole bench (crossover_span at every corner).
+
+Checked and found sound in that review: the step rows at ss_hot, ss_cold,
+ff_cold and ff_hot, the sample error 250 ns after each of 24 steps of the
+reviewer's sequences (at most 0.17 mV), the quiescent current (1.127 mA at
+tt), phase and gain margin at ff_cold, start-up at ss_cold and ff_hot, the
+gate clamps' effect on offset at rest (under 0.001 mV) and the test mode
+(every boost limit off). Not checked in it: mismatch, including the balance
+of XMXI and XMXLR, and the sf and fs crossings.
+
+1.8 Review of the SENSEN clamp and the GN clamp damping
+------------------------------------------------------
+
+The two fixes of section 1.7, the PMOS diode XMSD from VDDA to SENSEN with
+the 4.5 uA SGATE floor (DR-47) and the 0.4 pF XCCLN from the GN clamp's tail
+to its gate (DR-50), were reviewed by a reviewer who got only the
+specification and the change. The reviewer's figures are from the schematic
+of every block; the extracted figures are from the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - DR-54
+     - On the schematic at ss_cold, XMSD makes the recovery from below
+       slower than the 4.5 uA floor alone: 137.9 ns against 129.4 ns
+       (145.6 ns before either), and a 0.2 V to 2.8 V step settles in
+       102.9 ns against 93.7 ns.
+     - medium
+     - Decided on the extracted core, where the figures differ: the
+       recovery bench without XMSD gives 176.6 ns from below at ss_cold
+       (125.0 ns at ss_hot), against 132.3 ns (136.5 ns) with it. XMSD
+       stays.
+     - recovery bench at five corners on the core without XMSD (a
+       throwaway copy, signoff sim of the recovery bench) and in the
+       signoff run of the revision in README section 6 with it, extracted
+       core. Met with XMSD.
+   * - DR-55
+     - XCCLN slows the GN clamp at the start of an overload: after 250 ns
+       at 0.3 V below VSSA the recovery takes 125.4 ns against 102.4 ns
+       without XCCLN (schematic, ss_cold); no change at ss_hot.
+     - medium
+     - Accepted: the recovery bench holds the overload for 1 us, and the
+       short overload stays under 150 ns. A switch on XCCLN driven by the
+       test mode would remove the cost; not built.
+     - The reviewer's short-overload deck (not a project bench); recovery
+       bench for the 1 us overload. Accepted, figures stated here.
+   * - DR-56
+     - XMSD's comment said that it limits the fall of SENSEN to 0.75 V at
+       ss_cold; the schematic shows 1.33 V.
+     - low
+     - The comment now gives the extracted recovery with and without the
+       clamp.
+     - Read in the core's netlist. Fixed.
+   * - DR-57
+     - XCCLN's bottom plate (c1) sat on CLNGATE, the high-impedance node.
+     - low
+     - Terminals swapped: the bottom plate is on CLNTAIL, the clamp's
+       tail. The kit's model carries no plate-to-substrate capacitance, so
+       the simulated figures do not change; the swap is for the drawn
+       block.
+     - Read in the output stage's netlist. Fixed.
+
+Checked and found sound in that review: XMSD's current at rest (at most
+0.093 uA, ff_hot), the offset change (at most 2 uV), the loop (gain margin
+6.552 dB and phase margin 65.3 degrees at ss_cold, unchanged), start-up
+(0.999 us) and the test mode (0 wrong decisions at tt).
 
 2 Crossing runs
 ===============

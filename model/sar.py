@@ -17,8 +17,10 @@ model's gates take per volt of OUT while they slew. The core's current into
 held gates at DC does not describe a large step, because the N pair's source
 node, the makeup and steal mirrors and the P tail lag OUT.
 
-The transistors slow down over the last 0.3 V of a fall to the bottom rail
-and then undershoot the end, which the constant slew rate leaves out.
+With the slew boosts the transistors' full-scale steps end within 1 LSB of
+the model's at the sample at every corner. What the constant slew rate
+leaves out are the brief pauses where the pairs hand over and the overshoot
+of a boosted step, both over well before the sample.
 """
 from dataclasses import dataclass, fields, replace
 
