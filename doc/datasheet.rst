@@ -12,7 +12,11 @@ input gm within about 1.3 of its lowest value over the whole common-mode
 range: a diode-connected nfet_01v8_lvt in the NMOS tail delays the NMOS
 pair's turn-on, and a copy of the NMOS pair's sense current turns the PMOS
 tail off as the NMOS pair comes in. The follower holds at least 20 MHz of
-unity-gain frequency into 5 pF at every corner and common mode. A small
+unity-gain frequency into 5 pF at every corner and common mode. Slew boosts,
+off at rest, add up to about 250 uA to the output stage's gates while a
+large step is under way, and clamps on the driving gate bring the follower
+back quickly from an input beyond a rail, so a full-scale step through the
+SAR ADC's sampling network is settled well within a 250 ns acquisition. A small
 successive-approximation logic trims the offset of each input pair at
 power-up test, and the two codes are then fused.
 
@@ -28,11 +32,15 @@ The features below hold at every corner of section 5 unless a row of
 section 6 says otherwise.
 
 * Input and output from 0.1 V to VDDA - 0.1 V, VDDA 3.0 to 3.6 V
-* Unity-gain frequency of 24 MHz or more into 5 pF and 10 kOhm
-* Phase margin of 57.8 degrees or more, gain margin of 6.6 dB or more
+* Unity-gain frequency of 22 MHz or more into 5 pF and 10 kOhm
+* Phase margin of 57.1 degrees or more, gain margin of 6.5 dB or more
+* Slew rate of 27 V/us or more both ways into the load and a SAR ADC's
+  2 pF sampling network; a full-scale step sampled within 0.11 mV after
+  250 ns
+* Recovery from an input 0.3 V beyond either rail within 137 ns
 * Offset after trim below 0.5 mV at both trim points (20 mismatch samples)
 * Self-trim in 140 us with a 10 MHz clock, two 6-bit codes for fusing
-* Quiescent current of 0.91 mA at 3.3 V and 27 C
+* Quiescent current of 1.13 mA at 3.3 V and 27 C
 
 3 Block diagram
 ===============
@@ -125,6 +133,9 @@ Process corners        tt, ss, ff (locked); sf, fs and passives in crossing runs
 IREF                   10 uA
 Source impedance       1 kOhm at INP
 Load                   5 pF to ground and 10 kOhm to mid-supply
+SAR network            for the large-signal rows also 2 pF of cap_mim_m3_1 through
+                       a kit switch of about 500 Ohm, closed from the input's step
+Input edges            1 ns
 =====================  ===========================================================
 
 The locked sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C),
@@ -145,18 +156,48 @@ bench that made it.
 ==============================  =======================================  =====  =====  =====  =======  =======================
 Parameter                       Conditions                               Min    Typ    Max    Unit     Source and bench
 ==============================  =======================================  =====  =====  =====  =======  =======================
-Open-loop DC gain               follower operating point at mid-supply   73.2   84.0   92.1   dB       extracted core, gain
-Unity-gain frequency            lowest over VCM 0.1 V to VDDA - 0.1 V    24.3   34.2   46.5   MHz      extracted core, cmsweep
-Phase margin                    lowest over the same sweep               57.8   65.0   70.6   deg      extracted core, cmsweep
-Gain margin                     lowest over the same sweep               6.68   8.39   8.75   dB       extracted core, cmsweep
-UGF spread                      highest over lowest UGF of the sweep     1.23   1.23   1.35            extracted core, cmsweep
-Settling time to 1 mV           1.0 V to 2.3 V step, 1 ns edge           65.8   75.7   101.6  ns       extracted core, settle
-Quiescent current               whole IP, OUT at mid-supply                     0.91          mA       extracted core, iq
-Start-up time                   supplies and IREF ramped in 1 us         1.01   1.01   1.02   us       extracted core, startup
-Input noise density             100 kHz, from .noise                     17.2   22.1   25.3   nV/rtHz  extracted core, noise
-Follower error after trim       0.1, 0.3, mid, VDDA - 0.3, VDDA - 0.1 V  0.057  0.104  0.563  mV       extracted core, whole
-Offset drift after a 27 C trim  4.14 mV trimmed, -40 C to 105 C                 18.7          uV/C     model at tt
+Open-loop DC gain               follower operating point at mid-supply   78.1   87.4   94.1   dB       extracted core, gain
+Unity-gain frequency            lowest over VCM 0.1 V to VDDA - 0.1 V    22.2   31.6   43.4   MHz      extracted core, cmsweep
+Phase margin                    lowest over the same sweep               57.2   65.3   71.9   deg      extracted core, cmsweep
+Gain margin                     lowest over the same sweep               6.55   8.41   8.64   dB       extracted core, cmsweep
+UGF spread                      highest over lowest UGF of the sweep     1.31   1.31   1.43            extracted core, cmsweep
+Settling time to 1 mV           1.0 V to 2.3 V step, 1 ns edge           52.3   52.3   62.5   ns       extracted core, settle
+Quiescent current               whole IP, OUT at mid-supply                     1.13          mA       extracted core, iq
+Start-up time                   supplies and IREF ramped in 1 us         0.88   1.01   1.01   us       extracted core, startup
+Input noise density             100 kHz, from .noise                     17.0   21.8   24.8   nV/rtHz  extracted core, noise
+Follower error after trim       0.1, 0.3, mid, VDDA - 0.3, VDDA - 0.1 V  0.043  0.137  0.298  mV       extracted core, whole
+Offset drift after a 27 C trim  4.14 mV trimmed, -40 C to 105 C                 19.7          uV/C     model at tt
 ==============================  =======================================  =====  =====  =====  =======  =======================
+
+The large-signal figures below drive the follower through 1 kOhm with 1 ns
+edges into the load and the SAR network of section 5. The full-scale step is
+0.2 V to VDDA - 0.2 V and back, and the sampled error is the SAR capacitor's
+voltage 250 ns after the step against its settled value.
+
+==============================  =======================================  =====  =====  =====  =======  =======================
+Parameter                       Conditions                               Min    Typ    Max    Unit     Source and bench
+==============================  =======================================  =====  =====  =====  =======  =======================
+Slew rate, rising               10 to 90 % of the full-scale step        32.4   39.0   43.7   V/us     extracted core, step
+Slew rate, falling              10 to 90 % of the full-scale step        27.3   31.8   37.0   V/us     extracted core, step
+Slowest tenth, rising           lowest rate over a tenth of the step     24.9   35.2   39.0   V/us     extracted core, step
+Slowest tenth, falling          lowest rate over a tenth of the step     8.2    11.1   17.3   V/us     extracted core, step
+Sampled error, rising           250 ns after the full-scale step         0.024  0.043  0.076  mV       extracted core, step
+Sampled error, falling          250 ns after the full-scale step         0.002  0.012  0.108  mV       extracted core, step
+Settling time to 1 mV, falling  2.3 V to 1.0 V step                      84.3   88.9   100.7  ns       extracted core, step
+Overload recovery, from below   1 us at VSSA - 0.3 V, then mid-supply    92.1   115.2  136.5  ns       extracted core, recovery
+Overload recovery, from above   1 us at VDDA + 0.3 V, then mid-supply    96.7   115.8  132.3  ns       extracted core, recovery
+Error span after trim           0.1 V to VDDA - 0.1 V, nominal devices   0.076  0.128  0.547  mV       extracted core, whole
+==============================  =======================================  =====  =====  =====  =======  =======================
+
+The error span's project limit is 0.5 mV, which it misses at ff_hot
+(0.547 mV; 0.478 mV at ss_hot), where the trim DAC's step at the P trim point
+is 0.43 to 0.45 mV and the trim leaves up to half a step (section 11).
+
+Steps of medium size overshoot with the slew boosts: up to +722 mV for a
+0.2 V to 1.5 V step and -504 mV for a 2.3 V to 1.0 V step at ff_hot, from
+the design review's own decks on the extracted core, not from a sign-off
+bench. Each such step still settles within 150 ns and is sampled within
+0.2 mV at 250 ns in those decks (section 11).
 
 The offset figures below come from the trim bench's 20 fixed-seed mismatch
 samples at tt (in-loop trim with the logic in d_cosim, then the follower
@@ -165,14 +206,19 @@ loop closed) and from the boundary bench with nominal devices.
 ====================================  ====================================  ===========  =====  ====  ========================
 Parameter                             Conditions                            Worst of 20  Sigma  Unit  Source and bench
 ====================================  ====================================  ===========  =====  ====  ========================
-Offset after trim                     VCM 0.3 V (P pair)                    0.17                mV    extracted core, trim
-Offset after trim                     VCM VDDA - 0.3 V (N pair)             0.21                mV    extracted core, trim
-Offset after trim                     mid-supply, both pairs                0.29                mV    extracted core, trim
-Offset after trim                     VDDA - 0.1 V                          0.22                mV    extracted core, trim
-Offset before trim                    VCM 0.3 V, codes at mid-scale                      1.42   mV    extracted core, trim
-Offset before trim                    VCM VDDA - 0.3 V, codes at mid-scale               1.02   mV    extracted core, trim
-Offset after trim, null at code 40.8  VCM 0.3 V, nominal devices            0.050               mV    extracted core, boundary
+Offset after trim                     VCM 0.3 V (P pair)                    0.19                mV    extracted core, trim
+Offset after trim                     VCM VDDA - 0.3 V (N pair)             0.19                mV    extracted core, trim
+Offset after trim                     mid-supply, both pairs                0.26                mV    extracted core, trim
+Offset after trim                     VDDA - 0.1 V                          0.18                mV    extracted core, trim
+Offset before trim                    VCM 0.3 V, codes at mid-scale                      1.45   mV    extracted core, trim
+Offset before trim                    VCM VDDA - 0.3 V, codes at mid-scale               1.62   mV    extracted core, trim
+Error span after trim                 0.1 V to VDDA - 0.1 V                 0.98                mV    extracted core, trim
+Offset after trim, null at code 40.8  VCM 0.3 V, nominal devices            0.037               mV    extracted core, boundary
 ====================================  ====================================  ===========  =====  ====  ========================
+
+The error span over the 20 samples runs from 0.13 to 0.98 mV. Each
+sample's span includes its residues at both trim points, so it is not held
+to the nominal row's 0.5 mV.
 
 The model's figures below come from the model bench of the same run, which
 fits its parameters to block runs at each corner. The SAR record is a
@@ -182,20 +228,20 @@ through 500 Ohm for 250 ns, over one million random full-scale inputs.
 =======================================  ====  =====  ====  ====  ===========================
 Parameter                                Min   Typ    Max   Unit  Source and bench
 =======================================  ====  =====  ====  ====  ===========================
-Model UGF error against the transistors  3.8   6.1    7.0   %     model, extracted core
-Trim step at the P trim point                  0.298        mV    model at tt
-Trim step at the N trim point                  0.234        mV    model at tt
-SAR sampling error, rms                  0.11  0.13   8.44  LSB   model
-SAR sampling error, worst of the record  0.64  2.58   315   LSB   model
-Falling slew rate into the SAR network   10.2  13.6   17.9  V/us  extracted core, model bench
-Rising slew rate into the SAR network    21.4  27.7   37.3  V/us  extracted core, model bench
+Model UGF error against the transistors  2.5   4.0    7.6   %     model, extracted core
+Trim step at the P trim point                  0.320        mV    model at tt
+Trim step at the N trim point                  0.237        mV    model at tt
+SAR sampling error, rms                  0.11  0.11   0.20  LSB   model
+SAR sampling error, worst of the record  0.54  0.54   0.74  LSB   model
+Falling slew rate into the SAR network   22.9  25.8   36.9  V/us  extracted core, model bench
+Rising slew rate into the SAR network    33.1  39.2   43.8  V/us  extracted core, model bench
 =======================================  ====  =====  ====  ====  ===========================
 
-Note that a falling full-scale step is slew-limited near 10 V/us at
-ss_cold, so an input that falls by most of the range between two samples
-is not settled within 250 ns there. The SAR model follows the transistors'
-full-scale steps within 30 % or 1 LSB at ss_cold, ss_hot and ff_hot, but
-not the slow last 0.3 V of a falling step at tt and ff_cold (section 11).
+The model's full-scale steps end within 0.9 LSB of the transistors' at the
+sample at every corner (0.89 LSB for the fall at tt, at most 0.37 LSB
+elsewhere). The worst sample of the record comes from the sampled noise and
+the trimmed offset's shift with common mode; the settling error at the
+sample is at most 0.001 LSB.
 
 7 Typical characteristics
 =========================
@@ -218,6 +264,18 @@ The response to the 1.0 V to 2.3 V step of the settling row, at the five
 corners, is below (settle bench, 1 ns edge through 1 kOhm).
 
 .. image:: datasheet_settle.png
+
+The voltage on the SAR capacitor after the full-scale steps of section 6,
+rising and falling, at the five corners, is below (step bench). The dashed
+line is the end of the 250 ns acquisition.
+
+.. image:: datasheet_step.png
+
+The trimmed follower's error over a slow sweep of the input from 0.1 V to
+VDDA - 0.1 V, nominal devices, at the five corners, is below (whole bench).
+The step near 1 V is where the pairs hand over.
+
+.. image:: datasheet_crossover.png
 
 The noise density at the output of the follower at mid-supply, from
 ``.noise``, is below. The follower has unity gain, so below its UGF this is
@@ -337,10 +395,10 @@ the same CI run.
 =========================================  ===================================
 Figure                                     Value
 =========================================  ===================================
-Area                                       56,031 um2
+Area                                       97,291 um2 (262.7 x 370.4 um)
 DRC, KLayout deck and Magic full rules     no violation
 LVS, Magic and netgen                      match
-Total gm spread of the extracted core      1.17 (tt) to 1.32 (ss_cold)
+Total gm spread of the extracted core      1.20 (ff_hot) to 1.38 (ss_cold)
 =========================================  ===================================
 
 Antenna and density rules were not run, and wire resistance is not
@@ -352,20 +410,25 @@ extracted.
 =============
 
 The items below are not met, each with its reason. The two stretch rows
-are printed by every sign-off and gate nothing, and the other two are
+are printed by every sign-off and gate nothing, and the other three are
 listed in signoff/pending.
 
 ==========================  ===============================================================
 Item                        State and reason
 ==========================  ===============================================================
-Noise (stretch)             25.3 nV/rtHz at ff_hot against 20 nV/rtHz; printed, gates nothing
-Drift (stretch)             18.7 uV/C from the model against 5 uV/C: each DAC's correction
+Noise (stretch)             24.8 nV/rtHz at ff_hot against 20 nV/rtHz; printed, gates nothing
+Drift (stretch)             19.7 uV/C from the model against 5 uV/C: each DAC's correction
                             grows with absolute temperature, as its pair's gm/I falls
+crossover_span              0.547 mV at ff_hot and 0.478 mV at ss_hot against 0.5 mV: at
+                            105 C the trim leaves the P pair up to +0.29 mV off, the
+                            rounding of its 0.43 to 0.45 mV step; three attempts
+dr48_boost_overshoot        medium steps overshoot by 25 to 56 % with the slew boosts, which
+                            let go about 0.1 V short of the target; three attempts at the
+                            boost sizes cost the slew rate; a trigger on the input error
+                            is the planned fix
 dr13_fade                   0.3 V null moves 0.13 mV (sf, 105 C) and 0.35 mV (fs, 105 C)
                             with the N code, against 0.05 mV; three attempts, out of reach
                             in the specified search order
-sar_falling_step            the SAR model misses the slow last 0.3 V of a falling step at
-                            tt and ff_cold; three attempts
 ==========================  ===============================================================
 
 The crossings of process, supply, temperature and passives outside the

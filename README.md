@@ -31,26 +31,26 @@ Every analog block is a hand-written SPICE subcircuit of SKY130 devices under `d
 
 ## 2 Results
 
-The table below gives each row of the specification with its worst figure over the corners that the row binds. The figures come from `signoff run signoff/fanrail.toml` in the clean-clone CI run of section 6, at the locked corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 105 C). Every row simulates fanrail_core as extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Rows with samples ran 20 fixed-seed mismatch instances at tt. signoff's own table labels these rows "on the schematic", because the configuration is of kind models, but its netlists (`build/signoff/fanrail/spec/*/*/cells.spice`) hold Magic's extracted core. The run ended `SIGNOFF PASS fanrail`. The same figures, with minimum, typical and maximum, are in the datasheet (`doc/datasheet.rst`).
+The table below gives each row of the specification with its worst figure over the corners that the row binds. The figures come from `signoff run signoff/fanrail.toml` in the clean-clone CI run of section 6, at the locked corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 105 C). Every row simulates fanrail_core as extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Rows with samples ran 20 fixed-seed mismatch instances at tt. signoff's own table labels these rows "on the schematic", because the configuration is of kind models, but its netlists (`build/signoff/fanrail/spec/*/*/cells.spice`) hold Magic's extracted core. Every row of the specification is met. The run ended `SIGNOFF OPEN fanrail`, because one of the project's own rows below, crossover_span, is not met; it is listed with its reason in `signoff/pending`, and only SIGNOFF PASS is signed off. The same figures, with minimum, typical and maximum, are in the datasheet (`doc/datasheet.rst`).
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| dc_gain | gain.dc_gain_db | at least 70 dB | 73.2 dB | ff_hot | extracted core |
-| ugf_min | cmsweep.ugf_min_mhz | at least 20 MHz | 24.3 MHz | ss_hot | extracted core |
-| phase_margin | cmsweep.pm_min_deg | at least 55 deg | 57.8 deg | ff_cold | extracted core |
-| ugf_spread | cmsweep.ugf_ratio | at most 2.5 | 1.35 | ff_hot | extracted core |
-| settling | settle.t_1mv_ns | at most 150 ns | 101.6 ns | ss_cold | extracted core |
-| offset_trimmed_lo | trim.vos_lo_mv | at most 0.5 mV | 0.17 mV | tt sample 13 | extracted core |
-| offset_trimmed_hi | trim.vos_hi_mv | at most 0.5 mV | 0.21 mV | tt sample 5 | extracted core |
-| offset_untrimmed_lo | trim.vos_untrimmed_lo_mv (sigma) | recorded | 1.42 mV | tt, sigma of 20 samples | extracted core |
-| offset_untrimmed_hi | trim.vos_untrimmed_hi_mv (sigma) | recorded | 1.02 mV | tt, sigma of 20 samples | extracted core |
-| quiescent | iq.iq_ma | at most 1.7 mA | 0.91 mA | tt | extracted core |
-| noise (stretch) | noise.en_100k_nv | at most 20 nV/rtHz | 25.3 nV/rtHz, not met (17.2 to 25.3 over the corners, 22.1 at tt) | ff_hot | extracted core |
-| drift (stretch) | model.drift_uv_per_c | at most 5 uV/C | 18.7 uV/C, not met | tt | model, block runs on the extracted core |
-| function_tt | whole.err_max_mv | at most 1.0 mV | 0.104 mV | tt | extracted core |
-| function | whole.err_max_mv | at most 2.0 mV | 0.56 mV | ff_hot | extracted core |
-| startup | startup.t_start_us | at most 10 us | 1.02 us | ss_hot | extracted core |
-| model_ugf | model.ugf_err_pct | at most 15 % | 7.0 % | ss_hot | model against the extracted core |
+| dc_gain | gain.dc_gain_db | at least 70 dB | 78.1 dB | ff_hot | extracted core |
+| ugf_min | cmsweep.ugf_min_mhz | at least 20 MHz | 22.2 MHz | ss_hot | extracted core |
+| phase_margin | cmsweep.pm_min_deg | at least 55 deg | 57.2 deg | ff_cold | extracted core |
+| ugf_spread | cmsweep.ugf_ratio | at most 2.5 | 1.43 | ff_hot | extracted core |
+| settling | settle.t_1mv_ns | at most 150 ns | 62.5 ns | ss_cold | extracted core |
+| offset_trimmed_lo | trim.vos_lo_mv | at most 0.5 mV | 0.19 mV | tt sample 13 | extracted core |
+| offset_trimmed_hi | trim.vos_hi_mv | at most 0.5 mV | 0.19 mV | tt sample 5 | extracted core |
+| offset_untrimmed_lo | trim.vos_untrimmed_lo_mv (sigma) | recorded | 1.45 mV | tt, sigma of 20 samples | extracted core |
+| offset_untrimmed_hi | trim.vos_untrimmed_hi_mv (sigma) | recorded | 1.62 mV | tt, sigma of 20 samples | extracted core |
+| quiescent | iq.iq_ma | at most 1.7 mA | 1.13 mA | tt | extracted core |
+| noise (stretch) | noise.en_100k_nv | at most 20 nV/rtHz | 24.8 nV/rtHz, not met (17.0 to 24.8 over the corners, 21.8 at tt) | ff_hot | extracted core |
+| drift (stretch) | model.drift_uv_per_c | at most 5 uV/C | 19.7 uV/C, not met | tt | model, block runs on the extracted core |
+| function_tt | whole.err_max_mv | at most 1.0 mV | 0.137 mV | tt | extracted core |
+| function | whole.err_max_mv | at most 2.0 mV | 0.30 mV | ss_hot | extracted core |
+| startup | startup.t_start_us | at most 10 us | 1.01 us | ss_hot | extracted core |
+| model_ugf | model.ugf_err_pct | at most 15 % | 7.6 % | ss_cold | model against the extracted core |
 | logic_bench | logic.failures | 0 | 0 | one run | logic (Icarus) |
 | logic_reset | logic.unknown_after_reset | 0 | 0 | one run | logic (Icarus) |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 58.62 ns | slow and fast corners | routed logic (OpenROAD) |
@@ -61,19 +61,32 @@ The project's own rows, from the same run, are below. They cover cases found in 
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| offset_trimmed_mid (trim.vos_mid_mv) | at most 1.0 mV | 0.29 mV | tt sample 5 | extracted core |
-| offset_trimmed_top (trim.vos_top_mv) | at most 1.0 mV | 0.22 mV | tt sample 3 | extracted core |
-| trim_boundary (boundary.vos_lo_mv) | at most 0.15 mV | 0.050 mV | tt | extracted core |
+| offset_trimmed_mid (trim.vos_mid_mv) | at most 1.0 mV | 0.26 mV | tt sample 14 | extracted core |
+| offset_trimmed_top (trim.vos_top_mv) | at most 1.0 mV | 0.18 mV | tt sample 16 | extracted core |
+| trim_boundary (boundary.vos_lo_mv) | at most 0.15 mV | 0.037 mV | tt | extracted core |
 | park_resolve (resolve.wrong_decisions) | 0 | 0 | tt | extracted core |
-| gain_margin (cmsweep.gain_margin_min_db) | at least 6 dB | 6.68 dB | ss_cold | extracted core |
+| gain_margin (cmsweep.gain_margin_min_db) | at least 6 dB | 6.55 dB | ss_cold | extracted core |
+| slew_rise (step.slew_rise_v_per_us), 10 to 90 % of 0.2 V to VDDA - 0.2 V | at least 25 V/us | 32.4 V/us | ss_hot | extracted core |
+| slew_fall (step.slew_fall_v_per_us), 10 to 90 % of VDDA - 0.2 V to 0.2 V | at least 25 V/us | 27.3 V/us | ss_cold | extracted core |
+| fullscale_rise (step.fullscale_rise_err_mv), sampled 250 ns after the rising step | at most 0.4 mV | 0.076 mV | ss_hot | extracted core |
+| fullscale_fall (step.fullscale_fall_err_mv), sampled 250 ns after the falling step | at most 0.4 mV | 0.108 mV | ff_hot | extracted core |
+| settling_fall (step.t_1mv_fall_ns), 2.3 V to 1.0 V to 1 mV | at most 150 ns | 100.7 ns | ss_hot | extracted core |
+| recovery (recovery.t_recover_ns), 1 us at 0.3 V beyond a rail, then mid-supply | at most 150 ns | 136.5 ns | ss_hot, from below | extracted core |
+| sar_rms (model.sar_rms_lsb) | at most 0.5 LSB | 0.195 LSB | ss_hot | model, fitted to the extracted core |
+| sar_worst (model.sar_worst_lsb) | at most 1 LSB | 0.735 LSB | ss_hot | model, fitted to the extracted core |
+| quiescent_budget (iq.iq_ma) | at most 1.2 mA | 1.13 mA | tt | extracted core |
+| crossover_span (whole.crossover_span_mv), nominal devices, 0.1 V to VDDA - 0.1 V | at most 0.5 mV | 0.547 mV, not met (0.478 at ss_hot, 0.08 to 0.13 at tt and the cold corners) | ff_hot | extracted core |
+| crossover_span_samples (trim.crossover_span_mv) | recorded | 0.13 to 0.98 mV over the 20 samples | tt | extracted core |
 
-Other figures of the same run are recorded without a limit. The test-mode open-loop gain at mid-supply (gain.olgain_lo_db, gain.olgain_hi_db) is lowest at ff_hot, 78.7 and 71.4 dB, against the plan's 86 dB. 10 mV steps at twelve common modes overshoot by up to 10.8 % (ff_cold, VCM 1.8 V; 6.3 % at ss_cold, settle.small_overshoot_pct). The model's SAR sampling error over one million samples is 0.13 LSB rms at tt and 8.4 LSB rms at ss_cold, where a falling full-scale step is slew-limited to 10 V/us and leaves up to 315 LSB after 250 ns of acquisition (model bench, section 10). The noise figure is the sum of every device with positive noise power (tools/noise_split.py); the kit gives a fully-on nfet_g5v0d10v5 negative noise power, and the bench prints that power and each Miller switch's share beside the figure.
+The step, recovery and model benches drive the follower through 1 kOhm with 1 ns edges into 5 pF, 10 kOhm to mid-supply and the SAR network (2 pF of cap_mim_m3_1 through a kit switch of about 500 Ohm that closes at the input's step). Each slew row is met at every corner: rising 32.4 to 43.7 V/us and falling 27.3 to 37.0 V/us. crossover_span is limited at 105 C by the trim DAC's resolution: the in-loop trim leaves the P pair +0.24 to +0.29 mV off there, the rounding of its 0.43 to 0.45 mV step, and the N pair about -0.2 mV (three attempts in the design notes, section 3.2).
+
+Other figures of the same run are recorded without a limit. The test-mode open-loop gain at mid-supply (gain.olgain_lo_db, gain.olgain_hi_db) is lowest at ff_hot, 75.6 and 75.0 dB, against the plan's 86 dB. 10 mV steps at twelve common modes overshoot by up to 10.3 % (ff_cold, VCM 1.8 V; 4.5 % at ss_cold, settle.small_overshoot_pct). The slowest tenth of a full-scale step runs at 8.2 V/us falling (ss_cold) and 24.9 V/us rising (ss_hot), where the pairs hand over (step.slew_fall_min_v_per_us, step.slew_rise_min_v_per_us). The recovery from above the top rail takes 96.7 to 132.3 ns and from below the bottom rail 92.1 to 136.5 ns (recovery.recovery_high_ns, recovery.recovery_low_ns). Medium steps overshoot with the slew boosts, up to +722 mV for 0.2 V to 1.5 V at ff_hot in the design review's own decks; no bench of the project holds that case, and it is open in `signoff/pending` as dr48_boost_overshoot (design review, section 1.7). The noise figure is the sum of every device with positive noise power (tools/noise_split.py); the kit gives a fully-on nfet_g5v0d10v5 negative noise power, and the bench prints that power and each Miller switch's share beside the figure.
 
 The follower's UGF and phase margin over the common-mode sweep are plotted below (`make datasheet` after a sign-off run; the datasheet holds the other curves).
 
 ![UGF and phase margin against input common mode](doc/cmsweep.png)
 
-What is not met is listed, with its reason, in `signoff/pending`, and the stretch rows (noise, drift) are printed unmet.
+What is not met is listed, with its reason, in `signoff/pending` (crossover_span, the boosts' overshoot dr48_boost_overshoot and the fade dr13_fade), and the stretch rows (noise, drift) are printed unmet.
 
 ## 3 Set-up
 
@@ -109,13 +122,13 @@ In production the part is reset, `start` is pulsed and the logic runs its search
 
 `.ci/run` installs the system packages that it uses where they are missing, checks that ngspice, Icarus Verilog, Magic, Yosys, OpenROAD, KLayout, `signoff`, the SKY130 kit and the OpenROAD flow scripts are present, prints `signoff/pending` and calls `make check`, which creates `.venv` from `requirements.txt`, runs the tests, draws the core and runs `signoff run` on both configurations. It passes with an empty HOME and prints its own CPU time (user and system, with its children) and wall time at the end.
 
-A run on a clean clone of the circuit of this revision (the commit before the documentation of its figures), on an otherwise idle 8-core machine, ended `SIGNOFF PASS fanrail` and `SIGNOFF PASS fanrail_core`, with every planted fault caught, and took 941 s of wall time and 5716 s (95 core-minutes) of CPU, within the 60 minutes and 150 core-minutes of the specification and near its 30-minute aim, so a 2-core machine needs about 50 minutes. The three slowest benches of that run are below, as the time of one run with eight runs at once.
+A run on a clean clone of the circuit of this revision (the commit before the documentation of its figures), on an otherwise idle 8-core machine, ended `SIGNOFF OPEN fanrail` (every row of the specification met; the project's row crossover_span not met and listed in `signoff/pending`) and `SIGNOFF PASS fanrail_core`, with every planted fault caught, and took 1052 s of wall time and 6050 s (101 core-minutes) of CPU, within the 60 minutes and 150 core-minutes of the specification and its 30-minute aim, so a 2-core machine needs about 50 minutes. The three slowest benches of that run are below, as the time of one run with eight runs at once, taken from the times of each run folder's deck and log.
 
 | Bench | Runs | Time a run | Core-minutes |
 |---|---|---|---|
-| trim (in-loop trim search, 171 us) | 20 samples at tt | 127 s | 42 |
-| cmsweep (57 to 69 points, two followers) | 5 corners | 206 s | 17 |
-| whole (the trim deck at every corner) | 5 corners | 113 s | 9 |
+| trim (in-loop trim search, 171 us) | 20 samples at tt | 122 s | 41 |
+| cmsweep (57 to 69 points, two followers) | 5 corners | 195 s | 16 |
+| whole (the trim deck at every corner, and the crossover sweep) | 5 corners | 95 s | 8 |
 
 The trim deck's clock is a sine source through 1 kOhm into the logic's bridge; a pulse clock's breakpoints held the time step near 5 ns and the same CI took 167 core-minutes (design notes, section 2.3).
 
@@ -130,12 +143,14 @@ The rows are listed below from the VDDA side down. A and B are the two halves of
 | Row | Devices | Order |
 |---|---|---|
 | 1 Folding sources | XMPL, XMPR, XMKL, XMKR | L R R L R L R L L R, then KL KR KR KL |
-| 2 Top cascodes and PMOS mirrors | XMPCL, XMPCR, replica, sense and steal mirrors | CL CR CR CL, then mirror halves side by side |
-| 3 PMOS tail | XMPT, XMPTD | one unit for each copy of XMPT, half on each side of XMPTD |
-| 4 PMOS pair, n-well at CSP | XMP1, XMP2, XMPS1, XMPS2 | D A B B A a b b a A B B A D |
-| 5 NMOS pair, level shift, follower | XMN1, XMN2, XMNS1, XMNS2 in one deep n-well at CSN; XML in its own at TN; XMSF in its own at SGATE | D A B B A a b b a A B B A D |
-| 6 NMOS tail | XMNT, XMNTD | as row 3 |
-| 7 Bottom cascodes, mirrors, NBIAS units | XMNCL, XMNCR, XMNL, XMNR, XMQA, XMQB, NBIAS units | CL CR CR CL, L R R L, A B B A, then single devices |
+| 2 Top cascodes and PMOS mirrors | XMPCL, XMPCR, replica, sense and steal mirrors, the SENSEN clamp XMSD | CL CR CR CL, then mirror halves side by side |
+| 3 Slew boost limits | the cross boosts' limits XMXLR (14 units) and XMXLL (14 units), their switches XMXSR and XMXSL, the limit diode XMXB with its test-mode switches | XMXLR split 7 and 7 around the rest, XMXLL in the middle |
+| 4 Slew boost outputs | the P side falling boost's switch XMBSR, limit XMBLR, test-mode switch XMBTR and bleed XMBKR, its second switch XMDS and DN's load XMDR, its diode XMBDR and output XMBOR (16 units) | single devices, then XMBOR split around XMBDR |
+| 5 PMOS tail | XMPT, XMPTD | one unit for each copy of XMPT, half on each side of XMPTD |
+| 6 PMOS pair, n-well at CSP | XMP1, XMP2, XMPS1, XMPS2 | D A B B A a b b a A B B A D |
+| 7 NMOS pair, level shift, follower | XMN1, XMN2, XMNS1, XMNS2 in one deep n-well at CSN; XML in its own at TN; XMSF in its own at SGATE | D A B B A a b b a A B B A D |
+| 8 NMOS tail | XMNT, XMNTD | as row 5 |
+| 9 Bottom cascodes, mirrors, NBIAS units, rising boost | XMNCL, XMNCR, XMNL, XMNR, XMQA, XMQB, NBIAS units, the falling boost's trigger XMDC, the rising boost's mirror XMXD and XMXO and the interlock XMXI (6 units each) | CL CR CR CL, L R R L, A B B A, single devices, then XMXO, XMXD and XMXI in groups of six |
 
 ![Layout of fanrail_core](doc/core_layout.png)
 
@@ -143,31 +158,31 @@ The figures below come from `signoff run signoff/fanrail_core.toml` in the CI ru
 
 | Figure | Value |
 |---|---|
-| Area | 56,031 um2 |
+| Area | 97,291 um2 (262.7 x 370.4 um) |
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS, Magic and netgen | match |
-| core_gm_spread (at most 2.5) | 1.171 tt, 1.323 ss_cold, 1.221 ss_hot, 1.274 ff_cold, 1.191 ff_hot |
+| core_gm_spread (at most 2.5) | 1.237 tt, 1.379 ss_cold, 1.219 ss_hot, 1.346 ff_cold, 1.203 ff_hot |
 | Planted layout fault (body vias left out) | caught by LVS |
 
 Antenna and density rules were not run, and wire resistance is not extracted. The sense devices are drawn with fingers of half the netlist's width, so that each can be split across the common centroid. The matching is in one dimension only, within each row, and the wiring is not symmetric.
 
 ## 8 Offset, trim range and mismatch
 
-`make mismatch` (outside CI) runs 200 fixed-seed mismatch samples of the untrimmed follower at tt, codes at mid-scale, each from a 12 us transient, and the DAC's range at three corners with nominal devices. The run below is on the schematic of this revision (the core's netlist without wire loads), 3 minutes 22 seconds on four workers.
+`make mismatch` (outside CI) runs 200 fixed-seed mismatch samples of the untrimmed follower at tt, codes at mid-scale, each from a 12 us transient, and the DAC's range at three corners with nominal devices. The run below is on the schematic of this revision (the core's netlist without wire loads), 1 minute 43 seconds on four workers.
 
 | Input | Mean | Sigma | Worst | Inside the DAC's reach |
 |---|---|---|---|---|
-| 0.3 V (P pair) | -0.21 mV | 1.36 mV | -3.77 mV | 100 % |
-| 1.65 V (both corrections) | 0.18 mV | 1.41 mV | 4.51 mV | 100 % |
-| 3.0 V (N pair) | 0.15 mV | 1.40 mV | 4.38 mV | 100 % |
+| 0.3 V (P pair) | -0.24 mV | 1.34 mV | -4.44 mV | 100 % |
+| 1.65 V (both corrections) | 0.20 mV | 1.30 mV | -4.16 mV | 100 % |
+| 3.0 V (N pair) | 0.22 mV | 1.29 mV | -4.10 mV | 100 % |
 
-The DAC's range, code 0 to code 63, is referred to the input below, with half of it over the tt sigma at that trim point. The step at the P trim point at tt is 0.30 mV.
+The DAC's range, code 0 to code 63, is referred to the input below, with half of it over the tt sigma at that trim point. The step at the P trim point at tt is 0.32 mV.
 
 | Corner | P range at 0.3 V | N range at VDD - 0.3 V | P in sigma | N in sigma |
 |---|---|---|---|---|
-| tt | 18.72 mV | 15.02 mV | 6.87 | 5.37 |
-| ss_cold | 13.64 mV | 11.37 mV | 5.01 | 4.07 |
-| ff_hot | 25.96 mV | 19.08 mV | 9.54 | 6.82 |
+| tt | 20.11 mV | 15.24 mV | 7.51 | 5.90 |
+| ss_cold | 14.55 mV | 11.51 mV | 5.43 | 4.45 |
+| ff_hot | 28.13 mV | 19.39 mV | 10.50 | 7.50 |
 
 The follower offset's sensitivity to each device's threshold at tt, run on the schematic of an earlier revision (make-up sources at five sense units), puts the summing stage (folding sources, bottom mirror, make-up sources, cascodes) at 0.76 mV sigma referred to the P pair and 0.70 mV referred to the N pair, over the 0.4 mV goal; it was not run again. The bottom mirror dominates, and a larger one costs phase margin (design notes, section 2.2). Where both pairs conduct, each DAC's correction falls with its own pair's share of the gm, so the summing stage is no longer corrected twice at mid-supply (offset_trimmed_mid in section 2).
 
@@ -175,18 +190,19 @@ The follower offset's sensitivity to each device's threshold at tt, run on the s
 
 `make crossings` (outside CI) runs every block testbench at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's loop gain at the sf and fs crossings. The tables are in section 2 of the design review. Every cmsweep crossing meets ugf_min, phase_margin and ugf_spread; the lowest UGF is 21.2 MHz at sf, 105 C, 3.6 V, VCM 3.5 V, and the lowest phase margin 56.6 degrees at sf, -40 C (extracted core, decks of the locked corner of the same supply with the crossing's models, run before the P sense diode was widened, which changes only the sense path). The whole amplifier's resolve bench made no wrong decision at the locked corners or at any crossing. The fade of the N correction at the P trim point (dr13_fade) is open and listed in `signoff/pending`. A design review found two trim-range cases at the hot sf and fs crossings: the P range at 0.1 V at fs, 105 C was mended (DR-28), and the N range near the top at sf, 105 C was accepted because it stays within the function row (DR-29).
 
-Four faults are planted, each a patch applied by signoff to a copy of the project, and every one was caught in the CI run of section 6:
+Five faults are planted, each a patch applied by signoff to a copy of the project, and every one was caught in the CI run of section 6:
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| fault_circuit | the class-AB stack's NMOS replica entered as W=5.2 in place of W=52 | quiescent, 2.26 mA at tt |
-| fault_circuit_model | the top level's GP wire load entered as 20p in place of 20f, which the model's block runs do not include | model_ugf, 25 to 48 % over the five corners |
+| fault_circuit | the class-AB stack's NMOS replica entered as W=5.2 in place of W=52 | quiescent, 3.17 mA at tt |
+| fault_circuit_model | the top level's GP wire load entered as 20p in place of 20f, which the model's block runs do not include | model_ugf, 21.5 to 31.4 % over the five corners |
 | fault_layout | the body vias left out where the body is the source (signoff/fanrail_core.toml) | LVS |
 | fault_logic | the N search's bit index in rtl/fanrail_trim.sv counted up from the LSB in place of down from the MSB | logic_bench, 1089 failures |
+| fault_slew | the gate of the falling slew boost's limit XMBLR wired to VSSA in place of NBIAS (the core is redrawn from the patched netlist) | slew_fall, 9.2 V/us at ss_cold (9.2 to 17.5 over the five corners) |
 
 ## 10 Error and noise model
 
-`model/fanrail_model.py` is the follower's small-signal model: the core's gm against common mode with its split between GP and GN and the poles of the source and the folding nodes, the output stage as a three-node circuit with both Miller branches (Cc, Rz and the switches), the class-AB pair, the output devices and the load. It also holds the offset before and after trim, with each DAC's correction following its own pair's sense current, and the input noise density from `.noise`. The sign-off bench `model` runs its own block simulations at the corner through the sign-off header and netlist (core gm and output conductance at nine common modes, the output stage's gain and poles, trim-point operating points, `.noise`), fits the model, and compares its UGF with a three-point double-injection run of the transistors at 0.1 V, mid-supply and VDD - 0.1 V. At tt it also trims a part that carries 4.14 mV (3 sigma of the 200-seed spread) at 27 C and takes the offsets at -40 C and 105 C with those codes (drift). `model/sar.py` runs a 12-bit, 1 MS/s SAR ADC (2 pF through 500 Ohm, 250 ns acquisition) over one million random full-scale samples from a fixed seed, driven through the follower, with settling from the previous sample, the sampled noise, the trimmed offset and its shift with common mode.
+`model/fanrail_model.py` is the follower's small-signal model: the core's gm against common mode with its split between GP and GN and the poles of the source and the folding nodes, the output stage as a three-node circuit with both Miller branches (Cc, Rz and the switches), the class-AB pair, the output devices and the load. It also holds the offset before and after trim, with each DAC's correction following its own pair's sense current, and the input noise density from `.noise`. The sign-off bench `model` runs its own block simulations at the corner through the sign-off header and netlist (core gm and output conductance at nine common modes, the output stage's gain and poles, trim-point operating points, `.noise`), fits the model, and compares its UGF with a three-point double-injection run of the transistors at 0.1 V, mid-supply and VDD - 0.1 V. At tt it also trims a part that carries 4.14 mV (3 sigma of the 200-seed spread of an earlier revision) at 27 C and takes the offsets at -40 C and 105 C with those codes (drift). `model/sar.py` runs a 12-bit, 1 MS/s SAR ADC (2 pF through 500 Ohm, 250 ns acquisition) over one million random full-scale samples from a fixed seed, driven through the follower, with settling from the previous sample, the sampled noise, the trimmed offset and its shift with common mode.
 
 ## 11 Trim logic: bench, reset test and flow
 
@@ -198,12 +214,13 @@ The figures of the model bench in the CI run of section 6 are below, at tt and a
 
 | Figure | tt | Worst | Where |
 |---|---|---|---|
-| model_ugf (largest UGF error of the three points) | 6.1 % | 7.0 % | ss_hot |
-| drift (stretch, 4.14 mV trimmed at 27 C) | 18.7 uV/C, not met | | tt only |
-| SAR sampling error, rms | 0.13 LSB | 8.44 LSB | ss_cold |
-| SAR sampling error, worst of one million samples | 2.6 LSB | 315 LSB | ss_cold |
+| model_ugf (largest UGF error of the three points) | 4.0 % | 7.6 % | ss_cold |
+| drift (stretch, 4.14 mV trimmed at 27 C) | 19.7 uV/C, not met | | tt only |
+| SAR sampling error, rms (sar_rms) | 0.113 LSB | 0.195 LSB | ss_hot |
+| SAR sampling error, worst of one million samples (sar_worst) | 0.54 LSB | 0.74 LSB | ss_hot |
+| Model's full-scale fall at the sample against the transistors' (step bench) | 0.89 LSB apart | 0.89 LSB apart | tt |
 
-The drift misses its stretch limit because each DAC's correction follows its pair's sense current over the pair's gm, which grows with absolute temperature in weak inversion: a 4 mV correction alone moves by about 13 uV/C. The SAR error at ss_cold comes from falling full-scale steps, which the follower slews at about 10 V/us there. The model's large-signal settling follows the transistors' full-scale steps within 30 % or 1 LSB at ss_cold, ss_hot and ff_hot, but not the slow last 0.3 V of a falling step at tt and ff_cold (sar_falling_step in `signoff/pending`, three attempts in the design notes).
+The drift misses its stretch limit because each DAC's correction follows its pair's sense current over the pair's gm, which grows with absolute temperature in weak inversion: a 4 mV correction alone moves by about 13 uV/C. With the slew boosts the follower slews a full-scale step at 22.9 to 36.9 V/us falling and 33.1 to 43.8 V/us rising into the SAR network (model bench), and the worst sample of the record is the sampled noise and the trimmed offset's shift with common mode, not settling (at most 0.001 LSB of settling error). The model's full-scale steps end within 0.9 LSB of the transistors' at the sample at every corner (0.89 LSB falling at tt, at most 0.37 LSB elsewhere).
 
 The logic and flow figures of the same run are below.
 
