@@ -66,7 +66,7 @@ XMSA    SENSEN SGATE VDDA VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=
 XMSD    SENSEN SENSEN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5     W=8   L=0.5 nf=1  ad=2.32  as=2.32  pd=16.58  ps=16.58   $ clamp, 0.1 uA at rest at ff_hot; L=0.5 for the strength: recovery from below 132 ns at ss_cold, 177 ns without it (extracted)
 XMSF    VDDA  SENSEN SGATE SGATE sky130_fd_pr__nfet_g5v0d10v5    W=20  L=1   nf=2  ad=5.8   as=5.8   pd=40.58  ps=40.58   $ own deep n-well, VGS 0.4 V under the VSG of XMSA
 XMSK    SGATE NBIAS VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=1.8 L=2   nf=1  ad=0.522 as=0.522 pd=4.18   ps=4.18    $ 4.5 uA floor, keeps the SGATE pole above the loop's band and brings SGATE down within 50 ns after an overload
-XMSKS   SGATE OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=10  L=2   nf=1  ad=2.9   as=2.9   pd=20.58  ps=20.58   $ 5/3 of XMOB: XMSF's current and VGS grow with the N sense current, so the sense pair keeps 0.09 V at VDDA - 0.1 V at sf, 105 C (2/3: 17 MHz there)
+XMSKS   SGATE OVG   VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5     W=4   L=2   nf=1  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 2/3 of XMOB, follower current grows with the N sense current; 4/3 and 5/3 lift SENSEN at sf, 105 C but slow the recovery from below at ss_cold past 150 ns
 XMSB    SMID  SGATE VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=2   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 1:1 with XMSA
 XMSC    ISN   PCAS  SMID  VDDA  sky130_fd_pr__pfet_g5v0d10v5     W=12  L=1   nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58   $ holds XMSB near the VSD of XMSA
 

@@ -410,7 +410,7 @@ extracted.
 =============
 
 The items below are not met, each with its reason. The two stretch rows
-are printed by every sign-off and gate nothing, and the other three are
+are printed by every sign-off and gate nothing, and the other four are
 listed in signoff/pending.
 
 ==========================  ===============================================================
@@ -426,11 +426,20 @@ dr48_boost_overshoot        medium steps overshoot by 25 to 56 % with the slew b
                             let go about 0.1 V short of the target; three attempts at the
                             boost sizes cost the slew rate; a trigger on the input error
                             is the planned fix
-dr13_fade                   0.3 V null moves 0.13 mV (sf, 105 C) and 0.35 mV (fs, 105 C)
-                            with the N code, against 0.05 mV; three attempts, out of reach
-                            in the specified search order
+dr13_fade                   0.3 V null moves 0.14 mV (sf, 105 C) and 0.59 mV (fs, 105 C)
+                            with the N code, against 0.05 mV (``make crossings``, fade
+                            testbench, schematic); three attempts, out of reach in the
+                            specified search order
+crossing_ugf_sf_hot         UGF 17.3 and 16.4 MHz at sf, 105 C (3.0 and 3.6 V) with the
+                            input within 50 mV of VDDA - 0.1 V, against 20 MHz; a crossing,
+                            not a locked corner; the N sense pair nears triode there;
+                            three attempts cost the fade or the recovery row
 ==========================  ===============================================================
 
 The crossings of process, supply, temperature and passives outside the
 locked corners are run outside CI (``make crossings``), and their tables
-are in the design review.
+are in the design review. On this revision the follower's UGF falls below
+20 MHz at two of them, in the last 50 mV below the top of the input range:
+17.3 MHz at sf, 105 C, 3.0 V and 16.4 MHz at sf, 105 C, 3.6 V (open item
+crossing_ugf_sf_hot). Its lowest phase margin at a crossing is 58.2 degrees
+(sf, -40 C, VCM 1.25 V), with the extracted core.

@@ -699,12 +699,13 @@ stage, unless they say schematic.
 3.5 Follower UGF at the sf crossings
 ------------------------------------
 
-``make crossings`` on the boosted core (the revision of the CI run whose
-figures the README gave before this entry) ran the follower's cmsweep at the
-sf and fs crossings with the extracted core. The scratch runs below swapped
-the schematic of the core into the sf_hot crossing deck and took the
-operating point at each common mode; the fade figures are the fade block
-testbench of ``make crossings``.
+``make crossings`` on the boosted core ran the follower's cmsweep at the sf
+and fs crossings with the extracted core. The scratch runs below swapped the
+schematic of the core into the sf_hot crossing deck and took the operating
+point at each common mode; the fade figures are the fade block testbench of
+``make crossings``, the crossing UGFs its cmsweep on the extracted core, and
+the recovery figures ``signoff sim`` on the extracted core (the second
+attempt's from a CI run on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -717,39 +718,44 @@ testbench of ``make crossings``.
        3.6 V, both at VCM = VDDA - 0.1 V (extracted), against the
        ugf_min row's 20 MHz; 27.9 MHz 50 mV lower (schematic). Before the
        make-up sources went from 5.5 to 4.5 sense units (section 3.2) the
-       same crossings read 21.8 and 21.2 MHz.
+       same crossings read 21.8 and 21.2 MHz. The locked corners are not
+       touched: their lowest UGF near the top is 24.2 MHz (ss_hot,
+       schematic).
      - SENSEN sat 0.65 V below VDDA there, only 0.06 V above the N pair's
        source CSN (VGS of the N pair 0.61 V at 105 C), so the sense pair
        went into triode: its current fell from 10.6 to 8.0 uA a device
        while the main pair's rose, the make-up fell with it from 87 to
        71 uA a side, and the folded branch fell from 43 to 19 uA
        (schematic). XMSA's VSD, its VSG less XMSF's VGS, was 0.70 V at
-       sf, 105 C against 0.55 V at tt and 0.41 V at fs, 105 C.
-     - See the next two rows.
-   * - First fix: XMSF at W = 10 in place of 20, which raises its VGS.
-     - The cmsweep crossings read 21.7 and 21.2 MHz (extracted), but the
-       fade of the N correction at the P trim point grew from 0.59 to
-       1.29 mV at fs, 105 C. With the N pair off SENSEN sits at VDDA and
-       SGATE one VGS of XMSF, at its 4.5 uA floor, below it; the larger
-       VGS left the PMOS mirrors on SGATE 0.9 uA in place of 0.4 uA there,
-       and ISN with them.
+       sf, 105 C against 0.55 V at tt and 0.41 V at fs, 105 C: it is the
+       difference of a PMOS and an NMOS gate voltage and moves with the
+       skew of the process.
+     - Not fixed after the three attempts below; the case stays open in
+       signoff/pending as crossing_ugf_sf_hot.
+   * - Attempt 1: XMSF at W = 10 in place of 20, which raises its VGS.
+     - The crossings read 21.74 and 21.18 MHz, but the fade of the N
+       correction at the P trim point grew from 0.59 to 1.29 mV at fs,
+       105 C. With the N pair off SENSEN sits at VDDA and SGATE one VGS of
+       XMSF, at its 4.5 uA floor, below it; the larger VGS left the PMOS
+       mirrors on SGATE 0.9 uA in place of 0.4 uA there, and ISN with
+       them.
      - Dropped.
-   * - Second fix: XMSKS at 5/3 of XMOB (W = 10 in place of 4), so that
+   * - Attempt 2: XMSKS at 5/3 of XMOB (W = 10 in place of 4), so that
        XMSF's current, and its VGS, grow with the N sense current while
        the floor is unchanged.
-     - The sense pair keeps 0.095 V at sf, 105 C and the branch at
-       VDDA - 0.1 V is 33 uA there (schematic); XMSA's VSD is 0.49 V at
-       tt. The cmsweep crossings read 21.86 and 21.31 MHz at sf, 105 C
-       and 21.63 MHz at fs, 105 C, VCM 1.25 V, the lowest of the eight
-       (extracted); the fade at fs, 105 C reads 0.675 mV in place of
-       0.593 mV. The branch at fs, 105 C rises from 57 to 67 uA
-       (schematic). On the extracted core the crossover span after the
-       in-loop trim reads 0.557 mV at ff_hot and 0.464 mV at ss_hot in
-       place of 0.547 and 0.478 mV, the gain margin at ss_cold 6.26 dB in
-       place of 6.55 dB and the supply current at tt 1.120 mA (scratch
-       runs of ``signoff sim``). Kept; W = 8 and 12 gave 22.0 and 23.4 MHz
-       at sf, 105 C (schematic), with branches of 64 and 71 uA at fs,
-       105 C.
+     - The crossings read 21.86 and 21.31 MHz and the fade 0.675 mV at fs,
+       105 C, but the recovery from below took 161.5 ns at ss_cold against
+       the recovery row's 150 ns (about 132 ns as built).
+     - Dropped.
+   * - Attempt 3: XMSKS at W = 8 and at W = 6.
+     - W = 8: 20.98 and 20.34 MHz, recovery 155.9 ns at ss_cold. W = 6:
+       19.74 and 18.92 MHz, recovery 147.6 ns. No width holds both the
+       crossings and the recovery row; the SGATE follower's speed after an
+       overload and SENSEN's place near the top rail pull its current
+       opposite ways.
+     - Dropped. A fix needs SENSEN held at a fixed depth below VDDA that
+       does not hang on the skew of the process (a regulated diode or a
+       cascode on XMSA), a change of topology with its own review.
 
 3.6 Input noise
 ---------------

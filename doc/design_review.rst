@@ -797,7 +797,7 @@ gate clamps' effect on offset at rest (under 0.001 mV) and the test mode
 of XMXI and XMXLR, and the sf and fs crossings.
 
 1.8 Review of the SENSEN clamp and the GN clamp damping
-------------------------------------------------------
+-------------------------------------------------------
 
 The two fixes of section 1.7, the PMOS diode XMSD from VDDA to SENSEN with
 the 4.5 uA SGATE floor (DR-47) and the 0.4 pF XCCLN from the GN clamp's tail
@@ -872,7 +872,9 @@ repeats all of it, at most three ngspice processes at a time with one thread
 each, and writes every figure to build/crossings/figures.txt. The target
 fails when a run fails, when a figure cannot be read, or when a figure misses
 the check named in a table's last column, so it fails on this revision
-(section 2.9).
+(section 2.9). The tables below come from ``make crossings`` on this
+revision (slew boosts and driving-gate clamps), except where a section names
+an earlier run.
 
 2.1 Crossings
 -------------
@@ -921,37 +923,36 @@ side is a voltage limit because the overlap steal turns the P tail off from
 about 1.3 V of common mode at tt, well before the tail runs out of
 headroom, so a current-based P crossing does not exist (the P pair's source
 sits at 2.2 V with VCM at 3.2 V). The table below comes from
-`tools/crossings.py --benches core` on the schematic with nominal devices,
-before the P sense diode was widened (DR-28); ``make crossings`` was not
-run again after that change.
+``make crossings`` on the schematic of this revision with nominal devices.
 
 ===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ======
 Crossing     gm min (mS)  gm max (mS)  Ratio  ISP 0.1 V (uA)  ISN top (uA)  Branch min (uA)  N on (V)  P sat (V)  Misses
 ===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ======
-tt           1.228        1.509        1.23   17.5            18.6          44.7             1.35      2.06       none
-ss_cold      1.437        1.857        1.29   15.0            16.6          44.1             1.57      1.58       none
-ss_cold_3v6  1.522        1.917        1.26   15.8            17.2          44.5             1.56      2.18       none
-ff_hot_3v0   0.972        1.244        1.28   19.4            19.8          44.6             1.15      1.95       none
-sf_cold      1.455        1.895        1.30   16.0            15.3          39.0             1.35      1.54       none
-sf_cold_3v6  1.537        1.959        1.27   16.9            15.8          39.2             1.34      2.14       none
-sf_hot       1.029        1.199        1.17   20.3            14.4          30.9             1.07      1.80       none
-sf_hot_3v6   1.020        1.233        1.21   21.3            14.8          30.7             1.06      2.40       none
-fs_cold      1.443        1.868        1.29   13.3            19.1          44.8             1.63      1.73       none
-fs_cold_3v6  1.529        1.929        1.26   14.1            19.7          45.2             1.63      2.33       none
-fs_hot       0.903        1.156        1.28   11.8            20.8          46.2             1.36      1.99       none
-fs_hot_3v6   0.903        1.187        1.31   12.3            21.5          46.6             1.35      2.59       none
-tt_rc_high   1.228        1.509        1.23   17.5            18.6          44.7             1.35      2.06       none
-tt_rc_low    1.228        1.509        1.23   17.5            18.6          44.7             1.35      2.06       none
+tt           1.203        1.494        1.24   17.8            18.9          43.8             1.36      2.06       none
+ss_cold      1.365        1.839        1.35   15.1            16.8          36.9             1.57      1.58       none
+ss_cold_3v6  1.443        1.899        1.32   15.9            17.4          37.1             1.56      2.18       none
+ff_hot_3v0   0.962        1.241        1.29   20.2            20.1          44.5             1.15      1.95       none
+sf_cold      1.382        1.870        1.35   16.0            15.6          25.2             1.35      1.54       none
+sf_cold_3v6  1.458        1.946        1.33   16.9            16.2          25.0             1.34      2.14       none
+sf_hot       0.988        1.184        1.20   20.7            15.1          20.3             1.07      1.80       none
+sf_hot_3v6   0.997        1.218        1.22   21.7            15.5          19.8             1.06      2.40       none
+fs_cold      1.367        1.860        1.36   13.8            19.3          44.9             1.63      1.73       none
+fs_cold_3v6  1.445        1.934        1.34   14.6            20.0          45.3             1.63      2.33       none
+fs_hot       0.888        1.164        1.31   17.6            21.1          46.6             1.36      1.99       none
+fs_hot_3v6   0.890        1.197        1.34   18.4            21.8          47.0             1.35      2.59       none
+tt_rc_high   1.203        1.494        1.24   17.8            18.9          43.8             1.36      2.06       none
+tt_rc_low    1.203        1.494        1.24   17.8            18.9          43.8             1.36      2.06       none
 ===========  ===========  ===========  =====  ==============  ============  ===============  ========  =========  ======
 
 The gm figures show no dead zone at any crossing, with the lowest total gm
-0.90 mS at fs_hot. The two sides of the headroom check come closest at
+0.89 mS at fs_hot. The two sides of the headroom check come closest at
 ss_cold (3.0 V, -40 C), where the N tail reaches 90 % at 1.57 V and the P
 side's limit is 1.58 V. Their sum with VDDA, 2.98 V, is over the first-sizing
 budget of 2.90 V, which counts only 0.1 V across each tail. The total gm at
-ss_cold still varies by only 1.29 over the sweep, so the overlap holds
-there. The folded branch falls to 24.6 uA at sf_hot and 24.2 uA at
-sf_hot_3v6, at VCM = VDDA - 0.1 V, against 44.7 uA at tt.
+ss_cold still varies by only 1.35 over the sweep, so the overlap holds
+there. The folded branch falls to 20.3 uA at sf_hot and 19.8 uA at
+sf_hot_3v6, against 43.8 uA at tt, because the N sense pair nears triode
+at the top of the range there (section 2.8).
 
 The testbench's loop gain, UGF and phase margin come from the stand-in output
 stage of the first cut (1.85 pF and 400 Ohm) and are not judged. They read
@@ -964,7 +965,8 @@ in section 2.8.
 The out testbench closes the output stage in a follower with a core stand-in
 of fixed gm (0.8 mS, 45 uA branches), so its UGF follows the Miller
 capacitors alone. A0, UGF and phase margin are judged against the dc_gain,
-ugf_min and phase_margin rows with that stand-in.
+ugf_min and phase_margin rows with that stand-in. The run on this revision
+gave the same figures as the table below to its last digit.
 
 ===========  =======  =======  =======  =========  ========  ======  =========  ======
 Crossing     IQ (uA)  gm (mS)  A0 (dB)  UGF (MHz)  PM (deg)  A2 top  A2 bottom  Misses
@@ -995,36 +997,38 @@ park.
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
 Crossing     Parked 1 (V)  Decision 1 (V)  Parked 2 (V)  Decision 2 (V)  GN settle (ns)  Decisions  Misses
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
-tt           1.705         1.623           1.515         2.017           624             ok         none
-ss_cold      1.629         1.537           1.333         1.788           10000           wrong      park_resolve: decision wrong
-ss_cold_3v6  1.950         1.856           1.673         2.128           573             wrong      park_resolve: decision wrong
-ff_hot_3v0   1.437         1.341           1.357         1.878           488             ok         none
-sf_cold      1.419         1.241           1.133         1.258           830             wrong      park_resolve: decision wrong
-sf_cold_3v6  1.766         1.582           1.530         1.636           459             wrong      park_resolve: decision wrong
-sf_hot       1.432         1.310           1.247         1.498           766             wrong      park_resolve: decision wrong
-sf_hot_3v6   1.723         1.604           1.522         1.782           530             wrong      park_resolve: decision wrong
-fs_cold      1.664         1.616           1.495         2.272           871             wrong      park_resolve: decision wrong
-fs_cold_3v6  1.957         1.910           1.778         2.574           465             wrong      park_resolve: decision wrong
-fs_hot       1.503         1.365           1.494         2.353           370             ok         none
-fs_hot_3v6   1.770         1.643           1.759         2.640           214             ok         none
-tt_rc_high   1.747         1.688           1.525         2.037           676             wrong      park_resolve: decision wrong
-tt_rc_low    1.666         1.557           1.508         1.994           575             ok         none
+tt           1.489         1.123           1.499         1.937           98              ok         none
+ss_cold      1.289         0.853           1.300         1.688           154             ok         none
+ss_cold_3v6  1.634         1.153           1.644         2.032           68              ok         none
+ff_hot_3v0   1.413         1.308           1.356         1.869           351             ok         none
+sf_cold      1.108         0.819           1.116         1.135           130             wrong      park_resolve: decision wrong
+sf_cold_3v6  1.510         1.131           1.519         1.519           59              wrong      park_resolve: decision wrong
+sf_hot       1.363         1.231           1.240         1.467           571             wrong      park_resolve: decision wrong
+sf_hot_3v6   1.658         1.531           1.515         1.756           370             wrong      park_resolve: decision wrong
+fs_cold      1.468         0.912           1.479         2.216           132             ok         none
+fs_cold_3v6  1.752         1.202           1.762         2.514           59              ok         none
+fs_hot       1.499         1.357           1.494         2.352           275             ok         none
+fs_hot_3v6   1.766         1.636           1.759         2.639           131             ok         none
+tt_rc_high   1.489         1.139           1.499         1.937           99              ok         none
+tt_rc_low    1.489         1.105           1.499         1.937           97              ok         none
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
 
-The parked output lies up to 0.37 V from mid-supply (sf_cold, second park)
-and a 0.1 mV residual moves OUT only 0.05 to 0.8 V in 9 us, so the result
-depends on where the park leaves OUT. At ss_cold, a locked corner, OUT parks
-at 1.629 V and the -0.1 mV residual takes it only to 1.537 V, above the
-1.5 V mid-supply, and GN does not settle within the 10 us window. At sf_cold
-both decisions end below mid-supply (1.241 V and 1.258 V). The testbench
-uses a core stand-in of fixed gm and 5 MOhm. The
+The parked output lies up to 0.39 V from mid-supply (sf_cold) and a
+0.1 mV residual moves OUT between 0 and 0.88 V in 9 us, so the result
+depends on where the park leaves OUT. At sf_cold both decisions end below
+mid-supply (0.819 V and 1.135 V), and at sf_cold_3v6 the second decision
+leaves OUT where it parked (1.519 V). The locked corners in the table decide
+correctly. The testbench uses a core stand-in of fixed gm and 5 MOhm. The
 whole amplifier's resolve bench (extracted core, four decisions of 0.1 mV
-after OUT started at a rail) was then run at the five locked corners with
+after OUT started at a rail) was run, on an earlier revision before the
+slew boosts and the driving-gate clamps, at the five locked corners with
 ``signoff sim`` and at the twelve crossings with the tt deck's model header
 and supplies swapped (``tools/crossings.py`` swap_header). It made no wrong
-decision anywhere. The block testbench's misses come from its stand-in,
-whose fixed gm and output resistance leave OUT far from where the real core
-parks it. The test-mode nulls that the resolve bench finds are below.
+decision anywhere. It was not run at the crossings on this revision; the CI
+run holds its row park_resolve at tt. The block testbench's misses come
+from its stand-in, whose fixed gm and output resistance leave OUT far from
+where the real core parks it. The test-mode nulls that the resolve bench
+found on that earlier revision are below.
 
 ===========  ====================  ==================  ==================
 Case         Wrong of 4 decisions  Null at 0.3 V (mV)  Null at top (mV)
@@ -1055,7 +1059,8 @@ The trim DAC testbench sweeps the code at ISENSE of 10 uA and 5 uA, with the
 half step off and on. The figures are the ratio of ISENSE to the unit
 current (91 input units), the largest DNL, the half step with TESTH high,
 full scale over ISENSE at 10 uA (63/91 = 0.692, within 5 %) and the VCCD
-current. The DAC meets its checks at every crossing.
+current. The DAC meets its checks at every crossing. The run on this
+revision gave the same figures.
 
 ===========  ===========  =============  ===============  =================  =========  ======
 Crossing     ISENSE/unit  DNL max (LSB)  Half step (LSB)  Full scale/ISENSE  VCCD (pA)  Misses
@@ -1081,7 +1086,8 @@ tt_rc_low    92.3         0.0023         0.503            0.6825             12 
 
 The translator testbench measures the up-translators' delays into 1 pF, the
 comparator translator's delays and threshold, and the idle currents. Here
-VCCD goes with VDDA. Every check is met.
+VCCD goes with VDDA. Every check is met. The run on this revision gave the
+same figures.
 
 ===========  ===============  ================  ===============  =============  =============  ====================  ==============  ======
 Crossing     TESTH rise (ns)  TESTHB fall (ns)  PARKH fall (ns)  CMP fall (ns)  CMP rise (ns)  Threshold error (mV)  VDDA idle (nA)  Misses
@@ -1139,26 +1145,31 @@ and at N code 63. The shift is held to 0.05 mV (DR-13).
 ===========  ===========  ============  ==========  =========================
 Crossing     Code 0 (mV)  Code 63 (mV)  Shift (mV)  Misses
 ===========  ===========  ============  ==========  =========================
-tt           -0.246       -0.251        -0.0044     none
-ss_cold      -0.149       -0.150        -0.0003     none
-ss_cold_3v6  -0.147       -0.148        -0.0004     none
-ff_hot_3v0   -0.468       -0.551        -0.0823     DR-13: shift over 0.05 mV
-sf_cold      -0.190       -0.190        -0.0001     none
-sf_cold_3v6  -0.185       -0.185        -0.0002     none
-sf_hot       -0.595       -0.722        -0.1264     DR-13: shift over 0.05 mV
-sf_hot_3v6   -0.556       -0.692        -0.1360     DR-13: shift over 0.05 mV
-fs_cold      -0.127       -0.162        -0.0354     none
-fs_cold_3v6  -0.125       -0.160        -0.0348     none
-fs_hot       -0.160       -0.505        -0.3451     DR-13: shift over 0.05 mV
-fs_hot_3v6   -0.153       -0.494        -0.3412     DR-13: shift over 0.05 mV
-tt_rc_high   -0.246       -0.251        -0.0044     none
-tt_rc_low    -0.246       -0.251        -0.0044     none
+tt           -0.346       -0.354        -0.0078     none
+ss_cold      -0.202       -0.203        -0.0006     none
+ss_cold_3v6  -0.198       -0.199        -0.0007     none
+ff_hot_3v0   -0.637       -0.738        -0.1005     DR-13: shift over 0.05 mV
+sf_cold      -0.258       -0.258        -0.0001     none
+sf_cold_3v6  -0.250       -0.251        -0.0002     none
+sf_hot       -0.868       -1.004        -0.1365     DR-13: shift over 0.05 mV
+sf_hot_3v6   -0.810       -0.957        -0.1466     DR-13: shift over 0.05 mV
+fs_cold      -0.171       -0.233        -0.0617     DR-13: shift over 0.05 mV
+fs_cold_3v6  -0.168       -0.228        -0.0605     DR-13: shift over 0.05 mV
+fs_hot       -0.143       -0.735        -0.5926     DR-13: shift over 0.05 mV
+fs_hot_3v6   -0.105       -0.691        -0.5851     DR-13: shift over 0.05 mV
+tt_rc_high   -0.346       -0.354        -0.0078     none
+tt_rc_low    -0.346       -0.354        -0.0078     none
 ===========  ===========  ============  ==========  =========================
 
 The shift misses at every hot crossing, sf_hot included, which is the case
-that DR-13 names. At fs_hot the N code moves the offset at the P trim point
-by 0.34 mV, which is two thirds of the 0.5 mV of the trimmed-offset rows.
-Those rows run at typical, where the shift is 0.004 mV.
+that DR-13 names, and at fs_cold and fs_cold_3v6 (0.062 and 0.060 mV). At
+fs_hot the N code moves the offset at the P trim point by 0.593 mV, more
+than the 0.5 mV of the trimmed-offset rows (0.345 mV on the revision before
+the slew boosts). With the N pair off, SENSEN sits at VDDA and SGATE one
+VGS of XMSF, at its 4.5 uA floor, below it, so the PMOS mirrors on SGATE
+and ISN keep a fraction of a microampere at fs, 105 C (design notes,
+section 3.5). The trimmed-offset rows run at typical, where the shift is
+0.008 mV.
 
 2.8 Whole follower
 ------------------
@@ -1176,34 +1187,41 @@ where it falls, the highest UGF, their ratio and the lowest phase margin,
 judged against the ugf_min (20 MHz), phase_margin (55 degrees) and
 ugf_spread (2.5) rows.
 
-===========  =============  ==========  =============  =====  ============  ==========  ======
+===========  =============  ==========  =============  =====  ============  ==========  =======
 Crossing     UGF min (MHz)  At VCM (V)  UGF max (MHz)  Ratio  PM min (deg)  At VCM (V)  Misses
-===========  =============  ==========  =============  =====  ============  ==========  ======
-sf_cold      44.4           0.10        57.4           1.29   56.6          1.25        none
-sf_cold_3v6  44.3           0.10        57.2           1.29   63.0          1.25        none
-sf_hot       21.8           2.90        33.9           1.55   67.9          1.35        none
-sf_hot_3v6   21.2           3.50        35.0           1.66   67.9          1.40        none
-fs_cold      43.5           0.10        51.6           1.19   61.0          2.20        none
-fs_cold_3v6  44.2           0.10        53.1           1.20   62.0          2.55        none
-fs_hot       25.0           1.30        33.0           1.32   64.0          1.70        none
-fs_hot_3v6   25.8           1.25        34.5           1.34   65.1          1.80        none
-===========  =============  ==========  =============  =====  ============  ==========  ======
+===========  =============  ==========  =============  =====  ============  ==========  =======
+sf_cold      41.4           0.10        56.3           1.36   58.2          1.25        none
+sf_cold_3v6  40.8           3.50        55.9           1.37   60.7          3.35        none
+sf_hot       17.3           2.90        33.1           1.91   68.1          1.35        ugf_min
+sf_hot_3v6   16.4           3.50        34.1           2.08   67.4          1.40        ugf_min
+fs_cold      40.2           0.10        51.9           1.29   62.9          2.20        none
+fs_cold_3v6  40.8           0.10        53.1           1.30   62.8          2.55        none
+fs_hot       23.1           0.10        31.0           1.34   66.1          1.65        none
+fs_hot_3v6   23.4           0.10        32.1           1.37   66.3          1.70        none
+===========  =============  ==========  =============  =====  ============  ==========  =======
 
-The table comes from ``make crossings`` on the extracted core, with the
-make-up sources at 5.5 sense units and Rz near 550 Ohm, before the P sense
-diode was widened (DR-28), which changes only the sense path. The
-supply parameters that the sign-off deck repeats after its control block
+The table comes from ``make crossings`` on the extracted core of this
+revision, with the make-up sources at 4.5 sense units. The supply
+parameters that the sign-off deck repeats after its control block
 now take the crossing's values too; before that fix a deck kept the supply
 of the locked corner that it came from, which matched for every crossing of
 this table because each is taken from a locked corner of the same supply.
 
-At sf_hot the UGF still falls over the last 100 mV below the top rail, from
-about 31 MHz at 2.80 V to 21.8 MHz at 2.90 V, and at sf_hot_3v6 to 21.2 MHz
-at 3.50 V. It read 13.0 and 11.7 MHz there with the make-up at four sense
-units, 20.8 MHz at sf_hot with five, and 19.7 and 18.9 MHz after the
-gain-margin change, before the make-up went to 5.5 units (design notes,
-section 2.1). The lowest phase margin at a crossing is 56.6 degrees, at
-sf_cold with VCM 1.25 V, where both pairs conduct.
+At sf_hot the UGF falls over the last 100 mV below the top rail, from
+27.9 MHz at 2.85 V to 17.3 MHz at 2.90 V (the first figure from a scratch
+run on the schematic), and at sf_hot_3v6 to 16.4 MHz at 3.50 V, below the
+ugf_min row's 20 MHz, with ratios of 1.91 and 2.08 against ugf_spread's 2.5.
+There the N sense pair nears triode: SENSEN sits 0.06 V above CSN, the
+sense current falls, the make-up falls with it and the folded branch
+starves (design notes, section 3.5). It read 13.0 and 11.7 MHz there with
+the make-up at four sense units, 20.8 MHz at sf_hot with five, 19.7 and
+18.9 MHz after the gain-margin change, and 21.8 and 21.2 MHz with 5.5 units
+(design notes, section 2.1); the make-up went to 4.5 units for the error
+across the crossover (design notes, section 3.2). Three attempts to lift
+SENSEN each cost the fade at fs_hot or the recovery row at ss_cold (design
+notes, section 3.5), and the case is open in signoff/pending as
+crossing_ugf_sf_hot. The lowest phase margin at a crossing is 58.2
+degrees, at sf_cold with VCM 1.25 V, where both pairs conduct.
 
 2.9 Open cases
 --------------
@@ -1225,16 +1243,26 @@ each.
      - mended: after the later gain-margin change, 21.9 MHz at sf_hot and
        21.3 MHz at sf_hot_3v6 with the make-up at 5.5 sense units
        (design notes, section 2.1)
-   * - Parked decision resolved the wrong way (park_resolve)
-     - ss_cold, ss_cold_3v6, sf_cold, sf_cold_3v6, sf_hot, sf_hot_3v6,
-       fs_cold, fs_cold_3v6, tt_rc_high
-     - OUT parked up to 0.33 V from mid-supply, 0.05 to 0.9 V of swing in
+   * - Follower UGF near the top rail again (ugf_min), on the boosted core
+     - sf_hot, sf_hot_3v6
+     - 17.34 and 16.40 MHz at VDDA - 0.1 V, with the make-up at 4.5 sense
+       units and the N sense pair near triode
+     - open after three attempts (design notes, section 3.5), listed as
+       crossing_ugf_sf_hot in signoff/pending
+   * - Parked decision resolved the wrong way (park_resolve), block
+       testbench with a core stand-in
+     - sf_cold, sf_cold_3v6, sf_hot, sf_hot_3v6 on this revision
+     - OUT parked up to 0.39 V from mid-supply, 0 to 0.88 V of swing in
        9 us
-     - closed: the whole amplifier's resolve bench made no wrong decision
-       at the locked corners or at any crossing (section 2.3)
+     - closed on an earlier revision, before the slew boosts: the whole
+       amplifier's resolve bench made no wrong decision at the locked
+       corners or at any crossing (section 2.3); not rerun at the
+       crossings on this revision
    * - Shift of the 0.3 V offset with the N code (DR-13)
-     - ff_hot_3v0, sf_hot, sf_hot_3v6, fs_hot, fs_hot_3v6
-     - 0.082 to 0.345 mV against 0.05 mV
+     - ff_hot_3v0, sf_hot, sf_hot_3v6, fs_cold, fs_cold_3v6, fs_hot,
+       fs_hot_3v6
+     - 0.060 to 0.593 mV against 0.05 mV (0.082 to 0.345 mV before the
+       slew boosts)
      - listed as dr13_fade after three attempts (design notes, section
        2.2); DR-27 names the fs mechanism
    * - Core testbench headroom check found no P crossing
@@ -1247,11 +1275,13 @@ each.
 ------------
 
 The follower's cmsweep was not run at ss_cold_3v6, ff_hot_3v0, tt_rc_high or
-tt_rc_low. The whole amplifier's resolve bench ran at every crossing
-(section 2.3); its other benches (gain, settle, iq, noise, startup, trim and
+tt_rc_low. The whole amplifier's resolve bench ran at every crossing on an
+earlier revision, before the slew boosts, and not on this one (section
+2.3); none of the large-signal benches (step, recovery) ran at a crossing;
+its other benches (gain, settle, iq, noise, startup, trim and
 whole) were not run at any crossing. The block testbenches ran on the
 schematic, and the cmsweep and resolve decks held the extracted core, all
 with nominal devices and no mismatch samples. The two logic-rail crossings
-of section 2.6 were not repeated. Of the cases of section 2.9, DR-13 stays
-open. DR-28 and DR-29 of section 1.3, which were found in in-loop trim runs
+of section 2.6 were not repeated. Of the cases of section 2.9, DR-13 and
+the UGF near the top rail at sf_hot and sf_hot_3v6 stay open. DR-28 and DR-29 of section 1.3, which were found in in-loop trim runs
 at the crossings, were mended and accepted.

@@ -86,7 +86,7 @@ The follower's UGF and phase margin over the common-mode sweep are plotted below
 
 ![UGF and phase margin against input common mode](doc/cmsweep.png)
 
-What is not met is listed, with its reason, in `signoff/pending` (crossover_span, the boosts' overshoot dr48_boost_overshoot and the fade dr13_fade), and the stretch rows (noise, drift) are printed unmet.
+What is not met is listed, with its reason, in `signoff/pending` (crossover_span, the boosts' overshoot dr48_boost_overshoot, the fade dr13_fade and the UGF near the top rail at the sf, 105 C crossings, crossing_ugf_sf_hot), and the stretch rows (noise, drift) are printed unmet.
 
 ## 3 Set-up
 
@@ -188,7 +188,7 @@ The follower offset's sensitivity to each device's threshold at tt, run on the s
 
 ## 9 Crossing runs and planted faults
 
-`make crossings` (outside CI) runs every block testbench at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's loop gain at the sf and fs crossings. The tables are in section 2 of the design review. Every cmsweep crossing meets ugf_min, phase_margin and ugf_spread; the lowest UGF is 21.2 MHz at sf, 105 C, 3.6 V, VCM 3.5 V, and the lowest phase margin 56.6 degrees at sf, -40 C (extracted core, decks of the locked corner of the same supply with the crossing's models, run before the P sense diode was widened, which changes only the sense path). The whole amplifier's resolve bench made no wrong decision at the locked corners or at any crossing. The fade of the N correction at the P trim point (dr13_fade) is open and listed in `signoff/pending`. A design review found two trim-range cases at the hot sf and fs crossings: the P range at 0.1 V at fs, 105 C was mended (DR-28), and the N range near the top at sf, 105 C was accepted because it stays within the function row (DR-29).
+`make crossings` (outside CI) runs every block testbench at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's loop gain at the sf and fs crossings. The tables are in section 2 of the design review. Every cmsweep crossing meets phase_margin and ugf_spread, and all but two meet ugf_min: at sf, 105 C the UGF falls to 17.3 MHz (3.0 V, VCM 2.9 V) and 16.4 MHz (3.6 V, VCM 3.5 V) in the last 50 mV below the top of the input range, where the N sense pair nears triode; the lowest phase margin is 58.2 degrees at sf, -40 C, VCM 1.25 V (`make crossings` on this revision: extracted core, decks of the locked corner of the same supply with the crossing's models). That case is open in `signoff/pending` as crossing_ugf_sf_hot after three attempts, each of which cost the fade at fs, 105 C or the recovery row at ss_cold (design notes, section 3.5). The whole amplifier's resolve bench made no wrong decision at the locked corners or at any crossing on an earlier revision, before the slew boosts; it was not rerun at the crossings. The fade of the N correction at the P trim point (dr13_fade) is open and listed in `signoff/pending`: 0.59 mV at fs, 105 C on this revision (fade testbench, schematic). A design review found two trim-range cases at the hot sf and fs crossings: the P range at 0.1 V at fs, 105 C was mended (DR-28), and the N range near the top at sf, 105 C was accepted because it stays within the function row (DR-29).
 
 Five faults are planted, each a patch applied by signoff to a copy of the project, and every one was caught in the CI run of section 6:
 
