@@ -122,13 +122,13 @@ In production the part is reset, `start` is pulsed and the logic runs its search
 
 `.ci/run` installs the system packages that it uses where they are missing, checks that ngspice, Icarus Verilog, Magic, Yosys, OpenROAD, KLayout, `signoff`, the SKY130 kit and the OpenROAD flow scripts are present, prints `signoff/pending` and calls `make check`, which creates `.venv` from `requirements.txt`, runs the tests, draws the core and runs `signoff run` on both configurations. It passes with an empty HOME and prints its own CPU time (user and system, with its children) and wall time at the end.
 
-A run on a clean clone of the circuit of this revision (the commit before the documentation of its figures), on an otherwise idle 8-core machine, ended `SIGNOFF OPEN fanrail` (every row of the specification met; the project's row crossover_span not met and listed in `signoff/pending`) and `SIGNOFF PASS fanrail_core`, with every planted fault caught, and took 1052 s of wall time and 6050 s (101 core-minutes) of CPU, within the 60 minutes and 150 core-minutes of the specification and its 30-minute aim, so a 2-core machine needs about 50 minutes. The three slowest benches of that run are below, as the time of one run with eight runs at once, taken from the times of each run folder's deck and log.
+A run on a clean clone of the circuit of this revision (the commit before the documentation of its figures), on an otherwise idle 8-core machine, ended `SIGNOFF OPEN fanrail` (every row of the specification met; the project's row crossover_span not met and listed in `signoff/pending`) and `SIGNOFF PASS fanrail_core`, with every planted fault caught, and took 861 s of wall time and 4488 s (75 core-minutes) of CPU, within the 60 minutes and 150 core-minutes of the specification and its 30-minute aim, so a 2-core machine needs about 40 minutes. An earlier run of the same circuit took 1052 s and 6050 s (101 core-minutes); the CPU time grows with the machine's load. The three slowest benches of that run are below, as the time of one run with eight runs at once, taken from the times of each run folder's deck and log.
 
 | Bench | Runs | Time a run | Core-minutes |
 |---|---|---|---|
-| trim (in-loop trim search, 171 us) | 20 samples at tt | 122 s | 41 |
-| cmsweep (57 to 69 points, two followers) | 5 corners | 195 s | 16 |
-| whole (the trim deck at every corner, and the crossover sweep) | 5 corners | 95 s | 8 |
+| trim (in-loop trim search, 171 us) | 20 samples at tt | 72 s | 24 |
+| cmsweep (57 to 69 points, two followers) | 5 corners | 99 s | 8 |
+| whole (the trim deck at every corner, and the crossover sweep) | 5 corners | 76 s | 6 |
 
 The trim deck's clock is a sine source through 1 kOhm into the logic's bridge; a pulse clock's breakpoints held the time step near 5 ns and the same CI took 167 core-minutes (design notes, section 2.3).
 
