@@ -97,7 +97,7 @@ make typical    # builds the trim logic and the core's layout, then runs every b
 make check      # runs the tests, draws the core, then `signoff run` on each configuration in signoff/
 ```
 
-`make typical` prints each bench's figures at tt with nominal devices (the model, the logic bench and the flow included). `make check` prints the verdict of `signoff run signoff/fanrail.toml` (every row of the specification, with the core extracted) and then of `signoff run signoff/fanrail_core.toml` (the drawn core: DRC, LVS and its gm row). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list, `signoff/pending`, which CI prints. `make tables` writes the gm/ID tables that the size comments cite (to `build/gmid/`). `make crossings` runs the block testbenches at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's cmsweep at the sf and fs ones, outside CI (results in section 2 of the design review).
+`make typical` prints each bench's figures at tt with nominal devices (the model, the logic bench and the flow included). It runs its fourteen benches side by side through `signoff sim -j` on every core (`JOBS=N` sets another count) and ends with one table of the typical figures against their limits; on this revision, on an otherwise idle 8-core machine with the core already drawn, it took 2 minutes 13 seconds of wall time and 11 core-minutes of CPU. `make check` prints the verdict of `signoff run signoff/fanrail.toml` (every row of the specification, with the core extracted) and then of `signoff run signoff/fanrail_core.toml` (the drawn core: DRC, LVS and its gm row). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is on the pending list, `signoff/pending`, which CI prints. `make tables` writes the gm/ID tables that the size comments cite (to `build/gmid/`). `make crossings` runs the block testbenches at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's cmsweep at the sf and fs ones, outside CI (results in section 2 of the design review).
 
 ## 4 Trim procedure
 
