@@ -30,8 +30,9 @@ specification, without simulation, and were then checked on the circuit.
        at its kit value.
      - cmsweep at ss_cold (ugf_min, ugf_spread) runs in every sign-off. The
        core bench of signoff/fanrail_core.toml prints the lowest total input
-       gm over the sweep on the extracted core (CI run of README section 6:
-       1449 uS at ss_cold, 989 uS at ss_hot, so no dead zone). The headroom
+       gm over the sweep on the extracted core (1367 uS at ss_cold, 984 uS at
+       ss_hot, so no dead zone; signoff sim of that bench on the revision
+       of README section 6). The headroom
        sum of the first-cut core testbench was 2.66 V at ss_cold against
        2.90 V. The crossing runs are in section 2: no dead zone at any
        crossing (lowest total gm 0.81 mS, core block bench, schematic).
@@ -60,8 +61,8 @@ specification, without simulation, and were then checked on the circuit.
      - trim rows over 20 samples run in every sign-off. The boundary bench
        (row trim_boundary, at most 0.15 mV, half a step) plants -2.90 mV in
        series with INN, which puts the P null near code 40.8 at tt; the
-       search ends on 41 with 0.050 mV left (extracted core, CI run of
-       README section 6), where a sign-only search would leave about
+       search ends on code 40 with 0.037 mV left (extracted core, CI run
+       and make typical on the revision of README section 6), where a sign-only search would leave about
        0.25 mV. At logic
        level the logic bench (row logic_bench) places a null 0.01 step
        below and above each of the 63 code boundaries on both pairs and
@@ -83,9 +84,9 @@ specification, without simulation, and were then checked on the circuit.
      - Threshold at mid-supply, open-loop gain of at least 86 dB in test
        mode at both trim points.
      - gain bench prints olgain_lo_db and olgain_hi_db (test mode, OUT held
-       at mid-supply) in every sign-off. CI run of README section 6,
-       extracted core: 93.8 and 82.2 dB at tt, 78.7 and 71.4 dB at ff_hot,
-       below the 86 dB of the plan (DR-17).
+       at mid-supply) in every sign-off. On the revision of README section 6,
+       extracted core: 91.0 and 84.7 dB at tt (make typical), 75.6 and
+       75.0 dB at ff_hot (CI run), below the 86 dB of the plan (DR-17).
    * - DR-7
      - VDDA 3.6 V with VCCD 1.62 V, ss, -40 C: the up-translator may never
        flip.
@@ -137,13 +138,14 @@ specification, without simulation, and were then checked on the circuit.
        fed through 1 kOhm and the load as in use. Every 0 dB and -180
        degree crossing of each point is found. The overlap steal now feeds a
        copy of the N sense current into the P tail's diode, so the P tail
-       falls as the N pair turns on (total gm within 1.17 to 1.31 of its
-       lowest value over the sweep, core bench on the extracted core).
+       falls as the N pair turns on (total gm within 1.20 to 1.38 of its
+       lowest value over the sweep, core bench on the extracted core of
+       the revision of README section 6).
      - cmsweep at every corner on the extracted core (rows ugf_min,
-       phase_margin, ugf_spread): lowest phase margin 57.8 degrees at
+       phase_margin, ugf_spread): lowest phase margin 57.2 degrees at
        ff_cold in the CI run of README section 6. settle prints the
-       overshoot of 10 mV steps at twelve common modes (up to 10.8 % at
-       ff_cold), and the gain_margin row holds 6 dB (6.68 dB at ss_cold).
+       overshoot of 10 mV steps at twelve common modes (up to 10.3 % at
+       ff_cold), and the gain_margin row holds 6 dB (6.55 dB at ss_cold).
    * - DR-12
      - Trim range about plus and minus 8.7 mV at the P point against an
        untrimmed sigma of 2.8 to 3.2 mV: about 3 sigma.
@@ -166,7 +168,9 @@ specification, without simulation, and were then checked on the circuit.
        in XMN1 on the previous revision), so ISN keeps about 1 percent of
        its full value and the correction fades with the pair's own current.
        The 0.05 mV target is not met there, nor at fs, 105 C (0.35 mV,
-       DR-27). Three attempts are in the design notes (section 2.2); a
+       DR-27). On the revision of README section 6, with the slew boosts and
+       the SGATE floor at 4.5 uA, ``make crossings`` reads 0.14 mV at sf,
+       105 C and 0.59 mV at fs, 105 C (section 2.7). Three attempts are in the design notes (section 2.2); a
        change of the search order (section 1.3) was not built, because
        the specification fixes it.
      - ``make fade`` (tt and sf, 105 C) and ``make crossings``; listed in
@@ -176,7 +180,7 @@ specification, without simulation, and were then checked on the circuit.
      - medium
      - Tails 1.8 times larger with Cc 1.45 times larger, and the fold
        cascodes at L = 0.5.
-     - cmsweep at every corner on the extracted core: 24.3 MHz at ss_hot in
+     - cmsweep at every corner on the extracted core: 22.2 MHz at ss_hot in
        the CI run of README section 6.
    * - DR-15
      - The Miller switches are fully-on g5v0d10v5 NMOS, which the kit gives
@@ -198,9 +202,9 @@ specification, without simulation, and were then checked on the circuit.
      - low
      - Not raised. The gain bench prints olgain_lo_db and olgain_hi_db; the
        term it adds at a trim point is 1.35 V over that gain, 0.24 mV at
-       75 dB and 0.36 mV at 71.4 dB (ff_hot, N trim point). The
-       trimmed-offset rows run at tt, where the gains are 93.8 and 82.2 dB
-       (CI run of README section 6).
+       75.0 dB (ff_hot, N trim point, CI run of README section 6). The
+       trimmed-offset rows run at tt, where the gains are 91.0 and 84.7 dB
+       (make typical on that revision).
      - gain bench at every corner.
 
 1.1 Reviews of the core's change

@@ -122,7 +122,7 @@ In production the part is reset, `start` is pulsed and the logic runs its search
 
 `.ci/run` installs the system packages that it uses where they are missing, checks that ngspice, Icarus Verilog, Magic, Yosys, OpenROAD, KLayout, `signoff`, the SKY130 kit and the OpenROAD flow scripts are present, prints `signoff/pending` and calls `make check`, which creates `.venv` from `requirements.txt`, runs the tests, draws the core and runs `signoff run` on both configurations. It passes with an empty HOME and prints its own CPU time (user and system, with its children) and wall time at the end.
 
-A run on a clean clone of the circuit of this revision (the commit before the documentation of its figures), on an otherwise idle 8-core machine, ended `SIGNOFF OPEN fanrail` (every row of the specification met; the project's row crossover_span not met and listed in `signoff/pending`) and `SIGNOFF PASS fanrail_core`, with every planted fault caught, and took 861 s of wall time and 4488 s (75 core-minutes) of CPU, within the 60 minutes and 150 core-minutes of the specification and its 30-minute aim, so a 2-core machine needs about 40 minutes. An earlier run of the same circuit took 1052 s and 6050 s (101 core-minutes); the CPU time grows with the machine's load. The three slowest benches of that run are below, as the time of one run with eight runs at once, taken from the times of each run folder's deck and log.
+A run on a clean clone of the circuit of this revision (the commit before the documentation of its figures), on an otherwise idle 8-core machine, ended `SIGNOFF OPEN fanrail` (every row of the specification met; the project's row crossover_span not met and listed in `signoff/pending`) and `SIGNOFF PASS fanrail_core`, with every planted fault caught, and took 861 s of wall time and 4488 s (75 core-minutes) of CPU, within the 60 minutes and 150 core-minutes of the specification and its 30-minute aim, so a 2-core machine needs about 40 minutes. An earlier clean-clone run of the same circuit (commit 55a8bb7) took 1052 s and 6050 s (101 core-minutes); the CPU time grows with the machine's load. The three slowest benches of that run are below, as the time of one run with eight runs at once, taken from the times of each run folder's deck and log.
 
 | Bench | Runs | Time a run | Core-minutes |
 |---|---|---|---|
