@@ -52,7 +52,7 @@ while vcm le vtop
 * loop gain from both injections
   let tv = -v(out)/v(inn)
   let iy = i(Vinji)
-  let ti = -iy/(1 - iy)
+  let ti = iy/(1 - iy)
   let tloop = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(tloop)
   let tph = 180/pi*cph(tloop)

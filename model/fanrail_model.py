@@ -203,7 +203,7 @@ def worst_error(errors):
 def middlebrook(v_out, v_inn, i_inject):
     """Loop gain from the voltage and current injections at the OUT to INN break."""
     voltage_ratio = -v_out / v_inn
-    current_ratio = -i_inject / (1 - i_inject)
+    current_ratio = i_inject / (1 - i_inject)
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 

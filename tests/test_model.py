@@ -66,12 +66,41 @@ def test_garbled_gain_fails():
         fm.unity_gain_frequency(frequency[::-1], gain)
 
 
+# ----------------------------------------------------------------------------
+# Double injection
+# ----------------------------------------------------------------------------
+
+LOOP_GM       = 2e-3
+LOOP_RA       = 1e6
+LOOP_CA       = 2e-12
+LOOP_RO       = 3e3
+LOOP_RDRIVEN  = 50e3
+LOOP_CDRIVEN  = 1e-12
+
+
+def broken_loop(frequency, source, current):
+    """Voltages at INN, the RC node and OUT, then the current from INN through the break to OUT."""
+    s = 2j * np.pi * frequency
+
+    # nodes INN, RC and OUT, then v(INN) - v(OUT) across the break
+    matrix = np.array([[1 / LOOP_RDRIVEN + s * LOOP_CDRIVEN, 0, 0, 1],
+                       [LOOP_GM, 1 / LOOP_RA + s * LOOP_CA, 0, 0],
+                       [0, -1 / LOOP_RO, 1 / LOOP_RO, -1],
+                       [1, 0, -1, 0]])
+    return np.linalg.solve(matrix, [current, 0, 0, source])
+
+
 def test_middlebrook_recovers_the_loop():
-    loop, ratio = 5 + 2j, 0.3
-    voltage = loop * (1 + ratio) + ratio
-    current = loop * (1 + 1 / ratio) + 1 / ratio
-    injected = current / (current - 1)
-    assert fm.middlebrook(-voltage, 1.0, injected) == pytest.approx(loop)
+    frequency = np.logspace(6, 9, 31)
+    s = 2j * np.pi * frequency
+    rc = 1 / (1 / LOOP_RA + s * LOOP_CA)
+    driven = 1 / (1 / LOOP_RDRIVEN + s * LOOP_CDRIVEN)
+    expected = LOOP_GM * rc * driven / (LOOP_RO + driven)
+
+    voltage = np.array([broken_loop(f, 1.0, 0.0) for f in frequency])
+    current = np.array([broken_loop(f, 0.0, 1.0) for f in frequency])
+    loop = fm.middlebrook(voltage[:, 2], voltage[:, 0], current[:, 3])
+    assert np.max(np.abs(loop / expected - 1)) < 1e-9
 
 
 # ----------------------------------------------------------------------------
