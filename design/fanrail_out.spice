@@ -25,10 +25,10 @@ XMABN  GP    ABN    GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=2 ad=4.
 *------------------------------------------------------------------
 * PMOS translinear stack
 *------------------------------------------------------------------
-* The output replicas are 1/20 of the output devices, not 1/30, because
-* the outputs sit at VDS = VDDA/2 and gain about 40 % from DIBL over the
-* diodes at L = 0.5.
-XMRP   GPR   GPR    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=120 L=0.5 nf=2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ sets 0.6 mA quiescent at tt from 20 uA: output gm for the pole pair near 150 MHz
+* The output replicas are about 1/21 of the output devices, not 1/30,
+* because the outputs sit at VDS = VDDA/2 and gain about 40 % from DIBL over
+* the diodes at L = 0.5.
+XMRP   GPR   GPR    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=114 L=0.5 nf=2 ad=33.06 as=33.06 pd=228.58 ps=228.58  $ sets 0.63 mA quiescent at tt from 20 uA: output gm for the pole pair near 150 MHz
 XMRAP1 ABP   ABP    GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ half of XMABP
 XMRAP2 ABP   ABP    GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ second copy, 20 uA at the density of XMABP
 XMSP1  ABP   NBIAS  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias unit, 10 uA
@@ -41,20 +41,23 @@ XMSN1  ABN   PBIAS  VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as
 XMSN2  ABN   PBIAS  VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ bias unit, 10 uA
 XMRAN1 ABN   ABN    GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half of XMABN
 XMRAN2 ABN   ABN    GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ second copy, 20 uA at the density of XMABN
-XMRN   GNR   GNR    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=52 L=0.5 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58  $ sets 0.6 mA quiescent at tt from 20 uA
+XMRN   GNR   GNR    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=49 L=0.5 nf=1 ad=14.21 as=14.21 pd=98.58 ps=98.58  $ sets 0.63 mA quiescent at tt from 20 uA
 
 *------------------------------------------------------------------
 * Miller branches
 *------------------------------------------------------------------
-XCCP   OUT   CCP    sky130_fd_pr__cap_mim_m3_1 W=34   L=34    $ 2.3 pF, 25 MHz or more at ss_hot with one pair
-XRZP   CCP   RZP    VSSA  sky130_fd_pr__res_high_po W=5.73 L=7   $ about 550 ohm: phase lead near the UGF; a lower plateau above the zero for 6 dB of gain margin
-XSWPN  RZP   TESTHB GP    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
-XSWPP  RZP   TESTH  GP    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
+* Each zero resistance is the poly resistor plus its test switch. The P
+* switch sits near VDDA - 1 V, where it gives about 550 ohm at tt, so XRZP is
+* short: a longer one puts a pole near 100 MHz with the output PMOS gates.
+XCCP   OUT   CCP    sky130_fd_pr__cap_mim_m3_1 W=36   L=36    $ 2.6 pF: 55 degrees or more at ss, -40 C with low passives, where the loop is fastest
+XRZP   CCP   RZP    VSSA  sky130_fd_pr__res_high_po W=5.73 L=2   $ about 190 ohm, 730 ohm with XSWPN and XSWPP
+XSWPN  RZP   TESTHB GP    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ near cut-off at GP
+XSWPP  RZP   TESTH  GP    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 550 ohm at tt, part of the P zero
 
-XCCN   OUT   CCN    sky130_fd_pr__cap_mim_m3_1 W=34   L=34    $ as XCCP
-XRZN   CCN   RZN    VSSA  sky130_fd_pr__res_high_po W=5.73 L=7   $ as XRZP
-XSWNN  RZN   TESTHB GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
-XSWNP  RZN   TESTH  GN    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ Ron well below Rz
+XCCN   OUT   CCN    sky130_fd_pr__cap_mim_m3_1 W=35   L=35    $ 2.5 pF: sets the UGF near the bottom rail, 21 MHz or more at ss_hot
+XRZN   CCN   RZN    VSSA  sky130_fd_pr__res_high_po W=5.73 L=9   $ about 580 ohm, 720 ohm with the switches: phase lead near the UGF, 7 dB of gain margin at ss_cold
+XSWNN  RZN   TESTHB GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 140 ohm at tt with XSWNP
+XSWNP  RZN   TESTH  GN    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as XSWNN
 
 *------------------------------------------------------------------
 * Park switches

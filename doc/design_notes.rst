@@ -266,6 +266,27 @@ they say extracted.
      - The DACs as one instance a bit with m and mult. Skipping gmin
        stepping was tried: it stalled at ss_cold and, in the core bench,
        found a false operating point, so ngspice's own steps are kept.
+   * - The loop-gain sweep read the phase margin 1.5 to 2.6 degrees high.
+       Measured right, it was 55.7 degrees at ff_cold, 54.2 at ff, -40 C,
+       3.0 V (VCM 1.3 V) and 49.3 at ss, -40 C, 3.0 V with low passives
+       (VCM 1.5 V, 60.2 MHz), cmsweep on the extracted core.
+     - cmsweep and the model took Middlebrook's current ratio as
+       -i/(1 - i) in place of i/(1 - i), and the test built its current
+       from the same formula. No run paired fast loops with low supply or
+       slow devices with low passives. The P branch's zero resistance was
+       XRZP's 470 Ohm plus 550 Ohm of XSWPP near VDDA - 1 V, which with the
+       output PMOS gates put a pole near 100 MHz.
+     - Ratio corrected, tests on loops of known return ratio, and two rows
+       for the cases. Scratch sweeps at 0.1 V steps at ss, -40 C, low
+       passives: Rz alone stopped near 53 degrees, 12 % more of both Cc
+       gave 55.5 degrees but 20.8 MHz at ss_hot, 11 % more output current
+       gave 1.4 degrees, and XRZP cut to L = 2 gave about 4 more. Kept:
+       XRZP L = 2 (730 Ohm with its switch), XRZN L = 9 (720 Ohm), XCCP
+       2.6 pF, XCCN 2.5 pF, replicas 5 % narrower for 5 % more output
+       current (1.155 mA in all at tt). Full
+       sweeps gave 57.1 and 59.5 degrees at the two cases, 58.6 at ff_cold,
+       21.1 MHz at ss_hot, 26.3 V/us falling at ss_cold and 141 ns of
+       recovery at ss_cold.
 
 2.2 Offset and trim
 -------------------
