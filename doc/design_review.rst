@@ -969,27 +969,33 @@ in section 2.8.
 The out testbench closes the output stage in a follower with a core stand-in
 of fixed gm (0.8 mS, 45 uA branches), so its UGF follows the Miller
 capacitors alone. A0, UGF and phase margin are judged against the dc_gain,
-ugf_min and phase_margin rows with that stand-in. The run on this revision
-gave the same figures as the table below to its last digit.
+ugf_min and phase_margin rows with that stand-in.
 
-===========  =======  =======  =======  =========  ========  ======  =========  ======
+===========  =======  =======  =======  =========  ========  ======  =========  =================
 Crossing     IQ (uA)  gm (mS)  A0 (dB)  UGF (MHz)  PM (deg)  A2 top  A2 bottom  Misses
-===========  =======  =======  =======  =========  ========  ======  =========  ======
-tt           497      17.1     96.5     23.1       94.4      6.4     5.0        none
-ss_cold      379      16.4     97.1     21.8       98.6      9.3     7.2        none
-ss_cold_3v6  491      20.8     98.1     21.3       97.0      8.4     6.6        none
-ff_hot_3v0   519      14.7     94.9     25.0       91.4      4.5     3.7        none
-sf_cold      386      16.8     96.7     23.4       95.3      8.6     7.2        none
-sf_cold_3v6  527      22.2     97.8     23.2       95.3      7.8     6.5        none
-sf_hot       485      13.7     95.2     23.3       94.4      4.4     3.9        none
-sf_hot_3v6   576      16.0     96.0     23.1       94.2      3.8     3.6        none
-fs_cold      416      18.0     96.9     23.1       94.8      9.3     6.7        none
-fs_cold_3v6  525      22.2     97.8     23.0       94.7      8.4     6.2        none
-fs_hot       481      13.6     95.2     23.0       93.5      4.9     3.7        none
-fs_hot_3v6   569      15.9     96.0     22.9       93.7      4.2     3.3        none
-tt_rc_high   497      17.1     96.5     21.1       96.5      6.4     5.0        none
-tt_rc_low    497      17.1     96.5     25.4       92.0      6.4     5.0        none
-===========  =======  =======  =======  =========  ========  ======  =========  ======
+===========  =======  =======  =======  =========  ========  ======  =========  =================
+tt           523      18.0     96.5     21.3       94.7      6.2     5.0        none
+ss_cold      399      17.2     97.2     19.9       99.1      9.2     7.2        ugf_min, stand-in
+ss_cold_3v6  517      21.8     98.2     19.5       96.7      8.3     6.6        ugf_min, stand-in
+ff_hot_3v0   546      15.4     94.9     23.2       92.2      4.4     3.7        none
+sf_cold      405      17.5     96.8     21.6       95.9      8.4     7.2        none
+sf_cold_3v6  554      23.3     97.8     21.3       95.3      7.6     6.5        none
+sf_hot       510      14.4     95.2     21.4       95.2      4.3     3.9        none
+sf_hot_3v6   605      16.8     96.0     21.3       94.5      3.7     3.5        none
+fs_cold      439      18.9     97.0     21.3       95.1      9.2     6.7        none
+fs_cold_3v6  553      23.3     97.9     21.2       94.6      8.2     6.1        none
+fs_hot       506      14.3     95.2     21.2       94.0      4.8     3.7        none
+fs_hot_3v6   599      16.7     96.0     21.2       93.9      4.1     3.3        none
+tt_rc_high   523      18.0     96.5     19.4       96.5      6.2     5.0        ugf_min, stand-in
+tt_rc_low    523      18.0     96.5     23.5       92.7      6.2     5.0        none
+===========  =======  =======  =======  =========  ========  ======  =========  =================
+
+With the Miller capacitors at 2.6 and 2.5 pF the stand-in's 0.8 mS gives
+19.4 to 19.9 MHz at ss_cold, ss_cold_3v6 and tt_rc_high, under the ugf_min
+row's 20 MHz. The stand-in's gm is below the real core's lowest (0.89 mS at
+fs_hot, section 2.2), and the whole follower's UGF at ss_cold is 38 MHz or
+more in the sign-off run, so these misses are listed in section 2.9 and the
+testbench is left as it is.
 
 The out_park testbench opens the loop in test mode, parks GP and GN for 1 us
 and then lets a residual of -0.1 mV and then +0.1 mV drive OUT for 9 us. The
@@ -999,29 +1005,30 @@ each park and of each decision and the settling time of GN after the first
 park.
 
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
+===========  ============  ==============  ============  ==============  ==============  =========  ============================
 Crossing     Parked 1 (V)  Decision 1 (V)  Parked 2 (V)  Decision 2 (V)  GN settle (ns)  Decisions  Misses
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
-tt           1.489         1.123           1.499         1.937           98              ok         none
-ss_cold      1.289         0.853           1.300         1.688           154             ok         none
-ss_cold_3v6  1.634         1.153           1.644         2.032           68              ok         none
-ff_hot_3v0   1.413         1.308           1.356         1.869           351             ok         none
-sf_cold      1.108         0.819           1.116         1.135           130             wrong      park_resolve: decision wrong
-sf_cold_3v6  1.510         1.131           1.519         1.519           59              wrong      park_resolve: decision wrong
-sf_hot       1.363         1.231           1.240         1.467           571             wrong      park_resolve: decision wrong
-sf_hot_3v6   1.658         1.531           1.515         1.756           370             wrong      park_resolve: decision wrong
-fs_cold      1.468         0.912           1.479         2.216           132             ok         none
-fs_cold_3v6  1.752         1.202           1.762         2.514           59              ok         none
-fs_hot       1.499         1.357           1.494         2.352           275             ok         none
-fs_hot_3v6   1.766         1.636           1.759         2.639           131             ok         none
-tt_rc_high   1.489         1.139           1.499         1.937           99              ok         none
-tt_rc_low    1.489         1.105           1.499         1.937           97              ok         none
+tt           1.480         1.135           1.491         1.930           99              ok         none
+ss_cold      1.279         0.864           1.290         1.679           156             ok         none
+ss_cold_3v6  1.624         1.164           1.635         2.023           69              ok         none
+ff_hot_3v0   1.417         1.332           1.350         1.875           374             ok         none
+sf_cold      1.097         0.836           1.104         1.123           131             wrong      park_resolve: decision wrong
+sf_cold_3v6  1.501         1.149           1.511         1.511           60              wrong      park_resolve: decision wrong
+sf_hot       1.377         1.268           1.236         1.484           612             wrong      park_resolve: decision wrong
+sf_hot_3v6   1.677         1.572           1.512         1.773           392             wrong      park_resolve: decision wrong
+fs_cold      1.461         0.917           1.472         2.210           134             ok         none
+fs_cold_3v6  1.743         1.209           1.753         2.507           59              ok         none
+fs_hot       1.494         1.367           1.487         2.348           288             ok         none
+fs_hot_3v6   1.760         1.645           1.750         2.634           135             ok         none
+tt_rc_high   1.480         1.150           1.491         1.930           100             ok         none
+tt_rc_low    1.480         1.117           1.491         1.930           98              ok         none
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
 
-The parked output lies up to 0.39 V from mid-supply (sf_cold) and a
+The parked output lies up to 0.40 V from mid-supply (sf_cold) and a
 0.1 mV residual moves OUT between 0 and 0.88 V in 9 us, so the result
 depends on where the park leaves OUT. At sf_cold both decisions end below
-mid-supply (0.819 V and 1.135 V), and at sf_cold_3v6 the second decision
-leaves OUT where it parked (1.519 V). The locked corners in the table decide
+mid-supply (0.836 V and 1.123 V), and at sf_cold_3v6 the second decision
+leaves OUT where it parked (1.511 V). The locked corners in the table decide
 correctly. The testbench uses a core stand-in of fixed gm and 5 MOhm. The
 whole amplifier's resolve bench (extracted core, four decisions of 0.1 mV
 after OUT started at a rail) was run, on an earlier revision before the
@@ -1147,22 +1154,23 @@ point (0.3 V) with the P code at mid-scale, and takes the offset at N code 0
 and at N code 63. The shift is held to 0.05 mV (DR-13).
 
 ===========  ===========  ============  ==========  =========================
+===========  ===========  ============  ==========  =========================
 Crossing     Code 0 (mV)  Code 63 (mV)  Shift (mV)  Misses
 ===========  ===========  ============  ==========  =========================
-tt           -0.346       -0.354        -0.0078     none
+tt           -0.345       -0.353        -0.0078     none
 ss_cold      -0.202       -0.203        -0.0006     none
-ss_cold_3v6  -0.198       -0.199        -0.0007     none
-ff_hot_3v0   -0.637       -0.738        -0.1005     DR-13: shift over 0.05 mV
+ss_cold_3v6  -0.198       -0.198        -0.0007     none
+ff_hot_3v0   -0.630       -0.730        -0.1005     DR-13: shift over 0.05 mV
 sf_cold      -0.258       -0.258        -0.0001     none
-sf_cold_3v6  -0.250       -0.251        -0.0002     none
-sf_hot       -0.868       -1.004        -0.1365     DR-13: shift over 0.05 mV
-sf_hot_3v6   -0.810       -0.957        -0.1466     DR-13: shift over 0.05 mV
+sf_cold_3v6  -0.250       -0.250        -0.0002     none
+sf_hot       -0.853       -0.989        -0.1364     DR-13: shift over 0.05 mV
+sf_hot_3v6   -0.797       -0.944        -0.1466     DR-13: shift over 0.05 mV
 fs_cold      -0.171       -0.233        -0.0617     DR-13: shift over 0.05 mV
 fs_cold_3v6  -0.168       -0.228        -0.0605     DR-13: shift over 0.05 mV
-fs_hot       -0.143       -0.735        -0.5926     DR-13: shift over 0.05 mV
-fs_hot_3v6   -0.105       -0.691        -0.5851     DR-13: shift over 0.05 mV
-tt_rc_high   -0.346       -0.354        -0.0078     none
-tt_rc_low    -0.346       -0.354        -0.0078     none
+fs_hot       -0.141       -0.733        -0.5926     DR-13: shift over 0.05 mV
+fs_hot_3v6   -0.103       -0.688        -0.5851     DR-13: shift over 0.05 mV
+tt_rc_high   -0.345       -0.353        -0.0078     none
+tt_rc_low    -0.345       -0.353        -0.0078     none
 ===========  ===========  ============  ==========  =========================
 
 The shift misses at every hot crossing, sf_hot included, which is the case
@@ -1192,40 +1200,45 @@ judged against the ugf_min (20 MHz), phase_margin (55 degrees) and
 ugf_spread (2.5) rows.
 
 ===========  =============  ==========  =============  =====  ============  ==========  =======
+===========  =============  ==========  =============  =====  ============  ==========  =======
 Crossing     UGF min (MHz)  At VCM (V)  UGF max (MHz)  Ratio  PM min (deg)  At VCM (V)  Misses
 ===========  =============  ==========  =============  =====  ============  ==========  =======
-sf_cold      41.4           0.10        56.3           1.36   58.2          1.25        none
-sf_cold_3v6  40.8           3.50        55.9           1.37   60.7          3.35        none
-sf_hot       17.3           2.90        33.1           1.91   68.1          1.35        ugf_min
-sf_hot_3v6   16.4           3.50        34.1           2.08   67.4          1.40        ugf_min
-fs_cold      40.2           0.10        51.9           1.29   62.9          2.20        none
-fs_cold_3v6  40.8           0.10        53.1           1.30   62.8          2.55        none
-fs_hot       23.1           0.10        31.0           1.34   66.1          1.65        none
-fs_hot_3v6   23.4           0.10        32.1           1.37   66.3          1.70        none
+sf_cold      39.8           2.90        53.8           1.35   63.6          2.55        none
+sf_cold_3v6  38.7           3.50        52.6           1.36   62.4          3.35        none
+sf_hot       16.35          2.90        31.3           1.92   69.9          1.40        ugf_min
+sf_hot_3v6   15.43          3.50        32.0           2.08   68.9          1.45        ugf_min
+fs_cold      38.8           0.10        49.5           1.27   64.2          2.25        none
+fs_cold_3v6  39.1           0.10        50.4           1.29   63.6          2.60        none
+fs_hot       22.0           0.10        29.8           1.35   67.1          1.75        none
+fs_hot_3v6   22.2           0.10        30.7           1.38   67.3          1.80        none
 ===========  =============  ==========  =============  =====  ============  ==========  =======
 
 The table comes from ``make crossings`` on the extracted core of this
-revision, with the make-up sources at 4.5 sense units. The supply
+revision. The supply
 parameters that the sign-off deck repeats after its control block
 now take the crossing's values too; before that fix a deck kept the supply
 of the locked corner that it came from, which matched for every crossing of
 this table because each is taken from a locked corner of the same supply.
 
 At sf_hot the UGF falls over the last 100 mV below the top rail, from
-27.9 MHz at 2.85 V to 17.3 MHz at 2.90 V (the first figure from a scratch
-run on the schematic), and at sf_hot_3v6 to 16.4 MHz at 3.50 V, below the
-ugf_min row's 20 MHz, with ratios of 1.91 and 2.08 against ugf_spread's 2.5.
+27.9 MHz at 2.80 V and 25.1 MHz at 2.85 V to 16.35 MHz at 2.90 V, and at
+sf_hot_3v6 from 24.8 MHz at 3.45 V to 15.43 MHz at 3.50 V, below the
+ugf_min row's 20 MHz, with ratios of 1.92 and 2.08 against ugf_spread's 2.5.
 There the N sense pair nears triode: SENSEN sits 0.06 V above CSN, the
 sense current falls, the make-up falls with it and the folded branch
 starves (design notes, section 3.5). It read 13.0 and 11.7 MHz there with
 the make-up at four sense units, 20.8 MHz at sf_hot with five, 19.7 and
 18.9 MHz after the gain-margin change, and 21.8 and 21.2 MHz with 5.5 units
 (design notes, section 2.1); the make-up went to 4.5 units for the error
-across the crossover (design notes, section 3.2). Three attempts to lift
+across the crossover (design notes, section 3.2), and the Miller capacitors
+went to 2.6 and 2.5 pF for the phase margin (design notes, section 2.1).
+Three attempts to lift
 SENSEN each cost the fade at fs_hot or the recovery row at ss_cold (design
 notes, section 3.5), and the case is open in signoff/pending as
-crossing_ugf_sf_hot. The lowest phase margin at a crossing is 58.2
-degrees, at sf_cold with VCM 1.25 V, where both pairs conduct.
+crossing_ugf_sf_hot. The lowest phase margin at a crossing of this table
+is 62.4 degrees, at sf_cold_3v6 with VCM 3.35 V. Fast devices at -40 C and
+3.0 V, and slow devices at -40 C and 3.0 V with low passives, are rows of
+every sign-off run (phase_margin_ff_3v0 and phase_margin_ss_low_rc).
 
 2.9 Open cases
 --------------
@@ -1249,14 +1262,14 @@ each.
        (design notes, section 2.1)
    * - Follower UGF near the top rail again (ugf_min), on the boosted core
      - sf_hot, sf_hot_3v6
-     - 17.34 and 16.40 MHz at VDDA - 0.1 V, with the make-up at 4.5 sense
+     - 16.35 and 15.43 MHz at VDDA - 0.1 V, with the make-up at 4.5 sense
        units and the N sense pair near triode
      - open after three attempts (design notes, section 3.5), listed as
        crossing_ugf_sf_hot in signoff/pending
    * - Parked decision resolved the wrong way (park_resolve), block
        testbench with a core stand-in
      - sf_cold, sf_cold_3v6, sf_hot, sf_hot_3v6 on this revision
-     - OUT parked up to 0.39 V from mid-supply, 0 to 0.88 V of swing in
+     - OUT parked up to 0.40 V from mid-supply, 0 to 0.88 V of swing in
        9 us
      - closed on an earlier revision, before the slew boosts: the whole
        amplifier's resolve bench made no wrong decision at the locked
@@ -1274,6 +1287,14 @@ each.
      - vcm_p_off not found
      - closed: the P side is now the voltage limit of the P pair at its
        full tail current (section 2.2); every crossing reads
+   * - Output stage testbench's UGF with its core stand-in (ugf_min)
+     - ss_cold, ss_cold_3v6, tt_rc_high
+     - 19.9, 19.5 and 19.4 MHz against 20 MHz with 0.8 mS of stand-in gm
+       and 2.6 and 2.5 pF of Miller capacitance
+     - accepted: the stand-in's gm is below the real core's at every
+       crossing, and the whole follower holds ugf_min at the locked
+       corners (section 2.3); listed as crossing_out_stand_in in
+       signoff/pending
 
 2.10 Not run
 ------------
@@ -1286,6 +1307,7 @@ its other benches (gain, settle, iq, noise, startup, trim and
 whole) were not run at any crossing. The block testbenches ran on the
 schematic, and the cmsweep and resolve decks held the extracted core, all
 with nominal devices and no mismatch samples. The two logic-rail crossings
-of section 2.6 were not repeated. Of the cases of section 2.9, DR-13 and
-the UGF near the top rail at sf_hot and sf_hot_3v6 stay open. DR-28 and DR-29 of section 1.3, which were found in in-loop trim runs
+of section 2.6 were not repeated. Of the cases of section 2.9, DR-13, the
+UGF near the top rail at sf_hot and sf_hot_3v6 and the output stage
+testbench's UGF with its stand-in stay open. DR-28 and DR-29 of section 1.3, which were found in in-loop trim runs
 at the crossings, were mended and accepted.
