@@ -16,7 +16,10 @@ unity-gain frequency into 5 pF at every corner and common mode. Slew boosts,
 off at rest, add up to about 250 uA to the output stage's gates while a
 large step is under way, and clamps on the driving gate bring the follower
 back quickly from an input beyond a rail, so a full-scale step through the
-SAR ADC's sampling network is settled well within a 250 ns acquisition. A small
+SAR ADC's sampling network is settled well within a 250 ns acquisition with
+the trim codes at mid-scale. On a trimmed part, a fall from above the pairs'
+crossover into the P pair's range is not acquired in 250 ns, because the P
+DAC's correction returns late after its pair has been off. A small
 successive-approximation logic trims the offset of each input pair at
 power-up test, and the two codes are then fused.
 
@@ -34,9 +37,12 @@ section 6 says otherwise.
 * Input and output from 0.1 V to VDDA - 0.1 V, VDDA 3.0 to 3.6 V
 * Unity-gain frequency of 22 MHz or more into 5 pF and 10 kOhm
 * Phase margin of 57.1 degrees or more, gain margin of 6.5 dB or more
-* Slew rate of 27 V/us or more both ways into the load and a SAR ADC's
-  2 pF sampling network; a full-scale step sampled within 0.11 mV after
-  250 ns
+* Slew rate of 27 V/us or more both ways, for a fall that follows a rise,
+  into the load and a SAR ADC's 2 pF sampling network
+* A full-scale step sampled within 0.11 mV after 250 ns with the trim codes
+  at mid-scale. On a trimmed part, a fall from above the pairs' crossover
+  into the P pair's range is not acquired in 250 ns, because the P DAC's
+  correction returns late after its pair has been off.
 * Recovery from an input 0.3 V beyond either rail within 137 ns
 * Offset after trim below 0.5 mV at both trim points (20 mismatch samples)
 * Self-trim in 140 us with a 10 MHz clock, two 6-bit codes for fusing
@@ -172,7 +178,9 @@ Offset drift after a 27 C trim  4.14 mV trimmed, -40 C to 105 C                 
 The large-signal figures below drive the follower through 1 kOhm with 1 ns
 edges into the load and the SAR network of section 5. The full-scale step is
 0.2 V to VDDA - 0.2 V and back, and the sampled error is the SAR capacitor's
-voltage 250 ns after the step against its settled value.
+voltage 250 ns after the step against its settled value. Each fall follows a
+rise by about 2 us. From an input held high the fall is slower: the falling
+slew misses 25 V/us at ss_cold, and the 2.3 V to 1.0 V step misses 100.7 ns.
 
 ==============================  =======================================  =====  =====  =====  =======  =======================
 Parameter                       Conditions                               Min    Typ    Max    Unit     Source and bench
@@ -194,10 +202,11 @@ The error span's project limit is 0.5 mV, which it misses at ff_hot
 is 0.43 to 0.45 mV and the trim leaves up to half a step (section 11).
 
 Steps of medium size overshoot with the slew boosts: up to +722 mV for a
-0.2 V to 1.5 V step and -504 mV for a 2.3 V to 1.0 V step at ff_hot, from
-the design review's own decks on the extracted core, not from a sign-off
-bench. Each such step still settles within 150 ns and is sampled within
-0.2 mV at 250 ns in those decks (section 11).
+0.2 V to 1.5 V step and -504 mV for a 2.3 V to 1.0 V step at ff_hot, from the
+design review's own decks on the extracted core of an earlier revision, not
+from a sign-off bench (section 11). Such steps are sampled within 0.2 mV at
+250 ns, but they do not all settle to 1 mV within 150 ns: 0.2 V to 1.5 V
+fails it at tt, ss_hot and ff_cold.
 
 The offset figures below come from the trim bench's 20 fixed-seed mismatch
 samples at tt (in-loop trim with the logic in d_cosim, then the follower
@@ -241,7 +250,10 @@ The model's full-scale steps end within 0.9 LSB of the transistors' at the
 sample at every corner (0.89 LSB for the fall at tt, at most 0.37 LSB
 elsewhere). The worst sample of the record comes from the sampled noise and
 the trimmed offset's shift with common mode; the settling error at the
-sample is at most 0.001 LSB.
+sample is at most 0.001 LSB with the trim codes at mid-scale. On a trimmed
+part, a fall from above the pairs' crossover into the P pair's range is not
+acquired in 250 ns, because the P DAC's correction returns late after its
+pair has been off. The record does not include this late correction.
 
 7 Typical characteristics
 =========================
@@ -314,6 +326,8 @@ Follower loop              OUT disconnected from INN while TEST is high
 Load on OUT                the application load may stay connected
 Clock                      10 MHz on clk
 Fuse inputs                the fuse bank as read, 100000 on an unblown part
+Temperature and supply     27 C and VDDA 3.3 V; away from the trim's temperature
+                           the offset moves by the drift of section 6
 =========================  ======================================================
 
 8.2 Sequence

@@ -755,8 +755,9 @@ through 1 kOhm with 1 ns edges into the SAR network.
        to bring BDR back to VDDA.
      - medium
      - As DR-48.
-     - As DR-48. Every such step still settles within 150 ns and samples
-       within 0.2 mV at 250 ns.
+     - As DR-48. Such steps are sampled within 0.2 mV at 250 ns, but they
+       do not all settle to 1 mV within 150 ns: 0.2 V to 1.5 V fails it at
+       tt, ss_hot and ff_cold.
    * - DR-50
      - Test mode, a residual of 3 mV at 0.3 V with OUT held at VSSA: GN
        rings at 19 MHz, 414 mV peak to peak at ss_cold, damping ratio about

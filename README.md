@@ -67,10 +67,10 @@ The project's own rows, from the same run, are below. They cover cases found in 
 | park_resolve (resolve.wrong_decisions) | 0 | 0 | tt | extracted core |
 | gain_margin (cmsweep.gain_margin_min_db) | at least 6 dB | 6.55 dB | ss_cold | extracted core |
 | slew_rise (step.slew_rise_v_per_us), 10 to 90 % of 0.2 V to VDDA - 0.2 V | at least 25 V/us | 32.4 V/us | ss_hot | extracted core |
-| slew_fall (step.slew_fall_v_per_us), 10 to 90 % of VDDA - 0.2 V to 0.2 V | at least 25 V/us | 27.3 V/us | ss_cold | extracted core |
+| slew_fall (step.slew_fall_v_per_us), 10 to 90 % of VDDA - 0.2 V to 0.2 V. Each fall follows a rise by about 2 us. From an input held high the fall is slower: the falling slew misses 25 V/us at ss_cold | at least 25 V/us | 27.3 V/us | ss_cold | extracted core |
 | fullscale_rise (step.fullscale_rise_err_mv), sampled 250 ns after the rising step | at most 0.4 mV | 0.076 mV | ss_hot | extracted core |
 | fullscale_fall (step.fullscale_fall_err_mv), sampled 250 ns after the falling step | at most 0.4 mV | 0.108 mV | ff_hot | extracted core |
-| settling_fall (step.t_1mv_fall_ns), 2.3 V to 1.0 V to 1 mV | at most 150 ns | 100.7 ns | ss_hot | extracted core |
+| settling_fall (step.t_1mv_fall_ns), 2.3 V to 1.0 V to 1 mV, about 2 us after a rise. From an input held high the step misses 100.7 ns | at most 150 ns | 100.7 ns | ss_hot | extracted core |
 | recovery (recovery.t_recover_ns), 1 us at 0.3 V beyond a rail, then mid-supply | at most 150 ns | 136.5 ns | ss_hot, from below | extracted core |
 | sar_rms (model.sar_rms_lsb) | at most 0.5 LSB | 0.195 LSB | ss_hot | model, fitted to the extracted core |
 | sar_worst (model.sar_worst_lsb) | at most 1 LSB | 0.735 LSB | ss_hot | model, fitted to the extracted core |
@@ -101,7 +101,7 @@ make check      # runs the tests, draws the core, then `signoff run` on each con
 
 ## 4 Trim procedure
 
-In production the part is reset, `start` is pulsed and the logic runs its search in test mode: the chip's test bus shorts INP and INN to one source and opens the follower loop, TEST opens the Miller branches and switches on the comparator translator and the DACs' half-step cells. The P pair is trimmed at 0.3 V and the N pair at VDDA - 0.3 V, MSB first, one decision every 10 us (100 cycles of 10 MHz) with PARK high for the first 1 us. After 14 decisions (140 us) `done` rises, TEST, PARK and `cm_hi` fall and `trim_p`, `trim_n` hold the found codes until reset, so the trimmed follower can be measured before the codes are fused. After a reset with no search the logic drives the fused codes. The datasheet (section 8) gives the test-bus settings, the decision table, the fuse map and the check after fusing.
+In production the part is reset at 27 C and VDDA 3.3 V, `start` is pulsed and the logic runs its search in test mode: the chip's test bus shorts INP and INN to one source and opens the follower loop, TEST opens the Miller branches and switches on the comparator translator and the DACs' half-step cells. The P pair is trimmed at 0.3 V and the N pair at VDDA - 0.3 V, MSB first, one decision every 10 us (100 cycles of 10 MHz) with PARK high for the first 1 us. After 14 decisions (140 us) `done` rises, TEST, PARK and `cm_hi` fall and `trim_p`, `trim_n` hold the found codes until reset, so the trimmed follower can be measured before the codes are fused. After a reset with no search the logic drives the fused codes. The datasheet (section 8) gives the test-bus settings, the decision table, the fuse map and the check after fusing.
 
 ## 5 Layout of the repository
 
@@ -220,7 +220,7 @@ The figures of the model bench in the CI run of section 6 are below, at tt and a
 | SAR sampling error, worst of one million samples (sar_worst) | 0.54 LSB | 0.74 LSB | ss_hot |
 | Model's full-scale fall at the sample against the transistors' (step bench) | 0.89 LSB apart | 0.89 LSB apart | tt |
 
-The drift misses its stretch limit because each DAC's correction follows its pair's sense current over the pair's gm, which grows with absolute temperature in weak inversion: a 4 mV correction alone moves by about 13 uV/C. With the slew boosts the follower slews a full-scale step at 22.9 to 36.9 V/us falling and 33.1 to 43.8 V/us rising into the SAR network (model bench), and the worst sample of the record is the sampled noise and the trimmed offset's shift with common mode, not settling (at most 0.001 LSB of settling error). The model's full-scale steps end within 0.9 LSB of the transistors' at the sample at every corner (0.89 LSB falling at tt, at most 0.37 LSB elsewhere).
+The drift misses its stretch limit because each DAC's correction follows its pair's sense current over the pair's gm, which grows with absolute temperature in weak inversion: a 4 mV correction alone moves by about 13 uV/C. With the slew boosts the follower slews a full-scale step at 22.9 to 36.9 V/us falling and 33.1 to 43.8 V/us rising into the SAR network (model bench), and the worst sample of the record is the sampled noise and the trimmed offset's shift with common mode, not settling (at most 0.001 LSB of settling error with the trim codes at mid-scale). On a trimmed part, a fall from above the pairs' crossover into the P pair's range is not acquired in 250 ns, because the P DAC's correction returns late after its pair has been off. The record does not include this late correction. The model's full-scale steps end within 0.9 LSB of the transistors' at the sample at every corner (0.89 LSB falling at tt, at most 0.37 LSB elsewhere).
 
 The logic and flow figures of the same run are below.
 
