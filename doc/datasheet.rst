@@ -35,18 +35,19 @@ The features below hold at every corner of section 5 unless a row of
 section 6 says otherwise.
 
 * Input and output from 0.1 V to VDDA - 0.1 V, VDDA 3.0 to 3.6 V
-* Unity-gain frequency of 22 MHz or more into 5 pF and 10 kOhm
-* Phase margin of 57.1 degrees or more, gain margin of 6.5 dB or more
-* Slew rate of 27 V/us or more both ways, for a fall that follows a rise,
+* Unity-gain frequency of 21 MHz or more into 5 pF and 10 kOhm
+* Phase margin of 58.5 degrees or more, and of 57 degrees or more with
+  slow devices cold on low passives; gain margin of 7.5 dB or more
+* Slew rate of 26 V/us or more both ways, for a fall that follows a rise,
   into the load and a SAR ADC's 2 pF sampling network
-* A full-scale step sampled within 0.11 mV after 250 ns with the trim codes
+* A full-scale step sampled within 0.12 mV after 250 ns with the trim codes
   at mid-scale. On a trimmed part, a fall from above the pairs' crossover
   into the P pair's range is not acquired in 250 ns, because the P DAC's
   correction returns late after its pair has been off.
-* Recovery from an input 0.3 V beyond either rail within 137 ns
+* Recovery from an input 0.3 V beyond either rail within 141 ns
 * Offset after trim below 0.5 mV at both trim points (20 mismatch samples)
 * Self-trim in 140 us with a 10 MHz clock, two 6-bit codes for fusing
-* Quiescent current of 1.13 mA at 3.3 V and 27 C
+* Quiescent current of 1.15 mA at 3.3 V and 27 C
 
 3 Block diagram
 ===============
@@ -135,7 +136,9 @@ Condition              Value
 VDDA                   3.0 V (slow corners), 3.3 V (tt), 3.6 V (fast corners)
 VCCD                   1.62, 1.8 and 1.95 V with the same corners
 Temperature            -40 C to 105 C
-Process corners        tt, ss, ff (locked); sf, fs and passives in crossing runs
+Process corners        tt, ss, ff (locked); ff at 3.0 V, -40 C and ss, -40 C with
+                       low passives for the phase margin; sf, fs and passives in
+                       crossing runs
 IREF                   10 uA
 Source impedance       1 kOhm at INP
 Load                   5 pF to ground and 10 kOhm to mid-supply
@@ -162,16 +165,18 @@ bench that made it.
 ==============================  =======================================  =====  =====  =====  =======  =======================
 Parameter                       Conditions                               Min    Typ    Max    Unit     Source and bench
 ==============================  =======================================  =====  =====  =====  =======  =======================
-Open-loop DC gain               follower operating point at mid-supply   78.1   87.4   94.1   dB       extracted core, gain
-Unity-gain frequency            lowest over VCM 0.1 V to VDDA - 0.1 V    22.2   31.6   43.4   MHz      extracted core, cmsweep
-Phase margin                    lowest over the same sweep               57.2   65.3   71.9   deg      extracted core, cmsweep
-Gain margin                     lowest over the same sweep               6.55   8.41   8.64   dB       extracted core, cmsweep
-UGF spread                      highest over lowest UGF of the sweep     1.31   1.31   1.43            extracted core, cmsweep
-Settling time to 1 mV           1.0 V to 2.3 V step, 1 ns edge           52.3   52.3   62.5   ns       extracted core, settle
-Quiescent current               whole IP, OUT at mid-supply                     1.13          mA       extracted core, iq
-Start-up time                   supplies and IREF ramped in 1 us         0.88   1.01   1.01   us       extracted core, startup
+Open-loop DC gain               follower operating point at mid-supply   78.3   87.5   94.1   dB       extracted core, gain
+Unity-gain frequency            lowest over VCM 0.1 V to VDDA - 0.1 V    21.1   30.2   41.7   MHz      extracted core, cmsweep
+Phase margin                    lowest over the same sweep               58.6   66.3   73.4   deg      extracted core, cmsweep
+Phase margin, ff at 3.0 V       ff, -40 C, VDDA 3.0 V, same sweep        59.5                 deg      extracted core, cmsweep
+Phase margin, low passives      ss, -40 C, 3.0 V, low R and C            57.1                 deg      extracted core, cmsweep_low_rc
+Gain margin                     lowest over the same sweep               7.51   10.2   10.9   dB       extracted core, cmsweep
+UGF spread                      highest over lowest UGF of the sweep     1.29   1.29   1.42            extracted core, cmsweep
+Settling time to 1 mV           1.0 V to 2.3 V step, 1 ns edge           48.5   48.5   60.4   ns       extracted core, settle
+Quiescent current               whole IP, OUT at mid-supply                     1.15          mA       extracted core, iq
+Start-up time                   supplies and IREF ramped in 1 us         0.91   0.91   1.01   us       extracted core, startup
 Input noise density             100 kHz, from .noise                     17.0   21.8   24.8   nV/rtHz  extracted core, noise
-Follower error after trim       0.1, 0.3, mid, VDDA - 0.3, VDDA - 0.1 V  0.043  0.137  0.298  mV       extracted core, whole
+Follower error after trim       0.1, 0.3, mid, VDDA - 0.3, VDDA - 0.1 V  0.040  0.140  0.301  mV       extracted core, whole
 Offset drift after a 27 C trim  4.14 mV trimmed, -40 C to 105 C                 19.7          uV/C     model at tt
 ==============================  =======================================  =====  =====  =====  =======  =======================
 
@@ -180,25 +185,25 @@ edges into the load and the SAR network of section 5. The full-scale step is
 0.2 V to VDDA - 0.2 V and back, and the sampled error is the SAR capacitor's
 voltage 250 ns after the step against its settled value. Each fall follows a
 rise by about 2 us. From an input held high the fall is slower: the falling
-slew misses 25 V/us at ss_cold, and the 2.3 V to 1.0 V step misses 100.7 ns.
+slew misses 25 V/us at ss_cold, and the 2.3 V to 1.0 V step misses 102.5 ns.
 
 ==============================  =======================================  =====  =====  =====  =======  =======================
 Parameter                       Conditions                               Min    Typ    Max    Unit     Source and bench
 ==============================  =======================================  =====  =====  =====  =======  =======================
-Slew rate, rising               10 to 90 % of the full-scale step        32.4   39.0   43.7   V/us     extracted core, step
-Slew rate, falling              10 to 90 % of the full-scale step        27.3   31.8   37.0   V/us     extracted core, step
-Slowest tenth, rising           lowest rate over a tenth of the step     24.9   35.2   39.0   V/us     extracted core, step
-Slowest tenth, falling          lowest rate over a tenth of the step     8.2    11.1   17.3   V/us     extracted core, step
-Sampled error, rising           250 ns after the full-scale step         0.024  0.043  0.076  mV       extracted core, step
-Sampled error, falling          250 ns after the full-scale step         0.002  0.012  0.108  mV       extracted core, step
-Settling time to 1 mV, falling  2.3 V to 1.0 V step                      84.3   88.9   100.7  ns       extracted core, step
-Overload recovery, from below   1 us at VSSA - 0.3 V, then mid-supply    92.1   115.2  136.5  ns       extracted core, recovery
-Overload recovery, from above   1 us at VDDA + 0.3 V, then mid-supply    96.7   115.8  132.3  ns       extracted core, recovery
-Error span after trim           0.1 V to VDDA - 0.1 V, nominal devices   0.076  0.128  0.547  mV       extracted core, whole
+Slew rate, rising               10 to 90 % of the full-scale step        31.5   37.0   41.2   V/us     extracted core, step
+Slew rate, falling              10 to 90 % of the full-scale step        26.3   30.6   35.6   V/us     extracted core, step
+Slowest tenth, rising           lowest rate over a tenth of the step     26.5   33.1   37.0   V/us     extracted core, step
+Slowest tenth, falling          lowest rate over a tenth of the step     9.7    11.2   17.3   V/us     extracted core, step
+Sampled error, rising           250 ns after the full-scale step         0.025  0.047  0.078  mV       extracted core, step
+Sampled error, falling          250 ns after the full-scale step         0.005  0.009  0.110  mV       extracted core, step
+Settling time to 1 mV, falling  2.3 V to 1.0 V step                      85.2   90.3   102.5  ns       extracted core, step
+Overload recovery, from below   1 us at VSSA - 0.3 V, then mid-supply    91.1   115.1  140.9  ns       extracted core, recovery
+Overload recovery, from above   1 us at VDDA + 0.3 V, then mid-supply    99.1   118.8  118.8  ns       extracted core, recovery
+Error span after trim           0.1 V to VDDA - 0.1 V, nominal devices   0.081  0.136  0.552  mV       extracted core, whole
 ==============================  =======================================  =====  =====  =====  =======  =======================
 
 The error span's project limit is 0.5 mV, which it misses at ff_hot
-(0.547 mV; 0.478 mV at ss_hot), where the trim DAC's step at the P trim point
+(0.552 mV; 0.499 mV at ss_hot), where the trim DAC's step at the P trim point
 is 0.43 to 0.45 mV and the trim leaves up to half a step (section 11).
 
 Steps of medium size overshoot with the slew boosts: up to +722 mV for a
@@ -217,15 +222,15 @@ Parameter                             Conditions                            Wors
 ====================================  ====================================  ===========  =====  ====  ========================
 Offset after trim                     VCM 0.3 V (P pair)                    0.19                mV    extracted core, trim
 Offset after trim                     VCM VDDA - 0.3 V (N pair)             0.19                mV    extracted core, trim
-Offset after trim                     mid-supply, both pairs                0.26                mV    extracted core, trim
-Offset after trim                     VDDA - 0.1 V                          0.18                mV    extracted core, trim
+Offset after trim                     mid-supply, both pairs                0.27                mV    extracted core, trim
+Offset after trim                     VDDA - 0.1 V                          0.19                mV    extracted core, trim
 Offset before trim                    VCM 0.3 V, codes at mid-scale                      1.45   mV    extracted core, trim
-Offset before trim                    VCM VDDA - 0.3 V, codes at mid-scale               1.62   mV    extracted core, trim
-Error span after trim                 0.1 V to VDDA - 0.1 V                 0.98                mV    extracted core, trim
-Offset after trim, null at code 40.8  VCM 0.3 V, nominal devices            0.037               mV    extracted core, boundary
+Offset before trim                    VCM VDDA - 0.3 V, codes at mid-scale               1.63   mV    extracted core, trim
+Error span after trim                 0.1 V to VDDA - 0.1 V                 0.99                mV    extracted core, trim
+Offset after trim, null at code 40.8  VCM 0.3 V, nominal devices            0.036               mV    extracted core, boundary
 ====================================  ====================================  ===========  =====  ====  ========================
 
-The error span over the 20 samples runs from 0.13 to 0.98 mV. Each
+The error span over the 20 samples runs from 0.13 to 0.99 mV. Each
 sample's span includes its residues at both trim points, so it is not held
 to the nominal row's 0.5 mV.
 
@@ -237,20 +242,20 @@ through 500 Ohm for 250 ns, over one million random full-scale inputs.
 =======================================  ====  =====  ====  ====  ===========================
 Parameter                                Min   Typ    Max   Unit  Source and bench
 =======================================  ====  =====  ====  ====  ===========================
-Model UGF error against the transistors  2.5   4.0    7.6   %     model, extracted core
+Model UGF error against the transistors  0.7   1.3    9.1   %     model, extracted core
 Trim step at the P trim point                  0.320        mV    model at tt
 Trim step at the N trim point                  0.237        mV    model at tt
-SAR sampling error, rms                  0.11  0.11   0.20  LSB   model
-SAR sampling error, worst of the record  0.54  0.54   0.74  LSB   model
-Falling slew rate into the SAR network   22.9  25.8   36.9  V/us  extracted core, model bench
-Rising slew rate into the SAR network    33.1  39.2   43.8  V/us  extracted core, model bench
+SAR sampling error, rms                  0.11  0.11   0.19  LSB   model
+SAR sampling error, worst of the record  0.53  0.53   0.71  LSB   model
+Falling slew rate into the SAR network   22.6  25.7   35.6  V/us  extracted core, model bench
+Rising slew rate into the SAR network    32.0  36.8   41.0  V/us  extracted core, model bench
 =======================================  ====  =====  ====  ====  ===========================
 
-The model's full-scale steps end within 0.9 LSB of the transistors' at the
-sample at every corner (0.89 LSB for the fall at tt, at most 0.37 LSB
+The model's full-scale steps end within 0.8 LSB of the transistors' at the
+sample at every corner (0.77 LSB for the fall at tt, at most 0.32 LSB
 elsewhere). The worst sample of the record comes from the sampled noise and
 the trimmed offset's shift with common mode; the settling error at the
-sample is at most 0.001 LSB with the trim codes at mid-scale. On a trimmed
+sample is at most 0.002 LSB with the trim codes at mid-scale. On a trimmed
 part, a fall from above the pairs' crossover into the P pair's range is not
 acquired in 250 ns, because the P DAC's correction returns late after its
 pair has been off. The record does not include this late correction.
@@ -424,7 +429,7 @@ extracted.
 =============
 
 The items below are not met, each with its reason. The two stretch rows
-are printed by every sign-off and gate nothing, and the other four are
+are printed by every sign-off and gate nothing, and the other five are
 listed in signoff/pending.
 
 ==========================  ===============================================================
@@ -433,8 +438,8 @@ Item                        State and reason
 Noise (stretch)             24.8 nV/rtHz at ff_hot against 20 nV/rtHz; printed, gates nothing
 Drift (stretch)             19.7 uV/C from the model against 5 uV/C: each DAC's correction
                             grows with absolute temperature, as its pair's gm/I falls
-crossover_span              0.547 mV at ff_hot and 0.478 mV at ss_hot against 0.5 mV: at
-                            105 C the trim leaves the P pair up to +0.29 mV off, the
+crossover_span              0.552 mV at ff_hot and 0.499 mV at ss_hot against 0.5 mV: at
+                            105 C the trim leaves the P pair up to +0.30 mV off, the
                             rounding of its 0.43 to 0.45 mV step; three attempts
 dr48_boost_overshoot        medium steps overshoot by 25 to 56 % with the slew boosts, which
                             let go about 0.1 V short of the target; three attempts at the
@@ -444,16 +449,22 @@ dr13_fade                   0.3 V null moves 0.14 mV (sf, 105 C) and 0.59 mV (fs
                             with the N code, against 0.05 mV (``make crossings``, fade
                             testbench, schematic); three attempts, out of reach in the
                             specified search order
-crossing_ugf_sf_hot         UGF 17.3 and 16.4 MHz at sf, 105 C (3.0 and 3.6 V) with the
+crossing_ugf_sf_hot         UGF 16.35 and 15.43 MHz at sf, 105 C (3.0 and 3.6 V) with the
                             input within 50 mV of VDDA - 0.1 V, against 20 MHz; a crossing,
                             not a locked corner; the N sense pair nears triode there;
                             three attempts cost the fade or the recovery row
+crossing_out_stand_in       the output stage testbench, with a core stand-in of fixed
+                            0.8 mS, reads 19.4 to 19.9 MHz at ss_cold, at ss, -40 C, 3.6 V
+                            and at tt with high passives, against 20 MHz; the real core's
+                            gm is higher and the follower holds ugf_min
 ==========================  ===============================================================
 
 The crossings of process, supply, temperature and passives outside the
 locked corners are run outside CI (``make crossings``), and their tables
 are in the design review. On this revision the follower's UGF falls below
 20 MHz at two of them, in the last 50 mV below the top of the input range:
-17.3 MHz at sf, 105 C, 3.0 V and 16.4 MHz at sf, 105 C, 3.6 V (open item
-crossing_ugf_sf_hot). Its lowest phase margin at a crossing is 58.2 degrees
-(sf, -40 C, VCM 1.25 V), with the extracted core.
+16.35 MHz at sf, 105 C, 3.0 V and 15.43 MHz at sf, 105 C, 3.6 V (open item
+crossing_ugf_sf_hot). Its lowest phase margin at an sf or fs crossing is
+62.4 degrees (sf, -40 C, 3.6 V, VCM 3.35 V), with the extracted core. The
+phase margin with fast devices at -40 C and 3.0 V, and with slow devices at
+-40 C and 3.0 V on low passives, is in section 6.

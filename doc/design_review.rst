@@ -61,8 +61,8 @@ specification, without simulation, and were then checked on the circuit.
      - trim rows over 20 samples run in every sign-off. The boundary bench
        (row trim_boundary, at most 0.15 mV, half a step) plants -2.90 mV in
        series with INN, which puts the P null near code 40.8 at tt; the
-       search ends on code 40 with 0.037 mV left (extracted core, CI run
-       and make typical on the revision of README section 6), where a sign-only search would leave about
+       search ends on code 40 with 0.036 mV left (extracted core, CI run
+       of README section 6), where a sign-only search would leave about
        0.25 mV. At logic
        level the logic bench (row logic_bench) places a null 0.01 step
        below and above each of the 63 code boundaries on both pairs and
@@ -84,9 +84,9 @@ specification, without simulation, and were then checked on the circuit.
      - Threshold at mid-supply, open-loop gain of at least 86 dB in test
        mode at both trim points.
      - gain bench prints olgain_lo_db and olgain_hi_db (test mode, OUT held
-       at mid-supply) in every sign-off. On the revision of README section 6,
-       extracted core: 91.0 and 84.7 dB at tt (make typical), 75.6 and
-       75.0 dB at ff_hot (CI run), below the 86 dB of the plan (DR-17).
+       at mid-supply) in every sign-off. In the CI run of README section 6,
+       extracted core: 91.1 and 84.8 dB at tt, 76.0 and 75.2 dB at ff_hot,
+       below the 86 dB of the plan (DR-17).
    * - DR-7
      - VDDA 3.6 V with VCCD 1.62 V, ss, -40 C: the up-translator may never
        flip.
@@ -142,10 +142,12 @@ specification, without simulation, and were then checked on the circuit.
        lowest value over the sweep, core bench on the extracted core of
        the revision of README section 6).
      - cmsweep at every corner on the extracted core (rows ugf_min,
-       phase_margin, ugf_spread): lowest phase margin 57.2 degrees at
-       ff_cold in the CI run of README section 6. settle prints the
-       overshoot of 10 mV steps at twelve common modes (up to 10.3 % at
-       ff_cold), and the gain_margin row holds 6 dB (6.55 dB at ss_cold).
+       phase_margin, ugf_spread): lowest phase margin 58.6 degrees at
+       ff_cold in the CI run of README section 6, and 59.5 and 57.1
+       degrees in the rows phase_margin_ff_3v0 and phase_margin_ss_low_rc
+       (DR-58). settle prints the overshoot of 10 mV steps at twelve common
+       modes (up to 6.8 % at ff_cold), and the gain_margin row holds 6 dB
+       (7.51 dB at ss_cold).
    * - DR-12
      - Trim range about plus and minus 8.7 mV at the P point against an
        untrimmed sigma of 2.8 to 3.2 mV: about 3 sigma.
@@ -180,7 +182,7 @@ specification, without simulation, and were then checked on the circuit.
      - medium
      - Tails 1.8 times larger with Cc 1.45 times larger, and the fold
        cascodes at L = 0.5.
-     - cmsweep at every corner on the extracted core: 22.2 MHz at ss_hot in
+     - cmsweep at every corner on the extracted core: 21.1 MHz at ss_hot in
        the CI run of README section 6.
    * - DR-15
      - The Miller switches are fully-on g5v0d10v5 NMOS, which the kit gives
@@ -202,9 +204,9 @@ specification, without simulation, and were then checked on the circuit.
      - low
      - Not raised. The gain bench prints olgain_lo_db and olgain_hi_db; the
        term it adds at a trim point is 1.35 V over that gain, 0.24 mV at
-       75.0 dB (ff_hot, N trim point, CI run of README section 6). The
-       trimmed-offset rows run at tt, where the gains are 91.0 and 84.7 dB
-       (make typical on that revision).
+       75.2 dB (ff_hot, N trim point, CI run of README section 6). The
+       trimmed-offset rows run at tt, where the gains are 91.1 and 84.8 dB
+       in the same run.
      - gain bench at every corner.
 
 1.1 Reviews of the core's change
@@ -490,10 +492,10 @@ exist yet.
        SAR record.
      - step bench (rows slew_rise, slew_fall, fullscale_rise,
        fullscale_fall, settling_fall) and the model bench (sar_rms,
-       sar_worst) at every corner. Met at every corner: slowest rates 32.4 V/us
-       rising (ss_hot) and 27.3 V/us falling (ss_cold), at most 0.108 mV left
-       at 250 ns, the 1.3 V fall settled in 100.7 ns at worst, and the SAR
-       record at most 0.195 LSB rms and 0.735 LSB worst (signoff run of the
+       sar_worst) at every corner. Met at every corner: slowest rates 31.5 V/us
+       rising (ss_hot) and 26.3 V/us falling (ss_cold), at most 0.110 mV left
+       at 250 ns, the 1.3 V fall settled in 102.5 ns at worst, and the SAR
+       record at most 0.190 LSB rms and 0.707 LSB worst (signoff run of the
        revision in README section 6, extracted core; SAR rows from the model).
    * - DR-31
      - User pin in non-inverting gain 2 with kit resistors, 10 mV step at
@@ -513,8 +515,8 @@ exist yet.
      - Clamps that keep GP and GN within their working range (section
        1.5).
      - recovery bench (row recovery) at every corner. Met at every corner:
-       136.5 ns at worst (ss_hot, from below) (signoff run of the revision in
-       README section 6, extracted core).
+       140.9 ns at worst (ss_cold, from below) (signoff run of the revision
+       in README section 6, extracted core).
    * - DR-33
      - A PGA series switch at REF would need 2 Ohm at ss_hot; 100 um of
        transmission gate gives 31 to 186 Ohm, a gain-16 error of 0.72 to
@@ -536,8 +538,8 @@ exist yet.
      - medium
      - 131 uA or more each way, about 150 uA with margin, held at ss_cold
        and ss_hot.
-     - slew_rise and slew_fall rows at every corner. Met: 27.3 V/us falling at
-       ss_cold and 31.3 V/us at ss_hot (signoff run of the revision in README
+     - slew_rise and slew_fall rows at every corner. Met: 26.3 V/us falling at
+       ss_cold and 29.7 V/us at ss_hot (signoff run of the revision in README
        section 6, extracted core).
    * - DR-36
      - GAIN left set during the trim search fuses codes at the ends of
@@ -562,9 +564,9 @@ exist yet.
      - The folding currents balanced across the crossover (section 1.5).
      - The trim and whole benches ramp the input over the whole range after
        the in-loop trim (row crossover_span at every corner, and its span
-       over the trim bench's 20 samples recorded). Open: 0.547 mV at ff_hot and
-       0.478 mV at ss_hot, 0.08 to 0.13 mV at tt and the cold corners, mostly
-       the trim DAC rounding at 105 C (design notes, section 3.2); 0.13 to 0.98
+       over the trim bench's 20 samples recorded). Open: 0.552 mV at ff_hot and
+       0.499 mV at ss_hot, 0.08 to 0.14 mV at tt and the cold corners, mostly
+       the trim DAC rounding at 105 C (design notes, section 3.2); 0.13 to 0.99
        mV over the 20 samples at tt (signoff run of the revision in README
        section 6, extracted core).
 
@@ -598,7 +600,7 @@ switched by a collapsed FOLDR, with a leakage twin on each side.
      - Twin removed, the sensor at W = 4, L = 1, the bottom mirror at W = 16,
        and the rising boost moved off NREP onto its own NMOS mirror that sinks
        from GN (design notes, sections 3.1 and 3.4).
-     - cmsweep at every corner (row gain_margin). Met: 6.55 dB at ss_cold
+     - cmsweep at every corner (row gain_margin). Met: 7.51 dB at ss_cold
        (signoff run of the revision in README section 6, extracted core).
    * - DR-40
      - Falling full-scale step at ss_hot: 0.41 mV left 250 ns after the
@@ -608,8 +610,8 @@ switched by a collapsed FOLDR, with a leakage twin on each side.
      - high
      - A 2 uA bleed on BDR, with the limit raised to 17.5 uA so that XMBOR
        still carries about 250 uA.
-     - step bench at every corner (row fullscale_fall). Met: at most 0.108 mV
-       (ff_hot), 0.053 mV at ss_hot (signoff run of the revision in README
+     - step bench at every corner (row fullscale_fall). Met: at most 0.110 mV
+       (ff_hot), 0.044 mV at ss_hot (signoff run of the revision in README
        section 6, extracted core).
    * - DR-41
      - Rising step from the bottom at ss_cold: near OUT = 1.6 V FOLDL falls
@@ -621,7 +623,7 @@ switched by a collapsed FOLDR, with a leakage twin on each side.
      - The interlock XMXI drains the falling cross boost's limit while the
        rising boost runs.
      - step bench (rows slew_rise, fullscale_rise; slew_rise_min_v_per_us
-       recorded). Met: 32.4 V/us at ss_hot, the slowest tenth of the rise 24.9
+       recorded). Met: 31.5 V/us at ss_hot, the slowest tenth of the rise 26.5
        V/us there (signoff run of the revision in README section 6, extracted
        core). The interlock does not stop every fight (DR-48).
    * - DR-42
@@ -630,7 +632,7 @@ switched by a collapsed FOLDR, with a leakage twin on each side.
      - low
      - The P side limit raised from 10 to 17.5 uA.
      - step bench (slew_fall_min_v_per_us recorded). The slowest tenth of a
-       full-scale fall is 8.2 V/us at ss_cold (DR-52); the 10 to 90 % rate
+       full-scale fall is 9.7 V/us at ss_cold (DR-52); the 10 to 90 % rate
        holds (signoff run of the revision in README section 6, extracted core).
    * - DR-43
      - Rest leakage of the boosts does not cancel: the follower offset
@@ -679,7 +681,7 @@ schematic with the slew boost in place.
        GPR - 0.45 V while it is held at VDDA; the floating pair then keeps
        the idle gate within 0.07 to 0.22 V of its level.
      - recovery bench at every corner (row recovery). Met with the SENSEN clamp
-       of DR-47: 136.5 ns at worst (signoff run of the revision in README
+       of DR-47: 140.9 ns at worst (signoff run of the revision in README
        section 6, extracted core).
    * - DR-45
      - The GP clamp's comparator sits in deep triode while it holds GP
@@ -693,9 +695,9 @@ schematic with the slew boost in place.
        quiescent current at tt 1.089 mA with the clamps, 1.048 mA without.
      - low
      - Figures taken again on the combined circuit.
-     - iq bench (rows quiescent, quiescent_budget). 1.125 mA at tt with the
-       boosts, the clamps and the SENSEN clamp (signoff run of the revision in
-       README section 6, extracted core).
+     - iq bench (rows quiescent, quiescent_budget). 1.155 mA at tt with the
+       boosts, the clamps, the SENSEN clamp and the output current of DR-58
+       (signoff run of the revision in README section 6, extracted core).
 
 Checked and found sound in that review: the trip levels against the gates'
 working range over the output range at twelve corners and crossings, the
@@ -732,7 +734,7 @@ through 1 kOhm with 1 ns edges into the SAR network.
        (design notes, section 3.4). A PMOS diode XMSD holds SENSEN within
        a VSG of VDDA and the SGATE floor is raised to 4.5 uA.
      - recovery bench at every corner (row recovery). Met at every corner:
-       132.3 ns at ss_cold, 136.5 ns at ss_hot (signoff run of the revision in
+       140.9 ns at ss_cold, 137.3 ns at ss_hot (signoff run of the revision in
        README section 6, extracted core). Reviewed in section 1.8.
    * - DR-48
      - Rising steps from low levels overshoot by 25 to 56 %: +722 mV for
@@ -831,8 +833,9 @@ of every block; the extracted figures are from the project's benches.
        stays.
      - recovery bench at five corners on the core without XMSD (a
        throwaway copy, signoff sim of the recovery bench) and in the
-       signoff run of the revision in README section 6 with it, extracted
-       core. Met with XMSD.
+       signoff run of that revision with it, extracted core. Met with XMSD:
+       140.9 ns at ss_cold and 137.3 ns at ss_hot in the CI run of README
+       section 6.
    * - DR-55
      - XCCLN slows the GN clamp at the start of an overload: after 250 ns
        at 0.3 V below VSSA the recovery takes 125.4 ns against 102.4 ns
@@ -863,6 +866,29 @@ Checked and found sound in that review: XMSD's current at rest (at most
 0.093 uA, ff_hot), the offset change (at most 2 uV), the loop (gain margin
 6.552 dB and phase margin 65.3 degrees at ss_cold, unchanged), start-up
 (0.999 us) and the test mode (0 wrong decisions at tt).
+
+1.9 Check of the loop-gain measurement
+--------------------------------------
+
+The loop-gain measurement and the phase margin where the loop is fastest
+inside the specification's ranges were checked on the built circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state
+   * - DR-58
+     - ss, -40 C, 3.0 V, low passives: phase margin 49.3 degrees at VCM
+       1.5 V; the sweep read high (current ratio's sign).
+     - high
+     - Ratio corrected; XRZP shortened, Cc 2.6 and 2.5 pF.
+     - Rows phase_margin_ss_low_rc, phase_margin_ff_3v0 met: 57.1, 59.5
+       degrees.
 
 2 Crossing runs
 ===============
@@ -1005,7 +1031,6 @@ comparator translator decides near VDDA/2. The figures are OUT at the end of
 each park and of each decision and the settling time of GN after the first
 park.
 
-===========  ============  ==============  ============  ==============  ==============  =========  ============================
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
 Crossing     Parked 1 (V)  Decision 1 (V)  Parked 2 (V)  Decision 2 (V)  GN settle (ns)  Decisions  Misses
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
@@ -1155,7 +1180,6 @@ point (0.3 V) with the P code at mid-scale, and takes the offset at N code 0
 and at N code 63. The shift is held to 0.05 mV (DR-13).
 
 ===========  ===========  ============  ==========  =========================
-===========  ===========  ============  ==========  =========================
 Crossing     Code 0 (mV)  Code 63 (mV)  Shift (mV)  Misses
 ===========  ===========  ============  ==========  =========================
 tt           -0.345       -0.353        -0.0078     none
@@ -1200,7 +1224,6 @@ where it falls, the highest UGF, their ratio and the lowest phase margin,
 judged against the ugf_min (20 MHz), phase_margin (55 degrees) and
 ugf_spread (2.5) rows.
 
-===========  =============  ==========  =============  =====  ============  ==========  =======
 ===========  =============  ==========  =============  =====  ============  ==========  =======
 Crossing     UGF min (MHz)  At VCM (V)  UGF max (MHz)  Ratio  PM min (deg)  At VCM (V)  Misses
 ===========  =============  ==========  =============  =====  ============  ==========  =======
