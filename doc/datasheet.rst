@@ -185,7 +185,9 @@ edges into the load and the SAR network of section 5. The full-scale step is
 0.2 V to VDDA - 0.2 V and back, and the sampled error is the SAR capacitor's
 voltage 250 ns after the step against its settled value. Each fall follows a
 rise by about 2 us. From an input held high the fall is slower: the falling
-slew misses 25 V/us at ss_cold, and the 2.3 V to 1.0 V step misses 102.5 ns.
+slew misses 25 V/us at ss_cold, and the 2.3 V to 1.0 V step misses 102.5 ns
+(step decks with the input held at the start level, extracted core, not a
+sign-off bench).
 
 ==============================  =======================================  =====  =====  =====  =======  =======================
 Parameter                       Conditions                               Min    Typ    Max    Unit     Source and bench
@@ -211,7 +213,8 @@ Steps of medium size overshoot with the slew boosts: up to +722 mV for a
 design review's own decks on the extracted core of an earlier revision, not
 from a sign-off bench (section 11). Such steps are sampled within 0.2 mV at
 250 ns, but they do not all settle to 1 mV within 150 ns: 0.2 V to 1.5 V
-fails it at tt, ss_hot and ff_cold.
+fails it at tt, ss_hot and ff_cold (step decks from rest on the extracted
+core of this revision, not a sign-off bench).
 
 The offset figures below come from the trim bench's 20 fixed-seed mismatch
 samples at tt (in-loop trim with the logic in d_cosim, then the follower

@@ -283,10 +283,18 @@ they say extracted.
        gave 1.4 degrees, and XRZP cut to L = 2 gave about 4 more. Kept:
        XRZP L = 2 (730 Ohm with its switch), XRZN L = 9 (720 Ohm), XCCP
        2.6 pF, XCCN 2.5 pF, replicas 5 % narrower for 5 % more output
-       current (1.155 mA in all at tt). Full
-       sweeps gave 57.1 and 59.5 degrees at the two cases, 58.6 at ff_cold,
+       current (1.155 mA in all at tt). The CI run of README section 6
+       gave 57.1 and 59.5 degrees at the two cases, 58.6 at ff_cold,
        21.1 MHz at ss_hot, 26.3 V/us falling at ss_cold and 141 ns of
        recovery at ss_cold.
+   * - With those Miller capacitors the output stage testbench read
+       19.9 MHz at ss_cold, 19.5 MHz at ss, -40 C, 3.6 V and 19.4 MHz at
+       tt with high passives, against 20 MHz (``make crossings``,
+       schematic).
+     - Its core stand-in has a fixed 0.8 mS, below the real core's lowest
+       gm (0.89 mS), so its UGF falls with every added picofarad of Cc.
+     - None. The whole follower holds ugf_min at the locked corners
+       (38.3 MHz at ss_cold); the case is listed as crossing_out_stand_in.
 
 2.2 Offset and trim
 -------------------

@@ -69,10 +69,10 @@ The project's own rows, from the same run, are below. They cover cases found in 
 | phase_margin_ff_3v0 (cmsweep.pm_min_deg at ff_cold with VDDA 3.0 V, VCCD 1.62 V) | at least 55 deg | 59.5 deg | ff, -40 C, 3.0 V, VCM 2.15 V | extracted core |
 | phase_margin_ss_low_rc (cmsweep_low_rc.pm_min_deg, ss_cold with low resistors and capacitors) | at least 55 deg | 57.1 deg | ss, -40 C, 3.0 V, low passives, VCM 1.45 V | extracted core |
 | slew_rise (step.slew_rise_v_per_us), 10 to 90 % of 0.2 V to VDDA - 0.2 V | at least 25 V/us | 31.5 V/us | ss_hot | extracted core |
-| slew_fall (step.slew_fall_v_per_us), 10 to 90 % of VDDA - 0.2 V to 0.2 V. Each fall follows a rise by about 2 us. From an input held high the fall is slower: the falling slew misses 25 V/us at ss_cold | at least 25 V/us | 26.3 V/us | ss_cold | extracted core |
+| slew_fall (step.slew_fall_v_per_us), 10 to 90 % of VDDA - 0.2 V to 0.2 V. Each fall follows a rise by about 2 us. From an input held high the fall is slower: the falling slew misses 25 V/us at ss_cold (step deck held high, extracted core, not a sign-off bench) | at least 25 V/us | 26.3 V/us | ss_cold | extracted core |
 | fullscale_rise (step.fullscale_rise_err_mv), sampled 250 ns after the rising step | at most 0.4 mV | 0.078 mV | ss_hot | extracted core |
 | fullscale_fall (step.fullscale_fall_err_mv), sampled 250 ns after the falling step | at most 0.4 mV | 0.110 mV | ff_hot | extracted core |
-| settling_fall (step.t_1mv_fall_ns), 2.3 V to 1.0 V to 1 mV, about 2 us after a rise. From an input held high the step misses 102.5 ns | at most 150 ns | 102.5 ns | ss_hot | extracted core |
+| settling_fall (step.t_1mv_fall_ns), 2.3 V to 1.0 V to 1 mV, about 2 us after a rise. From an input held high the step misses 102.5 ns (same deck) | at most 150 ns | 102.5 ns | ss_hot | extracted core |
 | recovery (recovery.t_recover_ns), 1 us at 0.3 V beyond a rail, then mid-supply | at most 150 ns | 140.9 ns | ss_cold, from below | extracted core |
 | sar_rms (model.sar_rms_lsb) | at most 0.5 LSB | 0.190 LSB | ss_hot | model, fitted to the extracted core |
 | sar_worst (model.sar_worst_lsb) | at most 1 LSB | 0.707 LSB | ss_hot | model, fitted to the extracted core |
