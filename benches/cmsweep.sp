@@ -3,9 +3,18 @@ Fanrail follower loop gain over the input common-mode range
 * cmsweep.sp   Follower UGF and phase margin by injection
 *------------------------------------------------------------------
 .include design/fanrail.spice
-.include benches/common/supplies.inc
 .include benches/common/static_pins.inc
 .include benches/common/dut.inc
+
+* Supplies and load as in benches/common/supplies.inc, except that IREF
+* receives the datasheet's 10 uA exactly: the loop's UGF follows the bias
+* current, and the 10 MOhm beside the shared source adds 0.2 to 0.3 uA.
+Vdda   vdda 0 {vdd}
+Vccd   vccd 0 {vccd}
+Iref   vdda iref 10u
+Vmid   mid  0 {vdd/2}
+Rload  out  mid 10k
+Cload  out  0   5p
 
 * The loop is broken at OUT to INN, where the follower closes it, and INP is
 * fed through the source's 1 kOhm, so the source and the pairs' gate
@@ -23,7 +32,6 @@ Rinb   in_src inpb 1k
 Vinji  innb outb dc 0
 Iinji  0 innb dc 0 ac 1
 Irefb  vdda irefb 10u
-Rrefb  vdda irefb 10meg
 Rloadb outb mid 10k
 Cloadb outb 0 5p
 Xdutb vdda 0 vccd inpb innb outb irefb test park tp0 tp1 tp2 tp3 tp4 tp5
