@@ -28,7 +28,7 @@ XMABN  GP    ABN    GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=2 ad=4.
 * The output replicas are about 1/21 of the output devices, not 1/30,
 * because the outputs sit at VDS = VDDA/2 and gain about 40 % from DIBL over
 * the diodes at L = 0.5.
-XMRP   GPR   GPR    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=114 L=0.5 nf=2 ad=33.06 as=33.06 pd=228.58 ps=228.58  $ sets 0.63 mA quiescent at tt from 20 uA: output gm for the pole pair near 150 MHz
+XMRP   GPR   GPR    VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=111 L=0.5 nf=2 ad=32.19 as=32.19 pd=222.58 ps=222.58  $ sets 0.60 mA quiescent at tt from 20 uA: output gm for the pole pair near 150 MHz
 XMRAP1 ABP   ABP    GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ half of XMABP
 XMRAP2 ABP   ABP    GPR   VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ second copy, 20 uA at the density of XMABP
 XMSP1  ABP   NBIAS  VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bias unit, 10 uA
@@ -41,7 +41,7 @@ XMSN1  ABN   PBIAS  VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as
 XMSN2  ABN   PBIAS  VDDA  VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ bias unit, 10 uA
 XMRAN1 ABN   ABN    GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ half of XMABN
 XMRAN2 ABN   ABN    GNR   VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ second copy, 20 uA at the density of XMABN
-XMRN   GNR   GNR    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=49 L=0.5 nf=1 ad=14.21 as=14.21 pd=98.58 ps=98.58  $ sets 0.63 mA quiescent at tt from 20 uA
+XMRN   GNR   GNR    VSSA  VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=47.5 L=0.5 nf=1 ad=13.775 as=13.775 pd=95.58 ps=95.58  $ sets 0.60 mA quiescent at tt from 20 uA
 
 *------------------------------------------------------------------
 * Miller branches
@@ -54,8 +54,8 @@ XRZP   CCP   RZP    VSSA  sky130_fd_pr__res_high_po W=5.73 L=2   $ about 190 ohm
 XSWPN  RZP   TESTHB GP    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ near cut-off at GP
 XSWPP  RZP   TESTH  GP    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 550 ohm at tt, part of the P zero
 
-XCCN   OUT   CCN    sky130_fd_pr__cap_mim_m3_1 W=35   L=35    $ 2.5 pF: sets the UGF near the bottom rail, 21 MHz or more at ss_hot
-XRZN   CCN   RZN    VSSA  sky130_fd_pr__res_high_po W=5.73 L=9   $ about 580 ohm, 720 ohm with the switches: phase lead near the UGF, 7 dB of gain margin at ss_cold
+XCCN   OUT   CCN    sky130_fd_pr__cap_mim_m3_1 W=34.2 L=34.2  $ 2.37 pF: sets the UGF at VCM 0.1 V, where the output NMOS nears triode; 20 MHz or more at ff, 105 C with high passives
+XRZN   CCN   RZN    VSSA  sky130_fd_pr__res_high_po W=5.73 L=9.4 $ about 605 ohm, 745 ohm with the switches: the zero follows XCCN, phase lead near the UGF, 7 dB of gain margin at ss_cold
 XSWNN  RZN   TESTHB GN    VSSA  sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 140 ohm at tt with XSWNP
 XSWNP  RZN   TESTH  GN    VDDA  sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as XSWNN
 

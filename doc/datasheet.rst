@@ -32,22 +32,23 @@ g5v0d10v5 devices on VDDA, and the trim logic on VCCD. The input stage
 ==========
 
 The features below hold at every corner of section 5 unless a row of
-section 6 says otherwise.
+section 6 or an open item of section 11 says otherwise.
 
 * Input and output from 0.1 V to VDDA - 0.1 V, VDDA 3.0 to 3.6 V
-* Unity-gain frequency of 21 MHz or more into 5 pF and 10 kOhm
-* Phase margin of 58.5 degrees or more, and of 57 degrees or more with
-  slow devices cold on low passives; gain margin of 7.5 dB or more
+* Unity-gain frequency of 20.3 MHz or more into 5 pF and 10 kOhm with 10 uA
+  into IREF, and 21.3 MHz or more at the locked corners
+* Phase margin of 58 degrees or more, and of 56 degrees or more with
+  slow devices cold on low passives; gain margin of 7.3 dB or more
 * Slew rate of 26 V/us or more both ways, for a fall that follows a rise,
   into the load and a SAR ADC's 2 pF sampling network
 * A full-scale step sampled within 0.12 mV after 250 ns with the trim codes
   at mid-scale. On a trimmed part, a fall from above the pairs' crossover
   into the P pair's range is not acquired in 250 ns, because the P DAC's
   correction returns late after its pair has been off.
-* Recovery from an input 0.3 V beyond either rail within 141 ns
+* Recovery from an input 0.3 V beyond either rail within 139 ns
 * Offset after trim below 0.5 mV at both trim points (20 mismatch samples)
 * Self-trim in 140 us with a 10 MHz clock, two 6-bit codes for fusing
-* Quiescent current of 1.15 mA at 3.3 V and 27 C
+* Quiescent current of 1.17 mA at 3.3 V and 27 C
 
 3 Block diagram
 ===============
@@ -127,8 +128,8 @@ done         output     1       high from the end of a search until reset
 5 Operating conditions
 ======================
 
-Every figure of this datasheet holds under the conditions below, which are
-also those of the sign-off benches.
+The sign-off benches run under the conditions below, and every figure of
+this datasheet comes from them.
 
 =====================  ===========================================================
 Condition              Value
@@ -137,9 +138,12 @@ VDDA                   3.0 V (slow corners), 3.3 V (tt), 3.6 V (fast corners)
 VCCD                   1.62, 1.8 and 1.95 V with the same corners
 Temperature            -40 C to 105 C
 Process corners        tt, ss, ff (locked); ff at 3.0 V, -40 C and ss, -40 C with
-                       low passives for the phase margin; sf, fs and passives in
-                       crossing runs
-IREF                   10 uA
+                       low passives for the phase margin; ff, 105 C with high
+                       passives at 3.0 and 3.6 V for the UGF; sf, fs and
+                       passives in crossing runs
+IREF                   10 uA; the UGF and phase margin sweeps feed 10 uA, the
+                       other benches 10 uA with 10 MOhm beside it (10.2 to
+                       10.3 uA at the pin)
 Source impedance       1 kOhm at INP
 Load                   5 pF to ground and 10 kOhm to mid-supply
 SAR network            for the large-signal rows also 2 pF of cap_mim_m3_1 through
@@ -165,18 +169,19 @@ bench that made it.
 ==============================  =======================================  =====  =====  =====  =======  =======================
 Parameter                       Conditions                               Min    Typ    Max    Unit     Source and bench
 ==============================  =======================================  =====  =====  =====  =======  =======================
-Open-loop DC gain               follower operating point at mid-supply   78.3   87.5   94.1   dB       extracted core, gain
-Unity-gain frequency            lowest over VCM 0.1 V to VDDA - 0.1 V    21.1   30.2   41.7   MHz      extracted core, cmsweep
-Phase margin                    lowest over the same sweep               58.6   66.3   73.4   deg      extracted core, cmsweep
-Phase margin, ff at 3.0 V       ff, -40 C, VDDA 3.0 V, same sweep        59.5                 deg      extracted core, cmsweep
-Phase margin, low passives      ss, -40 C, 3.0 V, low R and C            57.1                 deg      extracted core, cmsweep_low_rc
-Gain margin                     lowest over the same sweep               7.51   10.2   10.9   dB       extracted core, cmsweep
-UGF spread                      highest over lowest UGF of the sweep     1.29   1.29   1.42            extracted core, cmsweep
-Settling time to 1 mV           1.0 V to 2.3 V step, 1 ns edge           48.5   48.5   60.4   ns       extracted core, settle
-Quiescent current               whole IP, OUT at mid-supply                     1.15          mA       extracted core, iq
-Start-up time                   supplies and IREF ramped in 1 us         0.91   0.91   1.01   us       extracted core, startup
+Open-loop DC gain               follower operating point at mid-supply   78.4   87.5   94.2   dB       extracted core, gain
+Unity-gain frequency            lowest over VCM 0.1 V to VDDA - 0.1 V    21.3   30.5   42.0   MHz      extracted core, cmsweep
+Phase margin                    lowest over the same sweep               58.1   65.9   73.0   deg      extracted core, cmsweep
+Phase margin, ff at 3.0 V       ff, -40 C, VDDA 3.0 V, same sweep        59.0                 deg      extracted core, cmsweep
+Phase margin, low passives      ss, -40 C, 3.0 V, low R and C            56.4                 deg      extracted core, cmsweep_low_rc
+UGF, high passives              ff, 105 C, 3.0 and 3.6 V, high R and C   20.34                MHz      extracted core, cmsweep_high_rc
+Gain margin                     lowest over the same sweep               7.37   10.1   10.7   dB       extracted core, cmsweep
+UGF spread                      highest over lowest UGF of the sweep     1.28   1.28   1.43            extracted core, cmsweep
+Settling time to 1 mV           1.0 V to 2.3 V step, 1 ns edge           47.8   47.8   60.9   ns       extracted core, settle
+Quiescent current               whole IP, OUT at mid-supply                     1.17          mA       extracted core, iq
+Start-up time                   supplies and IREF ramped in 1 us         0.94   0.94   1.01   us       extracted core, startup
 Input noise density             100 kHz, from .noise                     17.0   21.8   24.8   nV/rtHz  extracted core, noise
-Follower error after trim       0.1, 0.3, mid, VDDA - 0.3, VDDA - 0.1 V  0.040  0.140  0.301  mV       extracted core, whole
+Follower error after trim       0.1, 0.3, mid, VDDA - 0.3, VDDA - 0.1 V  0.039  0.142  0.303  mV       extracted core, whole
 Offset drift after a 27 C trim  4.14 mV trimmed, -40 C to 105 C                 19.7          uV/C     model at tt
 ==============================  =======================================  =====  =====  =====  =======  =======================
 
@@ -185,27 +190,28 @@ edges into the load and the SAR network of section 5. The full-scale step is
 0.2 V to VDDA - 0.2 V and back, and the sampled error is the SAR capacitor's
 voltage 250 ns after the step against its settled value. Each fall follows a
 rise by about 2 us. From an input held high the fall is slower: the falling
-slew misses 25 V/us at ss_cold, and the 2.3 V to 1.0 V step misses 102.5 ns
+slew is 21.7 V/us at ss_cold, under 25 V/us, and the 2.3 V to 1.0 V step
+settles to 1 mV in 87 to 149 ns over the five corners, 148.6 ns at ss_cold
 (step decks with the input held at the start level, extracted core, not a
 sign-off bench).
 
 ==============================  =======================================  =====  =====  =====  =======  =======================
 Parameter                       Conditions                               Min    Typ    Max    Unit     Source and bench
 ==============================  =======================================  =====  =====  =====  =======  =======================
-Slew rate, rising               10 to 90 % of the full-scale step        31.5   37.0   41.2   V/us     extracted core, step
-Slew rate, falling              10 to 90 % of the full-scale step        26.3   30.6   35.6   V/us     extracted core, step
-Slowest tenth, rising           lowest rate over a tenth of the step     26.5   33.1   37.0   V/us     extracted core, step
-Slowest tenth, falling          lowest rate over a tenth of the step     9.7    11.2   17.3   V/us     extracted core, step
-Sampled error, rising           250 ns after the full-scale step         0.025  0.047  0.078  mV       extracted core, step
-Sampled error, falling          250 ns after the full-scale step         0.005  0.009  0.110  mV       extracted core, step
-Settling time to 1 mV, falling  2.3 V to 1.0 V step                      85.2   90.3   102.5  ns       extracted core, step
-Overload recovery, from below   1 us at VSSA - 0.3 V, then mid-supply    91.1   115.1  140.9  ns       extracted core, recovery
-Overload recovery, from above   1 us at VDDA + 0.3 V, then mid-supply    99.1   118.8  118.8  ns       extracted core, recovery
-Error span after trim           0.1 V to VDDA - 0.1 V, nominal devices   0.081  0.136  0.552  mV       extracted core, whole
+Slew rate, rising               10 to 90 % of the full-scale step        31.8   37.6   41.9   V/us     extracted core, step
+Slew rate, falling              10 to 90 % of the full-scale step        26.6   30.9   35.9   V/us     extracted core, step
+Slowest tenth, rising           lowest rate over a tenth of the step     26.1   33.6   37.5   V/us     extracted core, step
+Slowest tenth, falling          lowest rate over a tenth of the step     9.9    11.2   17.3   V/us     extracted core, step
+Sampled error, rising           250 ns after the full-scale step         0.024  0.046  0.077  mV       extracted core, step
+Sampled error, falling          250 ns after the full-scale step         0.005  0.009  0.109  mV       extracted core, step
+Settling time to 1 mV, falling  2.3 V to 1.0 V step                      85.1   89.8   101.6  ns       extracted core, step
+Overload recovery, from below   1 us at VSSA - 0.3 V, then mid-supply    91.4   115.1  138.3  ns       extracted core, recovery
+Overload recovery, from above   1 us at VDDA + 0.3 V, then mid-supply    98.4   117.8  117.8  ns       extracted core, recovery
+Error span after trim           0.1 V to VDDA - 0.1 V, nominal devices   0.074  0.135  0.558  mV       extracted core, whole
 ==============================  =======================================  =====  =====  =====  =======  =======================
 
 The error span's project limit is 0.5 mV, which it misses at ff_hot
-(0.552 mV; 0.499 mV at ss_hot), where the trim DAC's step at the P trim point
+(0.558 mV; 0.506 mV at ss_hot), where the trim DAC's step at the P trim point
 is 0.43 to 0.45 mV and the trim leaves up to half a step (section 11).
 
 Steps of medium size overshoot with the slew boosts: up to +722 mV for a
@@ -230,7 +236,7 @@ Offset after trim                     VDDA - 0.1 V                          0.19
 Offset before trim                    VCM 0.3 V, codes at mid-scale                      1.45   mV    extracted core, trim
 Offset before trim                    VCM VDDA - 0.3 V, codes at mid-scale               1.63   mV    extracted core, trim
 Error span after trim                 0.1 V to VDDA - 0.1 V                 0.99                mV    extracted core, trim
-Offset after trim, null at code 40.8  VCM 0.3 V, nominal devices            0.036               mV    extracted core, boundary
+Offset after trim, null at code 40.8  VCM 0.3 V, nominal devices            0.035               mV    extracted core, boundary
 ====================================  ====================================  ===========  =====  ====  ========================
 
 The error span over the 20 samples runs from 0.13 to 0.99 mV. Each
@@ -245,17 +251,17 @@ through 500 Ohm for 250 ns, over one million random full-scale inputs.
 =======================================  ====  =====  ====  ====  ===========================
 Parameter                                Min   Typ    Max   Unit  Source and bench
 =======================================  ====  =====  ====  ====  ===========================
-Model UGF error against the transistors  0.7   1.3    9.1   %     model, extracted core
+Model UGF error against the transistors  0.8   1.4    10.0  %     model, extracted core
 Trim step at the P trim point                  0.320        mV    model at tt
 Trim step at the N trim point                  0.237        mV    model at tt
 SAR sampling error, rms                  0.11  0.11   0.19  LSB   model
 SAR sampling error, worst of the record  0.53  0.53   0.71  LSB   model
-Falling slew rate into the SAR network   22.6  25.7   35.6  V/us  extracted core, model bench
-Rising slew rate into the SAR network    32.0  36.8   41.0  V/us  extracted core, model bench
+Falling slew rate into the SAR network   22.7  25.8   36.0  V/us  extracted core, model bench
+Rising slew rate into the SAR network    32.3  37.5   41.7  V/us  extracted core, model bench
 =======================================  ====  =====  ====  ====  ===========================
 
-The model's full-scale steps end within 0.8 LSB of the transistors' at the
-sample at every corner (0.77 LSB for the fall at tt, at most 0.32 LSB
+The model's full-scale steps end within 0.9 LSB of the transistors' at the
+sample at every corner (0.83 LSB for the fall at tt, at most 0.32 LSB
 elsewhere). The worst sample of the record comes from the sampled noise and
 the trimmed offset's shift with common mode; the settling error at the
 sample is at most 0.002 LSB with the trim codes at mid-scale. On a trimmed
@@ -452,22 +458,24 @@ dr13_fade                   0.3 V null moves 0.14 mV (sf, 105 C) and 0.59 mV (fs
                             with the N code, against 0.05 mV (``make crossings``, fade
                             testbench, schematic); three attempts, out of reach in the
                             specified search order
-crossing_ugf_sf_hot         UGF 16.35 and 15.43 MHz at sf, 105 C (3.0 and 3.6 V) with the
+crossing_ugf_sf_hot         UGF 16.66 and 15.78 MHz at sf, 105 C (3.0 and 3.6 V) with the
                             input within 50 mV of VDDA - 0.1 V, against 20 MHz; a crossing,
                             not a locked corner; the N sense pair nears triode there;
                             three attempts cost the fade or the recovery row
 crossing_out_stand_in       the output stage testbench, with a core stand-in of fixed
-                            0.8 mS, reads 19.4 to 19.9 MHz at ss_cold, at ss, -40 C, 3.6 V
-                            and at tt with high passives, against 20 MHz; the real core's
-                            gm is higher and the follower holds ugf_min
+                            0.8 mS, reads 19.9 MHz at ss, -40 C, 3.6 V and 19.8 MHz at tt
+                            with high passives, against 20 MHz; the real core's gm is
+                            higher and the follower holds ugf_min
 ==========================  ===============================================================
 
 The crossings of process, supply, temperature and passives outside the
 locked corners are run outside CI (``make crossings``), and their tables
 are in the design review. On this revision the follower's UGF falls below
-20 MHz at two of them, in the last 50 mV below the top of the input range:
-16.35 MHz at sf, 105 C, 3.0 V and 15.43 MHz at sf, 105 C, 3.6 V (open item
-crossing_ugf_sf_hot). Its lowest phase margin at an sf or fs crossing is
-62.4 degrees (sf, -40 C, 3.6 V, VCM 3.35 V), with the extracted core. The
-phase margin with fast devices at -40 C and 3.0 V, and with slow devices at
--40 C and 3.0 V on low passives, is in section 6.
+20 MHz at two of them, and fails the ugf_min row's 20 MHz there, in the
+last 50 mV below the top of the input range: 16.66 MHz at sf, 105 C, 3.0 V
+and 15.78 MHz at sf, 105 C, 3.6 V (open item crossing_ugf_sf_hot). Its
+lowest phase margin at an sf or fs crossing is 61.7 degrees (sf, -40 C,
+3.6 V, VCM 3.35 V), with the extracted core and 10 uA into IREF. The phase
+margin with fast devices at -40 C and 3.0 V, and with slow devices at
+-40 C and 3.0 V on low passives, and the UGF with fast devices at 105 C on
+high passives (20.34 MHz or more), are in section 6.

@@ -283,7 +283,7 @@ they say extracted.
        gave 1.4 degrees, and XRZP cut to L = 2 gave about 4 more. Kept:
        XRZP L = 2 (730 Ohm with its switch), XRZN L = 9 (720 Ohm), XCCP
        2.6 pF, XCCN 2.5 pF, replicas 5 % narrower for 5 % more output
-       current (1.155 mA in all at tt). The CI run of README section 6
+       current (1.155 mA in all at tt). The CI run of commit 7b652c9
        gave 57.1 and 59.5 degrees at the two cases, 58.6 at ff_cold,
        21.1 MHz at ss_hot, 26.3 V/us falling at ss_cold and 141 ns of
        recovery at ss_cold.
@@ -295,6 +295,36 @@ they say extracted.
        gm (0.89 mS), so its UGF falls with every added picofarad of Cc.
      - None. The whole follower holds ugf_min at the locked corners
        (38.3 MHz at ss_cold); the case is listed as crossing_out_stand_in.
+   * - The follower's UGF was 19.86 MHz at VCM 0.1 V with fast devices at
+       105 C, 3.6 V and high passives, and 19.82 MHz at 3.0 V, with 10 uA
+       into IREF (cmsweep_high_rc, extracted core); the phase margin there
+       was 84 degrees.
+     - At VCM 0.1 V OUT sits 0.1 V above VSSA and each output NMOS carries
+       about 0.39 mA at a VDSAT of 0.099 V, so its gds is a third of its gm
+       (1.75 against 4.96 mS; 0.39 mS at VCM 0.3 V) and the output stage's
+       gain at 20 MHz falls from 1.87 to 1.21 (scratch operating point and
+       AC run on the extracted core). The Miller capacitors of 2.6 and
+       2.5 pF left no margin for it. The benches fed IREF 10 uA with
+       10 MOhm beside it, 2 to 2.6 % more current, which read 20.25 MHz
+       there and 21.1 MHz at ss_hot (20.75 MHz at 10 uA), and no follower
+       sweep paired fast devices with high passives.
+     - cmsweep.sp feeds exactly 10 uA; rows ugf_ff_high_rc and
+       ugf_ff_high_rc_3v0. Scratch sweeps on the extracted core, UGF at ff,
+       105 C, high passives against phase margin at ss, -40 C, low
+       passives: XCCN 2.33 pF gave 20.57 MHz and 55.2 degrees, with XRZN
+       scaled 20.59 and 55.7, with XCCP also cut 20.65 and 54.8; XCCN
+       2.40 pF gave 20.21 and 56.2, with XRZN scaled 20.22 and 56.5; XRZP
+       at L = 1.5 or 2.5 moved neither by more than 0.15; 3 % more output
+       current added 0.4 degrees and took 0.08 MHz. Kept: XCCN 2.37 pF,
+       XRZN L = 9.4 (745 Ohm with its switches), replicas 3 % narrower for
+       3 % more output current. The CI run of README section 6 gave 20.36
+       and 20.34 MHz, 56.4 and 59.0 degrees at the two phase-margin cases,
+       58.1 at ff_cold, 7.37 dB of gain margin, 21.3 MHz at ss_hot, 1.17 mA
+       at tt and crossover_span 0.558 mV (0.552 before). ``make
+       crossings`` on this revision: 16.66 and 15.78 MHz at the sf, 105 C
+       crossings (crossing_ugf_sf_hot), fade unchanged, and the output
+       stage testbench's stand-in case 20.5 MHz at ss_cold, 19.9 MHz at
+       ss_cold_3v6 and 19.8 MHz at tt_rc_high.
 
 2.2 Offset and trim
 -------------------

@@ -142,12 +142,12 @@ specification, without simulation, and were then checked on the circuit.
        lowest value over the sweep, core bench on the extracted core of
        the revision of README section 6).
      - cmsweep at every corner on the extracted core (rows ugf_min,
-       phase_margin, ugf_spread): lowest phase margin 58.6 degrees at
-       ff_cold in the CI run of README section 6, and 59.5 and 57.1
+       phase_margin, ugf_spread): lowest phase margin 58.1 degrees at
+       ff_cold in the CI run of README section 6, and 59.0 and 56.4
        degrees in the rows phase_margin_ff_3v0 and phase_margin_ss_low_rc
        (DR-58). settle prints the overshoot of 10 mV steps at twelve common
-       modes (up to 6.8 % at ff_cold), and the gain_margin row holds 6 dB
-       (7.51 dB at ss_cold).
+       modes (up to 7.5 % at ff_cold), and the gain_margin row holds 6 dB
+       (7.37 dB at ss_cold).
    * - DR-12
      - Trim range about plus and minus 8.7 mV at the P point against an
        untrimmed sigma of 2.8 to 3.2 mV: about 3 sigma.
@@ -182,8 +182,9 @@ specification, without simulation, and were then checked on the circuit.
      - medium
      - Tails 1.8 times larger with Cc 1.45 times larger, and the fold
        cascodes at L = 0.5.
-     - cmsweep at every corner on the extracted core: 21.1 MHz at ss_hot in
-       the CI run of README section 6.
+     - cmsweep at every corner on the extracted core: 21.3 MHz at ss_hot in
+       the CI run of README section 6, with 10 uA into IREF; 20.34 MHz at
+       ff, 105 C with high passives (DR-59).
    * - DR-15
      - The Miller switches are fully-on g5v0d10v5 NMOS, which the kit gives
        negative noise power, so the noise figure can read low.
@@ -492,10 +493,10 @@ exist yet.
        SAR record.
      - step bench (rows slew_rise, slew_fall, fullscale_rise,
        fullscale_fall, settling_fall) and the model bench (sar_rms,
-       sar_worst) at every corner. Met at every corner: slowest rates 31.5 V/us
-       rising (ss_hot) and 26.3 V/us falling (ss_cold), at most 0.110 mV left
-       at 250 ns, the 1.3 V fall settled in 102.5 ns at worst, and the SAR
-       record at most 0.190 LSB rms and 0.707 LSB worst (signoff run of the
+       sar_worst) at every corner. Met at every corner: slowest rates 31.8 V/us
+       rising (ss_hot) and 26.6 V/us falling (ss_cold), at most 0.109 mV left
+       at 250 ns, the 1.3 V fall settled in 101.6 ns at worst, and the SAR
+       record at most 0.189 LSB rms and 0.707 LSB worst (signoff run of the
        revision in README section 6, extracted core; SAR rows from the model).
    * - DR-31
      - User pin in non-inverting gain 2 with kit resistors, 10 mV step at
@@ -515,7 +516,7 @@ exist yet.
      - Clamps that keep GP and GN within their working range (section
        1.5).
      - recovery bench (row recovery) at every corner. Met at every corner:
-       140.9 ns at worst (ss_cold, from below) (signoff run of the revision
+       138.3 ns at worst (ss_cold, from below) (signoff run of the revision
        in README section 6, extracted core).
    * - DR-33
      - A PGA series switch at REF would need 2 Ohm at ss_hot; 100 um of
@@ -538,8 +539,8 @@ exist yet.
      - medium
      - 131 uA or more each way, about 150 uA with margin, held at ss_cold
        and ss_hot.
-     - slew_rise and slew_fall rows at every corner. Met: 26.3 V/us falling at
-       ss_cold and 29.7 V/us at ss_hot (signoff run of the revision in README
+     - slew_rise and slew_fall rows at every corner. Met: 26.6 V/us falling at
+       ss_cold and 30.1 V/us at ss_hot (signoff run of the revision in README
        section 6, extracted core).
    * - DR-36
      - GAIN left set during the trim search fuses codes at the ends of
@@ -564,8 +565,8 @@ exist yet.
      - The folding currents balanced across the crossover (section 1.5).
      - The trim and whole benches ramp the input over the whole range after
        the in-loop trim (row crossover_span at every corner, and its span
-       over the trim bench's 20 samples recorded). Open: 0.552 mV at ff_hot and
-       0.499 mV at ss_hot, 0.08 to 0.14 mV at tt and the cold corners, mostly
+       over the trim bench's 20 samples recorded). Open: 0.558 mV at ff_hot and
+       0.506 mV at ss_hot, 0.07 to 0.14 mV at tt and the cold corners, mostly
        the trim DAC rounding at 105 C (design notes, section 3.2); 0.13 to 0.99
        mV over the 20 samples at tt (signoff run of the revision in README
        section 6, extracted core).
@@ -600,7 +601,7 @@ switched by a collapsed FOLDR, with a leakage twin on each side.
      - Twin removed, the sensor at W = 4, L = 1, the bottom mirror at W = 16,
        and the rising boost moved off NREP onto its own NMOS mirror that sinks
        from GN (design notes, sections 3.1 and 3.4).
-     - cmsweep at every corner (row gain_margin). Met: 7.51 dB at ss_cold
+     - cmsweep at every corner (row gain_margin). Met: 7.37 dB at ss_cold
        (signoff run of the revision in README section 6, extracted core).
    * - DR-40
      - Falling full-scale step at ss_hot: 0.41 mV left 250 ns after the
@@ -681,7 +682,7 @@ schematic with the slew boost in place.
        GPR - 0.45 V while it is held at VDDA; the floating pair then keeps
        the idle gate within 0.07 to 0.22 V of its level.
      - recovery bench at every corner (row recovery). Met with the SENSEN clamp
-       of DR-47: 140.9 ns at worst (signoff run of the revision in README
+       of DR-47: 138.3 ns at worst (signoff run of the revision in README
        section 6, extracted core).
    * - DR-45
      - The GP clamp's comparator sits in deep triode while it holds GP
@@ -695,8 +696,8 @@ schematic with the slew boost in place.
        quiescent current at tt 1.089 mA with the clamps, 1.048 mA without.
      - low
      - Figures taken again on the combined circuit.
-     - iq bench (rows quiescent, quiescent_budget). 1.155 mA at tt with the
-       boosts, the clamps, the SENSEN clamp and the output current of DR-58
+     - iq bench (rows quiescent, quiescent_budget). 1.171 mA at tt with the
+       boosts, the clamps, the SENSEN clamp and the output current of DR-59
        (signoff run of the revision in README section 6, extracted core).
 
 Checked and found sound in that review: the trip levels against the gates'
@@ -734,7 +735,7 @@ through 1 kOhm with 1 ns edges into the SAR network.
        (design notes, section 3.4). A PMOS diode XMSD holds SENSEN within
        a VSG of VDDA and the SGATE floor is raised to 4.5 uA.
      - recovery bench at every corner (row recovery). Met at every corner:
-       140.9 ns at ss_cold, 137.3 ns at ss_hot (signoff run of the revision in
+       138.3 ns at ss_cold, 137.1 ns at ss_hot (signoff run of the revision in
        README section 6, extracted core). Reviewed in section 1.8.
    * - DR-48
      - Rising steps from low levels overshoot by 25 to 56 %: +722 mV for
@@ -834,7 +835,7 @@ of every block; the extracted figures are from the project's benches.
      - recovery bench at five corners on the core without XMSD (a
        throwaway copy, signoff sim of the recovery bench) and in the
        signoff run of that revision with it, extracted core. Met with XMSD:
-       140.9 ns at ss_cold and 137.3 ns at ss_hot in the CI run of README
+       138.3 ns at ss_cold and 137.1 ns at ss_hot in the CI run of README
        section 6.
    * - DR-55
      - XCCLN slows the GN clamp at the start of an overload: after 250 ns
@@ -887,8 +888,14 @@ inside the specification's ranges were checked on the built circuit.
        1.5 V; the sweep read high (current ratio's sign).
      - high
      - Ratio corrected; XRZP shortened, Cc 2.6 and 2.5 pF.
-     - Rows phase_margin_ss_low_rc, phase_margin_ff_3v0 met: 57.1, 59.5
+     - Rows phase_margin_ss_low_rc, phase_margin_ff_3v0 met: 56.4, 59.0
        degrees.
+   * - DR-59
+     - ff, 105 C, high passives, 10 uA: UGF 19.86 MHz at VCM 0.1 V,
+       output NMOS near triode.
+     - low
+     - XCCN 2.37 pF, XRZN L 9.4, output current 3 % up.
+     - Rows ugf_ff_high_rc, ugf_ff_high_rc_3v0: 20.36, 20.34 MHz.
 
 2 Crossing runs
 ===============
@@ -1001,25 +1008,25 @@ ugf_min and phase_margin rows with that stand-in.
 ===========  =======  =======  =======  =========  ========  ======  =========  =================
 Crossing     IQ (uA)  gm (mS)  A0 (dB)  UGF (MHz)  PM (deg)  A2 top  A2 bottom  Misses
 ===========  =======  =======  =======  =========  ========  ======  =========  =================
-tt           523      18.0     96.5     21.3       94.7      6.2     5.0        none
-ss_cold      399      17.2     97.2     19.9       99.1      9.2     7.2        ugf_min, stand-in
-ss_cold_3v6  517      21.8     98.2     19.5       96.7      8.3     6.6        ugf_min, stand-in
-ff_hot_3v0   546      15.4     94.9     23.2       92.2      4.4     3.7        none
-sf_cold      405      17.5     96.8     21.6       95.9      8.4     7.2        none
-sf_cold_3v6  554      23.3     97.8     21.3       95.3      7.6     6.5        none
-sf_hot       510      14.4     95.2     21.4       95.2      4.3     3.9        none
-sf_hot_3v6   605      16.8     96.0     21.3       94.5      3.7     3.5        none
-fs_cold      439      18.9     97.0     21.3       95.1      9.2     6.7        none
-fs_cold_3v6  553      23.3     97.9     21.2       94.6      8.2     6.1        none
-fs_hot       506      14.3     95.2     21.2       94.0      4.8     3.7        none
-fs_hot_3v6   599      16.7     96.0     21.2       93.9      4.1     3.3        none
-tt_rc_high   523      18.0     96.5     19.4       96.5      6.2     5.0        ugf_min, stand-in
-tt_rc_low    523      18.0     96.5     23.5       92.7      6.2     5.0        none
+tt           537      18.4     96.6     21.8       94.9      6.2     5.0        none
+ss_cold      410      17.7     97.2     20.5       99.5      9.2     7.3        none
+ss_cold_3v6  531      22.3     98.2     19.9       97.0      8.2     6.6        ugf_min, stand-in
+ff_hot_3v0   560      15.8     95.0     23.7       92.5      4.3     3.7        none
+sf_cold      416      17.9     96.8     22.0       96.2      8.4     7.3        none
+sf_cold_3v6  569      23.8     97.9     21.8       95.6      7.5     6.4        none
+sf_hot       524      14.7     95.3     21.9       95.5      4.2     3.9        none
+sf_hot_3v6   621      17.2     96.1     21.8       94.8      3.6     3.5        none
+fs_cold      451      19.4     97.0     21.8       95.4      9.2     6.7        none
+fs_cold_3v6  568      23.8     97.9     21.7       94.8      8.2     6.1        none
+fs_hot       520      14.7     95.3     21.7       94.3      4.7     3.7        none
+fs_hot_3v6   615      17.1     96.1     21.6       94.1      4.1     3.3        none
+tt_rc_high   537      18.4     96.6     19.8       96.8      6.2     5.0        ugf_min, stand-in
+tt_rc_low    537      18.4     96.6     24.0       92.9      6.2     5.0        none
 ===========  =======  =======  =======  =========  ========  ======  =========  =================
 
-With the Miller capacitors at 2.6 and 2.5 pF the stand-in's 0.8 mS gives
-19.4 to 19.9 MHz at ss_cold, ss_cold_3v6 and tt_rc_high, under the ugf_min
-row's 20 MHz. The stand-in's gm is below the real core's lowest (0.89 mS at
+With the Miller capacitors at 2.6 and 2.37 pF the stand-in's 0.8 mS gives
+19.9 MHz at ss_cold_3v6 and 19.8 MHz at tt_rc_high, under the ugf_min row's
+20 MHz. The stand-in's gm is below the real core's lowest (0.89 mS at
 fs_hot, section 2.2), and the whole follower's UGF at ss_cold is 38 MHz or
 more in the sign-off run, so these misses are listed in section 2.9 and the
 testbench is left as it is.
@@ -1034,27 +1041,27 @@ park.
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
 Crossing     Parked 1 (V)  Decision 1 (V)  Parked 2 (V)  Decision 2 (V)  GN settle (ns)  Decisions  Misses
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
-tt           1.480         1.135           1.491         1.930           99              ok         none
-ss_cold      1.279         0.864           1.290         1.679           156             ok         none
-ss_cold_3v6  1.624         1.164           1.635         2.023           69              ok         none
-ff_hot_3v0   1.417         1.332           1.350         1.875           374             ok         none
-sf_cold      1.097         0.836           1.104         1.123           131             wrong      park_resolve: decision wrong
-sf_cold_3v6  1.501         1.149           1.511         1.511           60              wrong      park_resolve: decision wrong
-sf_hot       1.377         1.268           1.236         1.484           612             wrong      park_resolve: decision wrong
-sf_hot_3v6   1.677         1.572           1.512         1.773           392             wrong      park_resolve: decision wrong
-fs_cold      1.461         0.917           1.472         2.210           134             ok         none
-fs_cold_3v6  1.743         1.209           1.753         2.507           59              ok         none
-fs_hot       1.494         1.367           1.487         2.348           288             ok         none
-fs_hot_3v6   1.760         1.645           1.750         2.634           135             ok         none
-tt_rc_high   1.480         1.150           1.491         1.930           100             ok         none
-tt_rc_low    1.480         1.117           1.491         1.930           98              ok         none
+tt           1.476         1.131           1.487         1.926           100             ok         none
+ss_cold      1.273         0.860           1.285         1.674           157             ok         none
+ss_cold_3v6  1.619         1.160           1.630         2.019           70              ok         none
+ff_hot_3v0   1.412         1.323           1.346         1.870           369             ok         none
+sf_cold      1.091         0.829           1.097         1.117           132             wrong      park_resolve: decision wrong
+sf_cold_3v6  1.496         1.145           1.506         1.506           60              wrong      park_resolve: decision wrong
+sf_hot       1.370         1.255           1.231         1.475           602             wrong      park_resolve: decision wrong
+sf_hot_3v6   1.669         1.559           1.506         1.765           383             wrong      park_resolve: decision wrong
+fs_cold      1.457         0.915           1.468         2.206           135             ok         none
+fs_cold_3v6  1.738         1.206           1.749         2.503           60              ok         none
+fs_hot       1.490         1.360           1.483         2.345           288             ok         none
+fs_hot_3v6   1.756         1.638           1.746         2.630           134             ok         none
+tt_rc_high   1.476         1.146           1.487         1.926           101             ok         none
+tt_rc_low    1.476         1.113           1.487         1.926           98              ok         none
 ===========  ============  ==============  ============  ==============  ==============  =========  ============================
 
-The parked output lies up to 0.40 V from mid-supply (sf_cold) and a
+The parked output lies up to 0.41 V from mid-supply (sf_cold) and a
 0.1 mV residual moves OUT between 0 and 0.88 V in 9 us, so the result
 depends on where the park leaves OUT. At sf_cold both decisions end below
-mid-supply (0.836 V and 1.123 V), and at sf_cold_3v6 the second decision
-leaves OUT where it parked (1.511 V). The locked corners in the table decide
+mid-supply (0.829 V and 1.117 V), and at sf_cold_3v6 the second decision
+leaves OUT where it parked (1.506 V). The locked corners in the table decide
 correctly. The testbench uses a core stand-in of fixed gm and 5 MOhm. The
 whole amplifier's resolve bench (extracted core, four decisions of 0.1 mV
 after OUT started at a rail) was run, on an earlier revision before the
@@ -1182,20 +1189,20 @@ and at N code 63. The shift is held to 0.05 mV (DR-13).
 ===========  ===========  ============  ==========  =========================
 Crossing     Code 0 (mV)  Code 63 (mV)  Shift (mV)  Misses
 ===========  ===========  ============  ==========  =========================
-tt           -0.345       -0.353        -0.0078     none
-ss_cold      -0.202       -0.203        -0.0006     none
+tt           -0.344       -0.352        -0.0078     none
+ss_cold      -0.202       -0.202        -0.0006     none
 ss_cold_3v6  -0.198       -0.198        -0.0007     none
-ff_hot_3v0   -0.630       -0.730        -0.1005     DR-13: shift over 0.05 mV
-sf_cold      -0.258       -0.258        -0.0001     none
-sf_cold_3v6  -0.250       -0.250        -0.0002     none
-sf_hot       -0.853       -0.989        -0.1364     DR-13: shift over 0.05 mV
-sf_hot_3v6   -0.797       -0.944        -0.1466     DR-13: shift over 0.05 mV
-fs_cold      -0.171       -0.233        -0.0617     DR-13: shift over 0.05 mV
-fs_cold_3v6  -0.168       -0.228        -0.0605     DR-13: shift over 0.05 mV
-fs_hot       -0.141       -0.733        -0.5926     DR-13: shift over 0.05 mV
-fs_hot_3v6   -0.103       -0.688        -0.5851     DR-13: shift over 0.05 mV
-tt_rc_high   -0.345       -0.353        -0.0078     none
-tt_rc_low    -0.345       -0.353        -0.0078     none
+ff_hot_3v0   -0.626       -0.727        -0.1005     DR-13: shift over 0.05 mV
+sf_cold      -0.257       -0.257        -0.0001     none
+sf_cold_3v6  -0.249       -0.249        -0.0002     none
+sf_hot       -0.845       -0.981        -0.1364     DR-13: shift over 0.05 mV
+sf_hot_3v6   -0.790       -0.937        -0.1466     DR-13: shift over 0.05 mV
+fs_cold      -0.171       -0.232        -0.0617     DR-13: shift over 0.05 mV
+fs_cold_3v6  -0.167       -0.228        -0.0605     DR-13: shift over 0.05 mV
+fs_hot       -0.139       -0.732        -0.5926     DR-13: shift over 0.05 mV
+fs_hot_3v6   -0.102       -0.687        -0.5851     DR-13: shift over 0.05 mV
+tt_rc_high   -0.344       -0.352        -0.0078     none
+tt_rc_low    -0.344       -0.352        -0.0078     none
 ===========  ===========  ============  ==========  =========================
 
 The shift misses at every hot crossing, sf_hot included, which is the case
@@ -1227,14 +1234,14 @@ ugf_spread (2.5) rows.
 ===========  =============  ==========  =============  =====  ============  ==========  =======
 Crossing     UGF min (MHz)  At VCM (V)  UGF max (MHz)  Ratio  PM min (deg)  At VCM (V)  Misses
 ===========  =============  ==========  =============  =====  ============  ==========  =======
-sf_cold      39.8           2.90        53.8           1.35   63.6          2.55        none
-sf_cold_3v6  38.7           3.50        52.6           1.36   62.4          3.35        none
-sf_hot       16.35          2.90        31.3           1.92   69.9          1.40        ugf_min
-sf_hot_3v6   15.43          3.50        32.0           2.08   68.9          1.45        ugf_min
-fs_cold      38.8           0.10        49.5           1.27   64.2          2.25        none
-fs_cold_3v6  39.1           0.10        50.4           1.29   63.6          2.60        none
-fs_hot       22.0           0.10        29.8           1.35   67.1          1.75        none
-fs_hot_3v6   22.2           0.10        30.7           1.38   67.3          1.80        none
+sf_cold      39.9           2.90        54.3           1.36   63.0          2.55        none
+sf_cold_3v6  38.7           3.50        53.0           1.37   61.7          3.35        none
+sf_hot       16.66          2.90        31.8           1.91   69.5          1.40        ugf_min
+sf_hot_3v6   15.78          3.50        32.3           2.05   68.5          1.45        ugf_min
+fs_cold      39.3           0.10        49.7           1.26   63.8          2.25        none
+fs_cold_3v6  39.4           0.10        50.4           1.28   63.2          2.60        none
+fs_hot       22.2           0.10        29.9           1.35   66.8          1.75        none
+fs_hot_3v6   22.3           0.10        30.7           1.38   67.0          1.80        none
 ===========  =============  ==========  =============  =====  ============  ==========  =======
 
 The table comes from ``make crossings`` on the extracted core of this
@@ -1245,9 +1252,9 @@ of the locked corner that it came from, which matched for every crossing of
 this table because each is taken from a locked corner of the same supply.
 
 At sf_hot the UGF falls over the last 100 mV below the top rail, from
-27.9 MHz at 2.80 V and 25.1 MHz at 2.85 V to 16.35 MHz at 2.90 V, and at
-sf_hot_3v6 from 24.8 MHz at 3.45 V to 15.43 MHz at 3.50 V, below the
-ugf_min row's 20 MHz, with ratios of 1.92 and 2.08 against ugf_spread's 2.5.
+28.0 MHz at 2.80 V and 25.3 MHz at 2.85 V to 16.66 MHz at 2.90 V, and at
+sf_hot_3v6 from 24.9 MHz at 3.45 V to 15.78 MHz at 3.50 V, below the
+ugf_min row's 20 MHz, with ratios of 1.91 and 2.05 against ugf_spread's 2.5.
 There the N sense pair nears triode: SENSEN sits 0.06 V above CSN, the
 sense current falls, the make-up falls with it and the folded branch
 starves (design notes, section 3.5). It read 13.0 and 11.7 MHz there with
@@ -1255,12 +1262,13 @@ the make-up at four sense units, 20.8 MHz at sf_hot with five, 19.7 and
 18.9 MHz after the gain-margin change, and 21.8 and 21.2 MHz with 5.5 units
 (design notes, section 2.1); the make-up went to 4.5 units for the error
 across the crossover (design notes, section 3.2), and the Miller capacitors
-went to 2.6 and 2.5 pF for the phase margin (design notes, section 2.1).
+went to 2.6 and 2.5 pF for the phase margin and XCCN to 2.37 pF for the UGF
+at ff, 105 C with high passives (design notes, section 2.1).
 Three attempts to lift
 SENSEN each cost the fade at fs_hot or the recovery row at ss_cold (design
 notes, section 3.5), and the case is open in signoff/pending as
 crossing_ugf_sf_hot. The lowest phase margin at a crossing of this table
-is 62.4 degrees, at sf_cold_3v6 with VCM 3.35 V. Fast devices at -40 C and
+is 61.7 degrees, at sf_cold_3v6 with VCM 3.35 V. Fast devices at -40 C and
 3.0 V, and slow devices at -40 C and 3.0 V with low passives, are rows of
 every sign-off run (phase_margin_ff_3v0 and phase_margin_ss_low_rc).
 
@@ -1286,14 +1294,14 @@ each.
        (design notes, section 2.1)
    * - Follower UGF near the top rail again (ugf_min), on the boosted core
      - sf_hot, sf_hot_3v6
-     - 16.35 and 15.43 MHz at VDDA - 0.1 V, with the make-up at 4.5 sense
+     - 16.66 and 15.78 MHz at VDDA - 0.1 V, with the make-up at 4.5 sense
        units and the N sense pair near triode
      - open after three attempts (design notes, section 3.5), listed as
        crossing_ugf_sf_hot in signoff/pending
    * - Parked decision resolved the wrong way (park_resolve), block
        testbench with a core stand-in
      - sf_cold, sf_cold_3v6, sf_hot, sf_hot_3v6 on this revision
-     - OUT parked up to 0.40 V from mid-supply, 0 to 0.88 V of swing in
+     - OUT parked up to 0.41 V from mid-supply, 0 to 0.88 V of swing in
        9 us
      - closed on an earlier revision, before the slew boosts: the whole
        amplifier's resolve bench made no wrong decision at the locked
@@ -1312,9 +1320,9 @@ each.
      - closed: the P side is now the voltage limit of the P pair at its
        full tail current (section 2.2); every crossing reads
    * - Output stage testbench's UGF with its core stand-in (ugf_min)
-     - ss_cold, ss_cold_3v6, tt_rc_high
-     - 19.9, 19.5 and 19.4 MHz against 20 MHz with 0.8 mS of stand-in gm
-       and 2.6 and 2.5 pF of Miller capacitance
+     - ss_cold_3v6, tt_rc_high
+     - 19.9 and 19.8 MHz against 20 MHz with 0.8 mS of stand-in gm
+       and 2.6 and 2.37 pF of Miller capacitance
      - accepted: the stand-in's gm is below the real core's at every
        crossing, and the whole follower holds ugf_min at the locked
        corners (section 2.3); listed as crossing_out_stand_in in

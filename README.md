@@ -35,54 +35,56 @@ The table below gives each row of the specification with its worst figure over t
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| dc_gain | gain.dc_gain_db | at least 70 dB | 78.3 dB | ff_hot | extracted core |
-| ugf_min | cmsweep.ugf_min_mhz | at least 20 MHz | 21.1 MHz | ss_hot | extracted core |
-| phase_margin | cmsweep.pm_min_deg | at least 55 deg | 58.6 deg | ff_cold | extracted core |
-| ugf_spread | cmsweep.ugf_ratio | at most 2.5 | 1.42 | ff_hot | extracted core |
-| settling | settle.t_1mv_ns | at most 150 ns | 60.4 ns | ss_cold | extracted core |
+| dc_gain | gain.dc_gain_db | at least 70 dB | 78.4 dB | ff_hot | extracted core |
+| ugf_min | cmsweep.ugf_min_mhz | at least 20 MHz | 21.3 MHz | ss_hot | extracted core |
+| phase_margin | cmsweep.pm_min_deg | at least 55 deg | 58.1 deg | ff_cold | extracted core |
+| ugf_spread | cmsweep.ugf_ratio | at most 2.5 | 1.43 | ff_hot | extracted core |
+| settling | settle.t_1mv_ns | at most 150 ns | 60.9 ns | ss_hot | extracted core |
 | offset_trimmed_lo | trim.vos_lo_mv | at most 0.5 mV | 0.19 mV | tt sample 13 | extracted core |
 | offset_trimmed_hi | trim.vos_hi_mv | at most 0.5 mV | 0.19 mV | tt sample 5 | extracted core |
 | offset_untrimmed_lo | trim.vos_untrimmed_lo_mv (sigma) | recorded | 1.45 mV | tt, sigma of 20 samples | extracted core |
 | offset_untrimmed_hi | trim.vos_untrimmed_hi_mv (sigma) | recorded | 1.63 mV | tt, sigma of 20 samples | extracted core |
-| quiescent | iq.iq_ma | at most 1.7 mA | 1.15 mA | tt | extracted core |
+| quiescent | iq.iq_ma | at most 1.7 mA | 1.17 mA | tt | extracted core |
 | noise (stretch) | noise.en_100k_nv | at most 20 nV/rtHz | 24.8 nV/rtHz, not met (17.0 to 24.8 over the corners, 21.8 at tt) | ff_hot | extracted core |
 | drift (stretch) | model.drift_uv_per_c | at most 5 uV/C | 19.7 uV/C, not met | tt | model, block runs on the extracted core |
-| function_tt | whole.err_max_mv | at most 1.0 mV | 0.140 mV | tt | extracted core |
+| function_tt | whole.err_max_mv | at most 1.0 mV | 0.142 mV | tt | extracted core |
 | function | whole.err_max_mv | at most 2.0 mV | 0.30 mV | ss_hot | extracted core |
 | startup | startup.t_start_us | at most 10 us | 1.01 us | ff_hot | extracted core |
-| model_ugf | model.ugf_err_pct | at most 15 % | 9.1 % | ss_cold | model against the extracted core |
+| model_ugf | model.ugf_err_pct | at most 15 % | 10.0 % | ss_cold | model against the extracted core |
 | logic_bench | logic.failures | 0 | 0 | one run | logic (Icarus) |
 | logic_reset | logic.unknown_after_reset | 0 | 0 | one run | logic (Icarus) |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 58.62 ns | slow and fast corners | routed logic (OpenROAD) |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.097 ns | slow and fast corners | routed logic (OpenROAD) |
 | flow_violations | flow.route_violations | 0 | 0 | slow and fast corners | routed logic (OpenROAD) |
 
-The project's own rows, from the same run, are below. They cover cases found in reviews of the plan, of the first cut and of later changes (doc/design_review.rst). phase_margin_ff_3v0 and phase_margin_ss_low_rc run the follower's sweep where the loop is fastest and the locked corners do not reach: fast devices at -40 C and 3.0 V, and slow devices at -40 C and 3.0 V with low resistors and capacitors, whose bench `cmsweep_low_rc` runs the cmsweep deck with the ss_cold header's passive files swapped (`tools/rescap_bench.py`).
+The project's own rows, from the same run, are below. They cover cases found in reviews of the plan, of the first cut and of later changes (doc/design_review.rst). phase_margin_ff_3v0 and phase_margin_ss_low_rc run the follower's sweep where the loop is fastest and the locked corners do not reach: fast devices at -40 C and 3.0 V, and slow devices at -40 C and 3.0 V with low resistors and capacitors, whose bench `cmsweep_low_rc` runs the cmsweep deck with the ss_cold header's passive files swapped (`tools/rescap_bench.py`). ugf_ff_high_rc and ugf_ff_high_rc_3v0 run the same sweep where the UGF is lowest: fast devices at 105 C with high resistors and capacitors (bench `cmsweep_high_rc`), at 3.6 V and 3.0 V. At VCM 0.1 V the output sits 0.1 V above VSSA and the output NMOS nears triode, so the output stage's gain there sets the lowest UGF. The cmsweep deck feeds exactly 10 uA into IREF; the other benches feed it from 10 uA with 10 MOhm beside it, 10.2 to 10.3 uA at the pin.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | offset_trimmed_mid (trim.vos_mid_mv) | at most 1.0 mV | 0.27 mV | tt sample 14 | extracted core |
 | offset_trimmed_top (trim.vos_top_mv) | at most 1.0 mV | 0.19 mV | tt sample 16 | extracted core |
-| trim_boundary (boundary.vos_lo_mv) | at most 0.15 mV | 0.036 mV | tt | extracted core |
+| trim_boundary (boundary.vos_lo_mv) | at most 0.15 mV | 0.035 mV | tt | extracted core |
 | park_resolve (resolve.wrong_decisions) | 0 | 0 | tt | extracted core |
-| gain_margin (cmsweep.gain_margin_min_db) | at least 6 dB | 7.51 dB | ss_cold | extracted core |
-| phase_margin_ff_3v0 (cmsweep.pm_min_deg at ff_cold with VDDA 3.0 V, VCCD 1.62 V) | at least 55 deg | 59.5 deg | ff, -40 C, 3.0 V, VCM 2.15 V | extracted core |
-| phase_margin_ss_low_rc (cmsweep_low_rc.pm_min_deg, ss_cold with low resistors and capacitors) | at least 55 deg | 57.1 deg | ss, -40 C, 3.0 V, low passives, VCM 1.45 V | extracted core |
-| slew_rise (step.slew_rise_v_per_us), 10 to 90 % of 0.2 V to VDDA - 0.2 V | at least 25 V/us | 31.5 V/us | ss_hot | extracted core |
-| slew_fall (step.slew_fall_v_per_us), 10 to 90 % of VDDA - 0.2 V to 0.2 V. Each fall follows a rise by about 2 us. From an input held high the fall is slower: the falling slew misses 25 V/us at ss_cold (step deck held high, extracted core, not a sign-off bench) | at least 25 V/us | 26.3 V/us | ss_cold | extracted core |
-| fullscale_rise (step.fullscale_rise_err_mv), sampled 250 ns after the rising step | at most 0.4 mV | 0.078 mV | ss_hot | extracted core |
-| fullscale_fall (step.fullscale_fall_err_mv), sampled 250 ns after the falling step | at most 0.4 mV | 0.110 mV | ff_hot | extracted core |
-| settling_fall (step.t_1mv_fall_ns), 2.3 V to 1.0 V to 1 mV, about 2 us after a rise. From an input held high the step misses 102.5 ns (same deck) | at most 150 ns | 102.5 ns | ss_hot | extracted core |
-| recovery (recovery.t_recover_ns), 1 us at 0.3 V beyond a rail, then mid-supply | at most 150 ns | 140.9 ns | ss_cold, from below | extracted core |
-| sar_rms (model.sar_rms_lsb) | at most 0.5 LSB | 0.190 LSB | ss_hot | model, fitted to the extracted core |
+| gain_margin (cmsweep.gain_margin_min_db) | at least 6 dB | 7.37 dB | ss_cold | extracted core |
+| phase_margin_ff_3v0 (cmsweep.pm_min_deg at ff_cold with VDDA 3.0 V, VCCD 1.62 V) | at least 55 deg | 59.0 deg | ff, -40 C, 3.0 V, VCM 2.15 V | extracted core |
+| phase_margin_ss_low_rc (cmsweep_low_rc.pm_min_deg, ss_cold with low resistors and capacitors) | at least 55 deg | 56.4 deg | ss, -40 C, 3.0 V, low passives, VCM 1.45 V | extracted core |
+| ugf_ff_high_rc (cmsweep_high_rc.ugf_min_mhz, ff_hot with high resistors and capacitors, 10 uA into IREF) | at least 20 MHz | 20.36 MHz | ff, 105 C, 3.6 V, high passives, VCM 0.1 V | extracted core |
+| ugf_ff_high_rc_3v0 (the same at VDDA 3.0 V, VCCD 1.62 V) | at least 20 MHz | 20.34 MHz | ff, 105 C, 3.0 V, high passives, VCM 0.1 V | extracted core |
+| slew_rise (step.slew_rise_v_per_us), 10 to 90 % of 0.2 V to VDDA - 0.2 V | at least 25 V/us | 31.8 V/us | ss_hot | extracted core |
+| slew_fall (step.slew_fall_v_per_us), 10 to 90 % of VDDA - 0.2 V to 0.2 V. Each fall follows a rise by about 2 us. From an input held high the fall is slower: 21.7 V/us at ss_cold (step deck held high, extracted core, not a sign-off bench) | at least 25 V/us | 26.6 V/us | ss_cold | extracted core |
+| fullscale_rise (step.fullscale_rise_err_mv), sampled 250 ns after the rising step | at most 0.4 mV | 0.077 mV | ss_hot | extracted core |
+| fullscale_fall (step.fullscale_fall_err_mv), sampled 250 ns after the falling step | at most 0.4 mV | 0.109 mV | ff_hot | extracted core |
+| settling_fall (step.t_1mv_fall_ns), 2.3 V to 1.0 V to 1 mV, about 2 us after a rise. From an input held high it takes up to 148.6 ns, at ss_cold (same deck) | at most 150 ns | 101.6 ns | ss_hot | extracted core |
+| recovery (recovery.t_recover_ns), 1 us at 0.3 V beyond a rail, then mid-supply | at most 150 ns | 138.3 ns | ss_cold, from below | extracted core |
+| sar_rms (model.sar_rms_lsb) | at most 0.5 LSB | 0.189 LSB | ss_hot | model, fitted to the extracted core |
 | sar_worst (model.sar_worst_lsb) | at most 1 LSB | 0.707 LSB | ss_hot | model, fitted to the extracted core |
-| quiescent_budget (iq.iq_ma) | at most 1.2 mA | 1.15 mA | tt | extracted core |
-| crossover_span (whole.crossover_span_mv), nominal devices, 0.1 V to VDDA - 0.1 V | at most 0.5 mV | 0.552 mV, not met (0.499 at ss_hot, 0.08 to 0.14 at tt and the cold corners) | ff_hot | extracted core |
+| quiescent_budget (iq.iq_ma) | at most 1.2 mA | 1.17 mA | tt | extracted core |
+| crossover_span (whole.crossover_span_mv), nominal devices, 0.1 V to VDDA - 0.1 V | at most 0.5 mV | 0.558 mV, not met (0.506 at ss_hot, 0.07 to 0.14 at tt and the cold corners) | ff_hot | extracted core |
 | crossover_span_samples (trim.crossover_span_mv) | recorded | 0.13 to 0.99 mV over the 20 samples | tt | extracted core |
 
-The step, recovery and model benches drive the follower through 1 kOhm with 1 ns edges into 5 pF, 10 kOhm to mid-supply and the SAR network (2 pF of cap_mim_m3_1 through a kit switch of about 500 Ohm that closes at the input's step). Each slew row is met at every corner: rising 31.5 to 41.2 V/us and falling 26.3 to 35.6 V/us. crossover_span is limited at 105 C by the trim DAC's resolution: the in-loop trim leaves the P pair +0.25 to +0.30 mV off there, the rounding of its 0.43 to 0.45 mV step, and the N pair about -0.2 mV (three attempts in the design notes, section 3.2).
+The step, recovery and model benches drive the follower through 1 kOhm with 1 ns edges into 5 pF, 10 kOhm to mid-supply and the SAR network (2 pF of cap_mim_m3_1 through a kit switch of about 500 Ohm that closes at the input's step). Each slew row is met at every corner: rising 31.8 to 41.9 V/us and falling 26.6 to 35.9 V/us. crossover_span is limited at 105 C by the trim DAC's resolution: the in-loop trim leaves the P pair +0.25 to +0.30 mV off there, the rounding of its 0.43 to 0.45 mV step, and the N pair about -0.2 mV (three attempts in the design notes, section 3.2).
 
-Other figures of the same run are recorded without a limit. The test-mode open-loop gain at mid-supply (gain.olgain_lo_db, gain.olgain_hi_db) is lowest at ff_hot, 76.0 and 75.2 dB, against the plan's 86 dB. 10 mV steps at twelve common modes overshoot by up to 6.8 % (ff_cold, VCM 1.8 V; 1.7 % at ss_cold, settle.small_overshoot_pct). The slowest tenth of a full-scale step runs at 9.7 V/us falling (ss_cold) and 26.5 V/us rising (ss_hot), where the pairs hand over (step.slew_fall_min_v_per_us, step.slew_rise_min_v_per_us). The recovery from above the top rail takes 99.1 to 118.8 ns and from below the bottom rail 91.1 to 140.9 ns (recovery.recovery_high_ns, recovery.recovery_low_ns). Medium steps overshoot with the slew boosts, up to +722 mV for 0.2 V to 1.5 V at ff_hot in the design review's own decks on the extracted core of an earlier revision; no bench of the project holds that case, and it is open in `signoff/pending` as dr48_boost_overshoot (design review, section 1.7). The noise figure is the sum of every device with positive noise power (tools/noise_split.py); the kit gives a fully-on nfet_g5v0d10v5 negative noise power, and the bench prints that power and each Miller switch's share beside the figure.
+Other figures of the same run are recorded without a limit. The test-mode open-loop gain at mid-supply (gain.olgain_lo_db, gain.olgain_hi_db) is lowest at ff_hot, 76.3 and 75.3 dB, against the plan's 86 dB. 10 mV steps at twelve common modes overshoot by up to 7.5 % (ff_cold, VCM 1.8 V; 2.2 % at ss_cold, settle.small_overshoot_pct). The slowest tenth of a full-scale step runs at 9.9 V/us falling (ss_cold) and 26.1 V/us rising (ss_hot), where the pairs hand over (step.slew_fall_min_v_per_us, step.slew_rise_min_v_per_us). The recovery from above the top rail takes 98.4 to 117.8 ns and from below the bottom rail 91.4 to 138.3 ns (recovery.recovery_high_ns, recovery.recovery_low_ns). Medium steps overshoot with the slew boosts, up to +722 mV for 0.2 V to 1.5 V at ff_hot in the design review's own decks on the extracted core of an earlier revision; no bench of the project holds that case, and it is open in `signoff/pending` as dr48_boost_overshoot (design review, section 1.7). The noise figure is the sum of every device with positive noise power (tools/noise_split.py); the kit gives a fully-on nfet_g5v0d10v5 negative noise power, and the bench prints that power and each Miller switch's share beside the figure.
 
 The follower's UGF and phase margin over the common-mode sweep are plotted below (`make datasheet` after a sign-off run; the datasheet holds the other curves).
 
@@ -170,13 +172,13 @@ Antenna and density rules were not run, and wire resistance is not extracted. Th
 
 ## 8 Offset, trim range and mismatch
 
-`make mismatch` (outside CI) runs 200 fixed-seed mismatch samples of the untrimmed follower at tt, codes at mid-scale, each from a 12 us transient, and the DAC's range at three corners with nominal devices. The run below is on the schematic of this revision (the core's netlist without wire loads), 1 minute 43 seconds on four workers.
+`make mismatch` (outside CI) runs 200 fixed-seed mismatch samples of the untrimmed follower at tt, codes at mid-scale, each from a 12 us transient, and the DAC's range at three corners with nominal devices. The run below is on the schematic of this revision (the core's netlist without wire loads), 3 minutes 1 second on four workers.
 
 | Input | Mean | Sigma | Worst | Inside the DAC's reach |
 |---|---|---|---|---|
-| 0.3 V (P pair) | -0.24 mV | 1.34 mV | -4.44 mV | 100 % |
-| 1.65 V (both corrections) | 0.20 mV | 1.30 mV | -4.16 mV | 100 % |
-| 3.0 V (N pair) | 0.22 mV | 1.29 mV | -4.10 mV | 100 % |
+| 0.3 V (P pair) | -0.23 mV | 1.34 mV | -4.44 mV | 100 % |
+| 1.65 V (both corrections) | 0.19 mV | 1.30 mV | -4.17 mV | 100 % |
+| 3.0 V (N pair) | 0.21 mV | 1.29 mV | -4.11 mV | 100 % |
 
 The DAC's range, code 0 to code 63, is referred to the input below, with half of it over the tt sigma at that trim point. The step at the P trim point at tt is 0.32 mV.
 
@@ -190,17 +192,17 @@ The follower offset's sensitivity to each device's threshold at tt, run on the s
 
 ## 9 Crossing runs and planted faults
 
-`make crossings` (outside CI) runs every block testbench at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's loop gain at the sf and fs crossings. The tables are in section 2 of the design review. Every cmsweep crossing meets phase_margin and ugf_spread, and all but two meet ugf_min: at sf, 105 C the UGF falls to 16.35 MHz (3.0 V, VCM 2.9 V) and 15.43 MHz (3.6 V, VCM 3.5 V) in the last 50 mV below the top of the input range, where the N sense pair nears triode; the lowest phase margin is 62.4 degrees at sf, -40 C, 3.6 V, VCM 3.35 V (`make crossings` on this revision: extracted core, decks of the locked corner of the same supply with the crossing's models). The output stage testbench, whose core stand-in has a fixed 0.8 mS, reads 19.4 to 19.9 MHz at ss_cold, at ss, -40 C, 3.6 V and at tt with high passives, under ugf_min's 20 MHz; that case is listed in `signoff/pending` as crossing_out_stand_in. That case is open in `signoff/pending` as crossing_ugf_sf_hot after three attempts, each of which cost the fade at fs, 105 C or the recovery row at ss_cold (design notes, section 3.5). The whole amplifier's resolve bench made no wrong decision at the locked corners or at any crossing on an earlier revision, before the slew boosts; it was not rerun at the crossings. The fade of the N correction at the P trim point (dr13_fade) is open and listed in `signoff/pending`: 0.59 mV at fs, 105 C on this revision (fade testbench, schematic). A design review found two trim-range cases at the hot sf and fs crossings: the P range at 0.1 V at fs, 105 C was mended (DR-28), and the N range near the top at sf, 105 C was accepted because it stays within the function row (DR-29).
+`make crossings` (outside CI) runs every block testbench at the crossings of process, supply, temperature and passives that the locked corners leave out, and the follower's loop gain at the sf and fs crossings. The tables are in section 2 of the design review. Every cmsweep crossing meets phase_margin and ugf_spread, and all but two meet ugf_min: at sf, 105 C the UGF falls to 16.66 MHz (3.0 V, VCM 2.9 V) and 15.78 MHz (3.6 V, VCM 3.5 V) in the last 50 mV below the top of the input range, where the N sense pair nears triode; the lowest phase margin is 61.7 degrees at sf, -40 C, 3.6 V, VCM 3.35 V (`make crossings` on this revision: extracted core, decks of the locked corner of the same supply with the crossing's models, 10 uA into IREF). The sf, 105 C case is open in `signoff/pending` as crossing_ugf_sf_hot after three attempts, each of which cost the fade at fs, 105 C or the recovery row at ss_cold (design notes, section 3.5). Fast devices at 105 C with high passives are not a crossing of `make crossings`; the rows ugf_ff_high_rc and ugf_ff_high_rc_3v0 hold them in every sign-off run. The output stage testbench, whose core stand-in has a fixed 0.8 mS, reads 19.9 MHz at ss, -40 C, 3.6 V and 19.8 MHz at tt with high passives, under ugf_min's 20 MHz; that case is listed in `signoff/pending` as crossing_out_stand_in. The whole amplifier's resolve bench made no wrong decision at the locked corners or at any crossing on an earlier revision, before the slew boosts; it was not rerun at the crossings. The fade of the N correction at the P trim point (dr13_fade) is open and listed in `signoff/pending`: 0.59 mV at fs, 105 C on this revision (fade testbench, schematic). A design review found two trim-range cases at the hot sf and fs crossings: the P range at 0.1 V at fs, 105 C was mended (DR-28), and the N range near the top at sf, 105 C was accepted because it stays within the function row (DR-29).
 
 Five faults are planted, each a patch applied by signoff to a copy of the project, and every one was caught in the CI run of section 6:
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| fault_circuit | the class-AB stack's NMOS replica entered as W=4.9 in place of W=49 | quiescent, 3.37 mA at tt |
-| fault_circuit_model | the top level's GP wire load entered as 20p in place of 20f, which the model's block runs do not include | model_ugf, 24.3 to 26.2 % over the five corners |
+| fault_circuit | the class-AB stack's NMOS replica entered as W=4.75 in place of W=47.5 | quiescent, 3.48 mA at tt |
+| fault_circuit_model | the top level's GP wire load entered as 20p in place of 20f, which the model's block runs do not include | model_ugf, 24.4 to 26.3 % over the five corners |
 | fault_layout | the body vias left out where the body is the source (signoff/fanrail_core.toml) | LVS |
 | fault_logic | the N search's bit index in rtl/fanrail_trim.sv counted up from the LSB in place of down from the MSB | logic_bench, 1089 failures |
-| fault_slew | the gate of the falling slew boost's limit XMBLR wired to VSSA in place of NBIAS (the core is redrawn from the patched netlist) | slew_fall, 8.5 V/us at ss_cold (8.5 to 16.5 over the five corners) |
+| fault_slew | the gate of the falling slew boost's limit XMBLR wired to VSSA in place of NBIAS (the core is redrawn from the patched netlist) | slew_fall, 8.7 V/us at ss_cold (8.7 to 16.8 over the five corners) |
 
 ## 10 Error and noise model
 
@@ -216,13 +218,13 @@ The figures of the model bench in the CI run of section 6 are below, at tt and a
 
 | Figure | tt | Worst | Where |
 |---|---|---|---|
-| model_ugf (largest UGF error of the three points) | 1.3 % | 9.1 % | ss_cold |
+| model_ugf (largest UGF error of the three points) | 1.4 % | 10.0 % | ss_cold |
 | drift (stretch, 4.14 mV trimmed at 27 C) | 19.7 uV/C, not met | | tt only |
-| SAR sampling error, rms (sar_rms) | 0.111 LSB | 0.190 LSB | ss_hot |
+| SAR sampling error, rms (sar_rms) | 0.111 LSB | 0.189 LSB | ss_hot |
 | SAR sampling error, worst of one million samples (sar_worst) | 0.53 LSB | 0.71 LSB | ss_hot |
-| Model's full-scale fall at the sample against the transistors' (step bench) | 0.77 LSB apart | 0.77 LSB apart | tt |
+| Model's full-scale fall at the sample against the transistors' (step bench) | 0.83 LSB apart | 0.83 LSB apart | tt |
 
-The drift misses its stretch limit because each DAC's correction follows its pair's sense current over the pair's gm, which grows with absolute temperature in weak inversion: a 4 mV correction alone moves by about 13 uV/C. With the slew boosts the follower slews a full-scale step at 22.6 to 35.6 V/us falling and 32.0 to 41.0 V/us rising into the SAR network (model bench), and the worst sample of the record is the sampled noise and the trimmed offset's shift with common mode, not settling (at most 0.002 LSB of settling error with the trim codes at mid-scale). On a trimmed part, a fall from above the pairs' crossover into the P pair's range is not acquired in 250 ns, because the P DAC's correction returns late after its pair has been off. The record does not include this late correction. The model's full-scale steps end within 0.8 LSB of the transistors' at the sample at every corner (0.77 LSB falling at tt, at most 0.32 LSB elsewhere).
+The drift misses its stretch limit because each DAC's correction follows its pair's sense current over the pair's gm, which grows with absolute temperature in weak inversion: a 4 mV correction alone moves by about 13 uV/C. With the slew boosts the follower slews a full-scale step at 22.7 to 36.0 V/us falling and 32.3 to 41.7 V/us rising into the SAR network (model bench), and the worst sample of the record is the sampled noise and the trimmed offset's shift with common mode, not settling (at most 0.002 LSB of settling error with the trim codes at mid-scale). On a trimmed part, a fall from above the pairs' crossover into the P pair's range is not acquired in 250 ns, because the P DAC's correction returns late after its pair has been off. The record does not include this late correction. The model's full-scale steps end within 0.9 LSB of the transistors' at the sample at every corner (0.83 LSB falling at tt, at most 0.32 LSB elsewhere).
 
 The logic and flow figures of the same run are below.
 
