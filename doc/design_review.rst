@@ -891,11 +891,12 @@ inside the specification's ranges were checked on the built circuit.
      - Rows phase_margin_ss_low_rc, phase_margin_ff_3v0 met: 56.4, 59.0
        degrees.
    * - DR-59
-     - ff, 105 C, high passives, 10 uA: UGF 19.86 MHz at VCM 0.1 V,
+     - ff, 105 C, high passives: 19.86 MHz at VCM 0.1 V (b816713),
        output NMOS near triode.
      - low
-     - XCCN 2.37 pF, XRZN L 9.4, output current 3 % up.
-     - Rows ugf_ff_high_rc, ugf_ff_high_rc_3v0: 20.36, 20.34 MHz.
+     - XCCN 2.37 pF, XRZN L 9.4, 3 % more current.
+     - Rows ugf_ff_high_rc, ugf_ff_high_rc_3v0: 20.36, 20.34 MHz, CI of
+       README section 6, extracted.
 
 2 Crossing runs
 ===============

@@ -126,7 +126,7 @@ In production the part is reset at 27 C and VDDA 3.3 V, `start` is pulsed and th
 
 `.ci/run` installs the system packages that it uses where they are missing, checks that ngspice, Icarus Verilog, Magic, Yosys, OpenROAD, KLayout, `signoff`, the SKY130 kit and the OpenROAD flow scripts are present, prints `signoff/pending` and calls `make check`, which creates `.venv` from `requirements.txt`, runs the tests, draws the core and runs `signoff run` on both configurations. It passes with an empty HOME and prints its own CPU time (user and system, with its children) and wall time at the end.
 
-Two runs on clean clones of this revision, commit f1c5b23 and commit 2ebfc52 (which differ only in this section and `signoff/pending`), beside the locked limits, with an empty HOME, with nothing else running on the 8-core machine, each ended `SIGNOFF OPEN fanrail` (every row of the specification met; the project's row crossover_span not met and listed in `signoff/pending`) and `SIGNOFF PASS fanrail_core`, with every planted fault caught and the same figures. The first took 1653 s of wall time and 9704 s (162 core-minutes) of CPU, over the 150 core-minutes of CPU; the second took 1466 s and 7935 s (132 core-minutes). Both are within the specification's 60 minutes of wall time and over its 30-minute aim. Because one of the two missed the CPU budget, it is listed in `signoff/pending` as ci_cpu_time. The same benches took 968 s and 86 core-minutes in the CI run of commit 7b652c9 on another machine of the same kind; here the trim, cmsweep and step benches, whose times that run recorded, ran 1.2 to 2.2 times as long a run, the trim deck of the earlier circuit and of this one took the same 120 s side by side here, and the CPU time of one deck moved by up to a third between repeats. This revision adds two cmsweep runs (ugf_ff_high_rc and ugf_ff_high_rc_3v0), about 7 to 8 core-minutes. The CPU time grows with the machine's load: one cmsweep deck took 121 s of CPU with two copies at once, 138 s with four and 155 s with eight. The three slowest benches are below, as the time of one run with eight runs at once in the first and the second run, taken from the times of each run folder's deck and log.
+Two runs on clean clones of this revision, commit f1c5b23 and commit 2ebfc52 (which differ only in this section and `signoff/pending`), beside the locked limits, with an empty HOME, with nothing else running on the 8-core machine, each ended `SIGNOFF OPEN fanrail` (every row of the specification met; the project's row crossover_span not met and listed in `signoff/pending`) and `SIGNOFF PASS fanrail_core`, with every planted fault caught and the same figures. The first took 1653 s of wall time and 9704 s (162 core-minutes) of CPU, over the 150 core-minutes of CPU; the second took 1466 s and 7935 s (132 core-minutes). A third run, on commit f4e0098 (this section's previous text), took 1525 s and 8835 s (147 core-minutes) with the same verdicts and figures. All are within the specification's 60 minutes of wall time and over its 30-minute aim. Because one of the runs missed the CPU budget, it is listed in `signoff/pending` as ci_cpu_time. The same benches took 968 s and 86 core-minutes in the CI run of commit 7b652c9 on another machine of the same kind; here the trim, cmsweep and step benches, whose times that run recorded, ran 1.2 to 2.2 times as long a run, the trim deck of the earlier circuit and of this one took the same 120 s side by side here, and the CPU time of one deck moved by up to a third between repeats. This revision adds two cmsweep runs (ugf_ff_high_rc and ugf_ff_high_rc_3v0), about 7 to 8 core-minutes. The CPU time grows with the machine's load: one cmsweep deck took 121 s of CPU with two copies at once, 138 s with four and 155 s with eight. The three slowest benches are below, as the time of one run with eight runs at once in the first and the second run, taken from the times of each run folder's deck and log.
 
 | Bench | Runs | Time a run | Core-minutes |
 |---|---|---|---|
